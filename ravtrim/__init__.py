@@ -1,0 +1,1 @@
+"""ravtrim class-E stage with shunt trim"""

@@ -1,0 +1,50 @@
+"""Trim procedure on the whole macro at one corner"""
+
+import os
+import sys
+from pathlib import Path
+
+from ravtrim import trim, whole
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vbias = float(os.environ["SIGNOFF_VBIAS"])
+    print(f"trim at corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP')} C", flush=True)
+    runs = {}
+
+    # measure one code on the transistors
+    def measure(code):
+        result = whole.run_code(folder / f"code{code:02d}", code, vdd, vbias, header, netlist)
+        runs[code] = result
+        print(f"code {code}: flag {result.flag}, supply current {result.supply_current_ma:.3f} mA, "
+              f"drain at turn-on {result.von_pct:.2f} % of VDD", flush=True)
+        return result.flag, result.supply_current
+
+    # search, then reuse the chosen code's run as the final one
+    found = trim.run_trim(measure)
+    if found.note:
+        print(f"trim note: {found.note}")
+    final = runs[found.code]
+    untrimmed = runs[trim.RESET_CODE]
+    print(f"trim returned code {found.code} after {found.calls} transients (flag edge {found.edge})")
+
+    # figures of the final run
+    print(f"code = {found.code}")
+    print(f"trim_calls = {found.calls}")
+    print(f"pout_dbm = {final.pout_dbm:.6g}")
+    print(f"pae_pct = {final.pae_pct:.6g}")
+    print(f"ptot_mw = {final.ptot_mw:.6g}")
+    print(f"von_pct = {final.von_pct:.6g}")
+    print(f"von_untrimmed_pct = {untrimmed.von_pct:.6g}")
+    print(f"vds_switch_v = {final.vds_switch_v:.6g}")
+    print(f"vds_cascode_v = {final.vds_cascode_v:.6g}")
+    print(f"vds_trim_v = {final.vds_trim_v:.6g}")
+    print(f"h2_dbc = {final.h2_dbc:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
