@@ -1,7 +1,7 @@
 whole ravtrim macro at one trim code
 .include circuits/ravtrim.spice
 .include benches/network.sp
-.param code=8 strobe_delay=1.0n
+.param code=8 strobe_delay=1.0n clock_start=0.5n
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -13,11 +13,11 @@ VFEED feed 0 {vdd}
 
 * carrier clock and sense strobe through 50 ohm
 * The clock starts at rest, low, so the first off phase starts from the DC
-* operating point. At 11.9 ns the phase reverses the only way the ports
+* operating point. At 11.4 ns past the start the phase reverses the only way the ports
 * allow, with CLK held low for one extra half period, so the stress figures
 * cover a stretched off phase. The power window starts 8 ns later.
-VCLKA clksrc clkmid pulse(0 {vdd} 0.5n 30p 30p 170p 400p 29)
-VCLKB clkmid 0 pulse(0 {vdd} 12.3n 30p 30p 170p 400p)
+VCLKA clksrc clkmid pulse(0 {vdd} {clock_start} 30p 30p 170p 400p 29)
+VCLKB clkmid 0 pulse(0 {vdd} {clock_start+11.8n} 30p 30p 170p 400p)
 RCLK clksrc clk 50
 VSTROBE strobesrc 0 pulse(0 {vdd} {strobe_delay} 30p 30p 1.57n 3.2n)
 RSTROBE strobesrc strobe 50
@@ -44,13 +44,18 @@ VTHD thd 0 0.1
 XTH thd thg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
 
 .options method=gear reltol=1e-4
+
+* operating-point hints for the latches
+* Without them the operating point fails at -20 C and 1.26 V for some codes.
+.nodeset v(xdut.tg0)={vbias*bit0} v(xdut.tg1)={vbias*bit1} v(xdut.tg2)={vbias*bit2} v(xdut.tg3)={vbias*bit3}
+.nodeset v(flag)=0
 .save v(out) v(drain) v(clk) v(clksrc) v(flag) v(strobe) i(vfeed) i(vvdd) i(vvbias)
 .save v(xdut.gate) v(xdut.xstage.mid) v(xdut.casg) v(xdut.holdp) v(xdut.holdn) v(xdut.sample)
-.save v(xdut.xbank.p0) v(xdut.xbank.p1) v(xdut.xbank.p2) v(xdut.xbank.p3) i(vthd)
+.save v(xdut.xbank.p0) v(xdut.xbank.p1) v(xdut.xbank.p2) v(xdut.xbank.p3) v(xdut.div) i(vthd)
 .control
 dc VTHG 0 1.2 2m
 wrdata threshold.txt i(vthd)
 tran 1p 24n 0 1p
-wrdata whole.txt v(out) v(drain) v(xdut.gate) v(xdut.xstage.mid) v(xdut.casg) i(vfeed) i(vvdd) i(vvbias) v(clk) v(clksrc) v(flag) v(strobe) v(xdut.holdp) v(xdut.holdn) v(xdut.sample) v(xdut.xbank.p0) v(xdut.xbank.p1) v(xdut.xbank.p2) v(xdut.xbank.p3)
+wrdata whole.txt v(out) v(drain) v(xdut.gate) v(xdut.xstage.mid) v(xdut.casg) i(vfeed) i(vvdd) i(vvbias) v(clk) v(clksrc) v(flag) v(strobe) v(xdut.holdp) v(xdut.holdn) v(xdut.sample) v(xdut.xbank.p0) v(xdut.xbank.p1) v(xdut.xbank.p2) v(xdut.xbank.p3) v(xdut.div)
 .endc
 .end

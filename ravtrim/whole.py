@@ -21,7 +21,7 @@ SWITCH_LENGTH_UM = 0.13
 THRESHOLD_CURRENT = 100e-9 * SWITCH_WIDTH_UM / SWITCH_LENGTH_UM
 
 WAVEFORMS = ["out", "drain", "gate", "mid", "casg", "i_feed", "i_vdd", "i_vbias", "clk", "clk_source",
-             "flag", "strobe", "holdp", "holdn", "sample", "plate0", "plate1", "plate2", "plate3"]
+             "flag", "strobe", "holdp", "holdn", "sample", "plate0", "plate1", "plate2", "plate3", "div"]
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "whole.sp"
@@ -69,16 +69,23 @@ def switch_threshold(path):
     return float(gate[k - 1] + fraction * (gate[k] - gate[k - 1]))
 
 
+VECTORS = ["v(out)", "v(drain)", "v(xdut.gate)", "v(xdut.xstage.mid)", "v(xdut.casg)", "i(vfeed)", "i(vvdd)",
+           "i(vvbias)", "v(clk)", "v(clksrc)", "v(flag)", "v(strobe)", "v(xdut.holdp)", "v(xdut.holdn)",
+           "v(xdut.sample)", "v(xdut.xbank.p0)", "v(xdut.xbank.p1)", "v(xdut.xbank.p2)", "v(xdut.xbank.p3)",
+           "v(xdut.div)"]
+
+
+def read_run(folder):
+    """Time and the saved waveforms of one run, by short name"""
+    table = measure.read_wrdata(Path(folder) / "whole.txt", VECTORS)
+    return table["time"], dict(zip(WAVEFORMS, (table[name] for name in VECTORS)))
+
+
 def figures(folder, vdd, vbias, code):
     """All figures of one whole-circuit run in folder"""
     folder = Path(folder)
     threshold = switch_threshold(folder / "threshold.txt")
-    names = ["v(out)", "v(drain)", "v(xdut.gate)", "v(xdut.xstage.mid)", "v(xdut.casg)", "i(vfeed)", "i(vvdd)",
-             "i(vvbias)", "v(clk)", "v(clksrc)", "v(flag)", "v(strobe)", "v(xdut.holdp)", "v(xdut.holdn)",
-             "v(xdut.sample)", "v(xdut.xbank.p0)", "v(xdut.xbank.p1)", "v(xdut.xbank.p2)", "v(xdut.xbank.p3)"]
-    table = measure.read_wrdata(folder / "whole.txt", names)
-    wave = dict(zip(WAVEFORMS, (table[name] for name in names)))
-    time = table["time"]
+    time, wave = read_run(folder)
 
     # output power and supplies over whole cycles
     pout = measure.load_power(time, wave["out"], LOAD_OHMS, CARRIER, STEADY_CYCLES)
@@ -117,15 +124,15 @@ def _supply_level(folder, name):
     return float(found[-1])
 
 
-def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None):
+def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None, clock_start_ns=0.5):
     """The whole-macro deck at one code, with the run's header and cells when given"""
     if not 0 <= code <= 15:
         raise BenchError(f"code {code} is outside 0 to 15")
     text = DECK.read_text()
     lines = text.split("\n")
     title, body = lines[0], "\n".join(lines[1:])
-    body, count = re.subn(r"(?m)^\.param code=\S+ strobe_delay=\S+",
-                          f".param code={code} strobe_delay={strobe_delay_ns}n", body)
+    body, count = re.subn(r"(?m)^\.param code=\S+ strobe_delay=\S+ clock_start=\S+",
+                          f".param code={code} strobe_delay={strobe_delay_ns}n clock_start={clock_start_ns}n", body)
     if count != 1:
         raise BenchError(f"{DECK}: the code parameter line was not found")
     body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
@@ -138,12 +145,12 @@ def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None):
     return f"{title}\n{includes}{body}\n"
 
 
-def run_code(folder, code, vdd, vbias, header, netlist, strobe_delay_ns=1.0, minutes=20):
+def run_code(folder, code, vdd, vbias, header, netlist, strobe_delay_ns=1.0, minutes=20, clock_start_ns=0.5):
     """Simulate the whole macro at one code in its own folder and return its figures"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "whole_run.sp"
-    deck.write_text(deck_for(code, strobe_delay_ns, header, netlist))
+    deck.write_text(deck_for(code, strobe_delay_ns, header, netlist, clock_start_ns))
     print(f"simulating code {code} in {folder}", flush=True)
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

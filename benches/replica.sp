@@ -1,0 +1,62 @@
+timing replica bench
+VDD vdd 0 {vdd}
+VFEED feed 0 {vdd}
+VCAS casgs 0 2.9
+
+* drive the 2.5 GHz clock through 50 ohm with 30 ps edges
+VCLK clks 0 pulse(0 {vdd} 100p 30p 30p 170p 400p)
+RCLK clks clk 50
+
+* load the driver with the replica and the stage
+XCHAIN clk phb ph vin_last vdd 0 driver_chain
+XLAST vin_last gate vdd 0 driver_last
+XREP ph sample vdd 0 timing_replica
+Xpa drain gate casg 0 pa_stage
+RFEED feed drain 60
+RCAS casgs casg 1k
+XCAS casg 0 cap_cmim w=80u l=80u
+
+* add the sampler loads
+XLPHB phb 0 cparasitic c=3f
+XLS sample 0 cparasitic c=15f
+
+* copy the switch for its threshold, keeping it equal to XSW in pa_stage
+VTD vtd 0 0.1
+VTG vtg 0 0
+XVT vtd vtg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
+
+.options method=gear reltol=1e-4
+.save v(gate) v(sample) v(vdd) v(vtg) i(vtd)
+
+.control
+* find the switch threshold at 100 nA x W/L and VDS = 0.1 V
+dc VTG 0 1 1m
+let idrain = -i(vtd)
+meas dc vth find v(vtg) when idrain=295.4u > meas.log
+let switch_vth_mv = vth*1000
+print switch_vth_mv
+set vthv = "$&vth"
+
+tran 0.5p 8.6n 0 0.5p
+let vhalf = v(vdd)[0]/2
+set vhv = "$&vhalf"
+
+* average both skews over the last 10 cycles
+let on_sum = 0
+let off_sum = 0
+let k = 11
+while k <= 20
+  meas tran gate_on when v(gate)=$vthv rise=$&k > meas.log
+  meas tran sample_fall when v(sample)=$vhv fall=$&k > meas.log
+  meas tran gate_off when v(gate)=$vthv fall=$&k > meas.log
+  meas tran sample_rise when v(sample)=$vhv rise=$&k > meas.log
+  let on_sum = on_sum + sample_fall - gate_on
+  let off_sum = off_sum + sample_rise - gate_off
+  let k = k + 1
+end
+let skew_ps = on_sum/10*1e12
+let skew_abs_ps = abs(skew_ps)
+let skew_off_ps = off_sum/10*1e12
+print skew_ps skew_abs_ps skew_off_ps
+.endc
+.end

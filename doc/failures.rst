@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix, or says that the fix is still open. Figures are from the schematic unless an entry says otherwise.
+
+Stage misses ZVS at every trim code
+-----------------------------------
+
+The first cut delivers 8.8 dBm into 50 ohm at 20.5% PAE at tt after trim (trim bench, tt), and the drain stands at 56 to 63% of VDD when the switch turns on, at every code. FLAG therefore reads high at every code, and the procedure returns code 0.
+
+Cause: below about 1 V on the drain the sg13_hv cascode's channel joins the drain node. The stack then holds about 1.8 pC (2.2 pC with the fixed shunt) under the knee, against roughly 0.25 pF above it (stack_qv bench, tt). The network cannot remove that charge before turn-on, so the drain stalls near the knee. The cascode's on-resistance and its channel charge scale together, so a narrower cascode (288 and 400 um were tried) loses what it gains in charge to conduction, and a wider one (864 um) is worse. A search over the feed inductance, shunt, excess reactance, drain load and cascode gate on the stack with an ideal gate drive and the Q 15 network found ZVS only below about 4 mW at the load, and at most about 10 mW at the load with the switch node at 1.6 V, or 8.5 mW with the switch node held to 1.3 V. make sizing stops for the same reason: code 0 already holds 1.28 pF against the 1.04 pF that ZVS needs at the chosen 32 ohm load.
+
+Fix: open. This is the first of three recorded attempts on pout_tt, pout, pae, von, vds_switch, function_tt and function. The next attempt reworks the stack and network together, for example a longer cascode with less DIBL under a higher gate bias, a lower knee, or a larger drain load with a smaller stack.
+
+Switch node above 1.32 V
+------------------------
+
+The switch node peaks at 1.56 to 1.63 V at tt (trim bench, tt and tt at 1.26 V and 85 C).
+
+Cause: the cascode gate was raised from 1.60 V to 1.87 V to bring the cascode's on-resistance from about 5.2 ohm down to 4.2 ohm. During the fast drain rise after turn-off the cascode still conducts, and the switch node climbs to about 0.3 V below the gate because of DIBL at the high drain voltage. The diode replica sees no such drain voltage, so its source sits about 0.95 V below the gate, not 0.3 V.
+
+Fix: open, with the stage rework above. vds_switch stays pending.
+
+Bias replica set too low at first
+---------------------------------
+
+With the replica source at about 1 V, the first bias gave only 1.60 V on CASG.
+
+Cause: the hv replica's body is at VSS, so at 1 V of source-to-body bias its threshold rises to about 0.9 V.
+
+Fix: the replica drop was cut to about 0.92 V and the feed resistor shortened, which gives 1.87 V on CASG at 20.8 uA (startup bench, tt).
+
+Operating point fails at -20 C and 1.26 V
+-----------------------------------------
+
+The whole-circuit deck failed its operating point at code 4 at tt, -20 C, 1.26 V, after gmin and source stepping.
+
+Cause: the level shifters and the comparator's latch are bistable, and the solver wandered between their states.
+
+Fix: the deck sets node hints on the four trim gates (from the code) and on FLAG. The same deck then converges on the first try.
+
+Negative tank capacitor in the network search
+---------------------------------------------
+
+An early search returned output powers larger than the supply power.
+
+Cause: the tank inductor was fixed at the loaded Q of 1, so an excess reactance larger than the inductor's reactance asked for a negative tank capacitor, which ngspice simulated as a source of energy.
+
+Fix: the search keeps the capacitor's reactance at least 30% of the drain load, and every later result was checked for output power below supply power.
+
+Shunt search in sizing diverged
+-------------------------------
+
+make sizing stopped with a math domain error.
+
+Cause: the fixed-point iteration between the shunt and q overshot into q above 2, where K_C falls to zero, and the shunt went negative.
+
+Fix: sizing scans the shunt from 0.2 to 3 pF for a change of sign in K_C(q, m) minus omega C R and bisects the first root.

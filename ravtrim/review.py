@@ -1,0 +1,172 @@
+"""Design-review benches on the whole macro"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ravtrim import measure, whole
+
+WORKERS = 4
+
+
+def _crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sampler_timing(folder, vdd, threshold):
+    """Skew of S1 opening against switch turn-on, and the held sample against the drain"""
+    time, wave = whole.read_run(folder)
+    start = time[-1] - whole.STEADY_CYCLES / whole.CARRIER
+    turn_on = _crossings(time, wave["gate"], threshold, rising=True)
+    opening = _crossings(time, wave["sample"], vdd / 2, rising=False)
+    turn_on = turn_on[turn_on > start]
+    if turn_on.size < whole.STEADY_CYCLES - 1 or opening.size == 0:
+        raise measure.MeasureError("too few turn-on or S1 opening edges in the steady window")
+    skews = []
+    for moment in turn_on:
+        nearest = opening[np.argmin(np.abs(opening - moment))]
+        skews.append(nearest - moment)
+    skews = np.array(skews)
+
+    # compare the held sample with the drain at the last turn-on before each strobe rise
+    strobes = _crossings(time, wave["strobe"], vdd / 2, rising=True)
+    errors, divider_errors = [], []
+    every_turn_on = _crossings(time, wave["gate"], threshold, rising=True)
+    for moment in strobes[strobes > 15e-9]:
+        before = every_turn_on[every_turn_on < moment]
+        if before.size == 0:
+            continue
+        drain = np.interp(before[-1], time, wave["drain"])
+        divided = np.interp(before[-1], time, wave["div"])
+        held = np.interp(moment, time, wave["holdp"])
+        errors.append((4 * held - drain) / vdd * 100)
+        divider_errors.append((held - divided) * 1e3)
+    if not errors:
+        raise measure.MeasureError("no strobe rise after 15 ns")
+    return {"skew_mean_ps": float(np.mean(skews) * 1e12), "skew_worst_ps": float(np.max(np.abs(skews)) * 1e12),
+            "hold_error_pct_vdd": float(np.max(np.abs(errors))),
+            "hold_settle_error_mv": float(np.max(np.abs(divider_errors)))}
+
+
+def _environment():
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS"]))
+
+
+def strobe_phase(code=8):
+    """FLAG against the strobe's phase, stepped eight times across one carrier period"""
+    folder, header, netlist, vdd, vbias = _environment()
+    delays = [1.0 + 0.05 * step for step in range(8)]
+
+    def one(delay):
+        return whole.run_code(folder / f"phase{int(round(delay * 1000)):04d}", code, vdd, vbias, header, netlist,
+                              strobe_delay_ns=delay)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, delays))
+    for delay, result in zip(delays, results):
+        print(f"strobe delay {delay:.2f} ns: flag {result.flag}, drain at turn-on {result.von_pct:.2f} % of VDD")
+    flags = [result.flag for result in results]
+    print(f"flag_changes = {len(set(flags)) - 1}")
+    print(f"flag_high_phases = {sum(flags)}")
+
+
+def parked():
+    """CLK held low for 5 ns from rest, then started"""
+    folder, header, netlist, vdd, vbias = _environment()
+    result = whole.run_code(folder / "parked", 8, vdd, vbias, header, netlist, clock_start_ns=5.0)
+    time, wave = whole.read_run(folder / "parked")
+    parked_window = (time > 0.2e-9) & (time < 4.9e-9)
+    print(f"gate_parked_mv = {np.max(np.abs(wave['gate'][parked_window])) * 1e3:.6g}")
+    print(f"feed_parked_ma = {np.max(np.abs(wave['i_feed'][parked_window])) * 1e3:.6g}")
+    print(f"vds_cascode_from_rest_v = {result.vds_cascode_v:.6g}")
+    print(f"vds_trim_from_rest_v = {result.vds_trim_v:.6g}")
+    print(f"vds_switch_from_rest_v = {result.vds_switch_v:.6g}")
+
+
+def sweep():
+    """Every code at one point: PAE, drain at turn-on and FLAG"""
+    folder, header, netlist, vdd, vbias = _environment()
+    codes = list(range(16))
+
+    def one(code):
+        return whole.run_code(folder / f"code{code:02d}", code, vdd, vbias, header, netlist)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, codes))
+    print("code  pout_dbm  pae_pct  von_pct  flag")
+    for result in results:
+        print(f"{result.code:4d}  {result.pout_dbm:8.3f}  {result.pae_pct:7.2f}  {result.von_pct:7.2f}  {result.flag:4d}")
+    edge = next((result.code for result in results if result.flag), 16)
+    best = max(results, key=lambda result: result.pae_pct)
+    print(f"flag_edge = {edge}")
+    print(f"best_pae_code = {best.code}")
+    print(f"best_pae_pct = {best.pae_pct:.6g}")
+
+
+def threshold_level(folder, vdd, threshold):
+    """Drain level at turn-on where FLAG turns high on the ramp, and the width of the band, in % of VDD"""
+    table = measure.read_wrdata(Path(folder) / "levels.txt", ["v(drain)", "v(xdut.gate)", "v(strobe)", "v(flag)"])
+    time = table["time"]
+    turn_on = _crossings(time, table["v(xdut.gate)"], threshold, rising=True)
+    strobes = _crossings(time, table["v(strobe)"], vdd / 2, rising=True)
+    decisions = []
+    for moment in strobes[strobes > 3e-9]:
+        before = turn_on[turn_on < moment]
+        if before.size == 0:
+            continue
+        level = np.interp(before[-1] - 2e-12, time, table["v(drain)"])
+        flag = np.interp(moment + 1.2e-9, time, table["v(flag)"]) > vdd / 2
+        decisions.append((level, flag))
+    if len(decisions) < 4:
+        raise measure.MeasureError("too few strobes on the ramp")
+    lows = [level for level, flag in decisions if not flag]
+    highs = [level for level, flag in decisions if flag]
+    if not lows or not highs:
+        state = "high" if highs else "low"
+        raise measure.MeasureError(f"FLAG is {state} over the whole ramp, so the threshold is outside it")
+    # Near the threshold the held sample lags the ramp by part of a step, so the
+    # decisions can flip within a band; the threshold is the middle of that band.
+    lowest_high, highest_low = min(highs), max(lows)
+    if lowest_high < decisions[0][0] or highest_low > decisions[-1][0]:
+        raise measure.MeasureError("the transition band reaches an end of the ramp")
+    middle = 0.5 * (lowest_high + highest_low)
+    band = max(0.0, highest_low - lowest_high)
+    return 100 * middle / vdd, 100 * band / vdd
+
+
+def main():
+    step = sys.argv[1] if len(sys.argv) > 1 else ""
+    if step == "sampler":
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = whole._supply_level(folder, "vdd")
+        threshold = whole.switch_threshold(folder / "threshold.txt")
+        for name, value in sampler_timing(folder, vdd, threshold).items():
+            print(f"{name} = {value:.6g}")
+    elif step == "threshold":
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = whole._supply_level(folder, "vdd")
+        level, band = threshold_level(folder, vdd, whole.switch_threshold(folder / "threshold.txt"))
+        print(f"threshold_pct = {level:.6g}")
+        print(f"threshold_band_pct = {band:.6g}")
+    elif step == "strobe_phase":
+        strobe_phase()
+    elif step == "parked":
+        parked()
+    elif step == "sweep":
+        sweep()
+    else:
+        raise SystemExit("usage: python3 -m ravtrim.review sampler|threshold|strobe_phase|parked|sweep")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
