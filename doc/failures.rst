@@ -39,6 +39,15 @@ Cause: the level shifters and the comparator's latch are bistable, and the solve
 
 Fix: the deck sets node hints on the four trim gates (from the code) and on FLAG. The same deck then converges on the first try.
 
+Network set from a clamped search point
+---------------------------------------
+
+The first whole-circuit runs gave 8.5 dBm where the stack search had promised 9.7 mW, with the same stack.
+
+Cause: the search clamped the drain load to at least 51 ohm for its step-up match, while its log still printed the unclamped 32 ohm. The network was then built as a 32 ohm step-down section, which detuned the stage.
+
+Fix: the network was rebuilt from the point that was really simulated (51 ohm, a 0.45 nH and 0.18 pF section). The whole circuit then gives 9.23 dBm and 26% PAE at the reset code (whole bench, tt).
+
 Negative tank capacitor in the network search
 ---------------------------------------------
 
@@ -56,3 +65,37 @@ make sizing stopped with a math domain error.
 Cause: the fixed-point iteration between the shunt and q overshot into q above 2, where K_C falls to zero, and the shunt went negative.
 
 Fix: sizing scans the shunt from 0.2 to 3 pF for a change of sign in K_C(q, m) minus omega C R and bisects the first root.
+
+Timing replica 40 ps late as an exact copy
+------------------------------------------
+
+A 1/24 copy of the predriver and last stage with a copy of the switch gate made SAMPLE fall about 40 ps after the switch turned on (replica bench, tt).
+
+Cause: the complement inverter adds about 20 ps, and the narrow-finger copies ran about 10 ps slower than the large stages.
+
+Fix: lighter, skewed copies (NMOS-heavy, PMOS-heavy, NMOS-heavy) and no switch-gate copy. The skew is 0.1 to 2.9 ps at every corner and temperature end, and 0.5 to 4.1 ps over 30 mismatch samples at tt (replica bench).
+
+GATE duty at ss with a skewed first inverter
+--------------------------------------------
+
+A P/N ratio of 3.85 in the first inverter gave 42.7% duty at VDD/2 at ss.
+
+Cause: against the fixed 30 ps clock edge, that stage's delay asymmetry grew 1.57 times at ss against 1.37 times for the inner stages.
+
+Fix: a near-balanced first stage, with the skew moved to the second inverter and the last stage's NMOS. Duty at the switch threshold is 50.8 to 53.0% at every corner and temperature end (driver bench).
+
+Level shifter fall of 1.98 ns at ss
+-----------------------------------
+
+Cause: the weak latch PMOS charged a 3 um buffer gate.
+
+Fix: a 1.5 um buffer PMOS, latch PMOS at 0.6 um length and 4 um pull-downs. The worst delay is 1.23 ns at ss (level_shift bench).
+
+Driver power above its budget
+-----------------------------
+
+The driver with the replica draws 6.65 mW at tt and 7.72 mW at ff against the plan's 6 and 7 mW (driver bench).
+
+Cause: the last stage needs about 280 um of inverter to drive the 0.61 pF switch gate with edges under 40 ps, so the driver costs about 1.8 times the gate's own CV^2f. About 6 mW needs edges near 45 ps.
+
+Fix: open. The budget is the plan's, not a row of the specification; the PAE row carries the cost.

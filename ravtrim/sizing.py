@@ -19,7 +19,7 @@ CASCODE_GATE_V = 1.87
 FIXED_SHUNT_F = 0.46e-12
 
 # network as set in benches/network.sp
-DRAIN_LOAD_OHMS = 32.0
+DRAIN_LOAD_OHMS = 51.0
 FEED_H = 2.44e-9
 
 # other loads on the drain at code 8
