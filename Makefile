@@ -17,6 +17,7 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
+	@echo "open items in signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \

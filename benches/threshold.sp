@@ -14,10 +14,10 @@ RSTROBE strobesrc strobe 50
 * reset code on the pins
 VCODE3 code3 0 {vdd}
 
-* slow drain level from 7.5 to 12.5 % of VDD through 5 ohm
-* The level changes by 0.5 % of VDD between strobes, and the switch pulls
+* slow drain level from 5 to 17 % of VDD through 5 ohm
+* The level changes by 0.7 % of VDD between strobes, and the switch pulls
 * the drain down only while it is on, so the sample at turn-on reads the level.
-VRAMP rampsrc 0 pwl(0 {0.075*vdd} 3n {0.075*vdd} 35n {0.125*vdd})
+VRAMP rampsrc 0 pwl(0 {0.05*vdd} 3n {0.05*vdd} 57n {0.17*vdd})
 RRAMP rampsrc drain 5
 Xdut clk strobe 0 0 0 code3 flag drain vdd vbias 0 ravtrim
 CFLAG flag 0 10f
@@ -27,13 +27,13 @@ VTHG thg 0 0
 VTHD thd 0 0.1
 XTH thd thg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(xdut.tg0)=0 v(xdut.tg1)=0 v(xdut.tg2)=0 v(xdut.tg3)={vbias} v(flag)=0
 .save v(drain) v(xdut.gate) v(strobe) v(flag) i(vthd)
 .control
 dc VTHG 0 1.2 2m
 wrdata threshold.txt i(vthd)
-tran 2p 36n 0 2p
+tran 2p 58n 0 2p
 wrdata levels.txt v(drain) v(xdut.gate) v(strobe) v(flag)
 .endc
 .end

@@ -43,10 +43,11 @@ VTHG thg 0 0
 VTHD thd 0 0.1
 XTH thd thg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * operating-point hints for the latches
-* Without them the operating point fails at -20 C and 1.26 V for some codes.
+* Without them, and without the 1 Tohm node shunt above for the sampler's
+* floating hold capacitors, the operating point fails at -20 C and 1.26 V.
 .nodeset v(xdut.tg0)={vbias*bit0} v(xdut.tg1)={vbias*bit1} v(xdut.tg2)={vbias*bit2} v(xdut.tg3)={vbias*bit3}
 .nodeset v(flag)=0
 .save v(out) v(drain) v(clk) v(clksrc) v(flag) v(strobe) i(vfeed) i(vvdd) i(vvbias)

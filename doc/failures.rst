@@ -37,7 +37,7 @@ The whole-circuit deck failed its operating point at code 4 at tt, -20 C, 1.26 V
 
 Cause: the level shifters and the comparator's latch are bistable, and the solver wandered between their states.
 
-Fix: the deck sets node hints on the four trim gates (from the code) and on FLAG. The same deck then converges on the first try.
+Fix: the deck sets node hints on the four trim gates (from the code) and on FLAG. The same deck then converges on the first try. At ss, -20 C and 1.26 V the hints were not enough, because the sampler's hold capacitors float between off switches and the cold leakage no longer ties them down. A 1 Tohm shunt on every node (ngspice's rshunt) fixes that deck too.
 
 Network set from a clamped search point
 ---------------------------------------

@@ -48,11 +48,11 @@ def test_crossings_rising_and_falling():
 
 def ramp_run(folder, vdd, threshold_fraction):
     # build a ramp run whose FLAG turns high where the sampled level passes the threshold
-    time = np.arange(0, 36e-9, 2e-12)
+    time = np.arange(0, 58e-9, 2e-12)
     period = 400e-12
     gate = np.where(((time - 0.5e-9) % period) < 200e-12, vdd, 0.0) * (time > 0.5e-9)
     strobe = np.where(((time - 1.0e-9) % 3.2e-9) < 1.6e-9, vdd, 0.0) * (time > 1.0e-9)
-    level = np.interp(time, [0, 3e-9, 35e-9], [0.075 * vdd, 0.075 * vdd, 0.125 * vdd])
+    level = np.interp(time, [0, 3e-9, 57e-9], [0.05 * vdd, 0.05 * vdd, 0.17 * vdd])
     drain = np.where(gate > 0, 0.0, level)
     flag = np.zeros_like(time)
     state = 0.0
@@ -83,7 +83,7 @@ def test_threshold_level_tells_two_thresholds_apart(tmp_path):
 
 def test_threshold_level_outside_the_ramp_fails(tmp_path):
     print("a threshold above the ramp leaves FLAG low throughout and must fail")
-    ramp_run(tmp_path, 1.2, 0.20)
+    ramp_run(tmp_path, 1.2, 0.25)
     with pytest.raises(measure.MeasureError):
         review.threshold_level(tmp_path, 1.2, 0.6)
 

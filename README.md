@@ -17,15 +17,17 @@ This is a first cut on the schematic. Every leaf block exists as transistors and
 
 | Figure | Value | Limit | Run | Source |
 | --- | --- | --- | --- | --- |
-| Output power after trim | 8.79 dBm | at least 10 dBm (tt) | `make trim`, tt | schematic |
-| PAE after trim, driver included | 20.5 % | at least 30 % | `make trim`, tt | schematic |
-| Total supply power after trim | 36.7 mW | at most 45 mW | `make trim`, tt | schematic |
-| Drain at turn-on after trim | 63 % of VDD | at most 10 % | `make trim`, tt | schematic |
-| Drain at turn-on at the reset code | 56 % of VDD | printed | `make trim`, tt | schematic |
-| Trimmed code | 0 (FLAG high at every code) | | `make trim`, tt | schematic |
+| Output power after trim | 9.08 dBm | at least 10 dBm (tt) | trim bench, tt | schematic |
+| PAE after trim, driver included | 24.1 % | at least 30 % | trim bench, tt | schematic |
+| Total supply power after trim | 33.4 mW | at most 45 mW | trim bench, tt | schematic |
+| Drain at turn-on after trim | 67 % of VDD | at most 10 % | trim bench, tt | schematic |
+| Drain at turn-on at the reset code | 70 % of VDD | printed | trim bench, tt | schematic |
+| Trimmed code | 0 (FLAG high at every code) | | trim bench, tt | schematic |
+| Switch node peak at 1.26 V | 1.74 V | at most 1.32 V | trim bench, tt at -20 C | schematic |
+| Flag threshold at the drain | 10.5 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
 | Cascode bias settling | 2.9 us | at most 5 us | startup bench, tt | schematic |
 
-The figures above come from `signoff sim signoff/ravtrim.toml trim --corner tt` and `signoff sim signoff/ravtrim.toml startup --corner tt` on this commit's schematics. The sign-off run in CI prints every row at every corner.
+The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
 
 ## Commands
 
