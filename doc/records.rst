@@ -63,7 +63,9 @@ Review benches at tt
    * - parked
      - GATE stays within 0.3 uV and the feed under 25 uA while CLK is parked for 5 ns. From rest, the cascode peaks at 1.66 V, the worst trim switch at 2.07 V and the switch node at 1.57 V.
    * - threshold
-     - FLAG turns high at 10.5% of VDD on the drain, with a 0.5% band in which it flips once.
+     - On the first 7.5 to 12.5% ramp FLAG turned high at 10.5% of VDD, with a 0.5% band in which it flipped once. On the present 5 to 17% ramp, with coarser steps, it reads 11.4% at tt and 10.2% at ff, and at ss FLAG never turns high. Over 30 mismatch samples at tt, 26 cross inside the ramp with a mean of 11.6% and a sigma of 2.3% of VDD, and 4 read high from the start.
+   * - offset
+     - Over 30 mismatch samples at tt, 26 toggle on the ramp with a sigma of 5.4 mV and a mean of -0.06 mV; 4 give no toggle.
    * - startup
      - CASG settles within 1% in 2.9 us at 20.8 uA from the bias rail, CASG 1.87 V.
 

@@ -24,7 +24,7 @@ This is a first cut on the schematic. Every leaf block exists as transistors and
 | Drain at turn-on at the reset code | 70 % of VDD | printed | trim bench, tt | schematic |
 | Trimmed code | 0 (FLAG high at every code) | | trim bench, tt | schematic |
 | Switch node peak at 1.26 V | 1.74 V | at most 1.32 V | trim bench, tt at -20 C | schematic |
-| Flag threshold at the drain | 10.5 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
+| Flag threshold at the drain | 11.4 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
 | Cascode bias settling | 2.9 us | at most 5 us | startup bench, tt | schematic |
 
 The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
