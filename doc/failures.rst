@@ -99,3 +99,30 @@ The driver with the replica draws 6.65 mW at tt and 7.72 mW at ff against the pl
 Cause: the last stage needs about 280 um of inverter to drive the 0.61 pF switch gate with edges under 40 ps, so the driver costs about 1.8 times the gate's own CV^2f. About 6 mW needs edges near 45 ps.
 
 Fix: open. The budget is the plan's, not a row of the specification; the PAE row carries the cost.
+
+Sense does not decide high at ss
+--------------------------------
+
+At ss FLAG never turns high on the threshold ramp, even with the drain at 17% of VDD at turn-on (threshold bench, ss). FLAG falls at the first strobe and stays low.
+
+Cause: not found yet. The comparator, sampler and divider are a first cut that was still being reworked when this state was taken.
+
+Fix: open, listed as the threshold row.
+
+Comparator offset and threshold spread
+--------------------------------------
+
+Over 30 mismatch samples at tt the comparator with its sampler and reference shows a sigma of 5.4 mV (offset bench, 26 samples that toggled), against 3 mV, and the flag threshold at the drain spreads with a sigma of 2.3% of VDD (threshold bench, 26 samples), against 1%. Four samples of each give no toggle inside the ramp.
+
+Cause: not found yet. The input pair alone is sized for about 1.6 mV, so most of the spread comes from elsewhere in the sampler and comparator, for example charge injection that is not common mode.
+
+Fix: open, listed as the offset, threshold_mean and threshold_sigma rows.
+
+Divider ratio differs between DC and the carrier
+------------------------------------------------
+
+The divider gives 0.250 at DC and 0.2375 to 0.240 from the carrier to the fifth harmonic with C1 switching (divider bench, tt), a 5% mismatch against the 0.5% that the threshold budget allows.
+
+Cause: the capacitive half of the divider does not yet include the sampler's C1 and the wiring in its ratio.
+
+Fix: open, listed as divider_ratio.
