@@ -114,7 +114,7 @@ Comparator offset and threshold spread
 
 Over 30 mismatch samples at tt the comparator with its sampler and reference shows a sigma of 5.4 mV (offset bench, 26 samples that toggled), against 3 mV, and the flag threshold at the drain spreads with a sigma of 2.3% of VDD (threshold bench, 26 samples), against 1%. Four samples of each give no toggle inside the ramp.
 
-Cause: not found yet. The input pair alone is sized for about 1.6 mV, so most of the spread comes from elsewhere in the sampler and comparator, for example charge injection that is not common mode.
+Cause: not found yet. The input pair alone is sized for about 1.6 mV, so most of the spread comes from elsewhere in the sampler and comparator.
 
 Fix: open, listed as the offset, threshold_mean and threshold_sigma rows.
 
@@ -123,6 +123,6 @@ Divider ratio differs between DC and the carrier
 
 The divider gives 0.250 at DC and 0.2375 to 0.240 from the carrier to the fifth harmonic with C1 switching (divider bench, tt), a 5% mismatch against the 0.5% that the threshold budget allows.
 
-Cause: the capacitive half of the divider does not yet include the sampler's C1 and the wiring in its ratio.
+Cause: not found yet.
 
 Fix: open, listed as divider_ratio.
