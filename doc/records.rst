@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs are too long for CI, or are review benches run once. Each was made with ``signoff sim signoff/ravtrim.toml BENCH --corner tt`` on the schematics of the commit that adds this record, and every figure is from the schematic. Where a run was not made, the section says so.
+These runs are too long for CI, or are review benches run once. Each was made with ``signoff sim signoff/ravtrim.toml BENCH --corner tt`` on the schematics, except the mismatch figures of the threshold and offset benches and the 5 to 17% threshold figures, which come from a full ``signoff run`` through .ci/run on a fresh clone. Every figure is from the schematic. Where a run was not made, the section says so.
 
 Code sweep at tt
 ----------------
