@@ -13,7 +13,7 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-This is a first cut on the schematic. Every leaf block exists as transistors and the whole circuit runs at every corner, but the stage does not yet reach zero-voltage switching at any trim code, so output power, PAE and the drain voltage at turn-on miss their limits. The reason and the attempts so far are in doc/failures.rst, and every open row stands in signoff/pending. No block is drawn yet.
+This is a first cut on the schematic. Every leaf block exists as transistors and the whole circuit runs at every corner, but the stage does not yet reach zero-voltage switching at any trim code, so output power, PAE and the drain voltage at turn-on miss their limits, and the procedure returns code 0. The sense turns FLAG high near 11% of VDD at tt and ff, but not at ss, and its mismatch spread is above its limits. The causes and the attempts so far are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs in doc/records.rst, and every open row stands in signoff/pending. No block is drawn yet, and the Python model is not built.
 
 | Figure | Value | Limit | Run | Source |
 | --- | --- | --- | --- | --- |
