@@ -18,7 +18,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - blocker
      - timing_replica makes SAMPLE, the complement of GATE, falling within 5 ps of GATE crossing the switch threshold, and S1 opens on it.
      - benches/replica.sp at tt, ss, ff and both temperature ends; sampler_timing bench (skew and 4 x HOLDP against the drain at turn-on).
-     - See the replica results in doc/failures.rst; sampler_timing was run once at tt at the reset code, because no code reaches ZVS yet.
+     - The replica_skew row holds at every corner and temperature end (at most 2.9 ps). In the whole circuit at the reset code S1 opens 3.8 ps after turn-on on average, 4.3 ps at worst. The ZVS code plus and minus one could not be run, because no code reaches ZVS yet.
    * - 2
      - S2 opened a gate delay after S1 closed, so HOLD saw DIV rising at about 26 mV/ps in half the strobe phases.
      - major
@@ -30,7 +30,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - blocker
      - Pseudo-differential sampler with an identical REF path and half-size dummies; C2 about equal to C1.
      - sampler_timing bench (HOLDP against DIV at each strobe after 15 ns); threshold bench (a slow drain ramp with the driver and strobe running).
-     - See the threshold and sampler results in doc/failures.rst.
+     - The threshold reads 11.4% of VDD at tt and 10.2% at ff, but FLAG never turns high at ss, and over 30 samples the spread is 2.3% of VDD. HOLDP differs from DIV by up to 43 mV at the high turn-on levels of this cut. Listed in signoff/pending.
    * - 4
      - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the plan's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
      - blocker
@@ -60,7 +60,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - NOR SR latch, so FLAG holds through reset.
      - benches/strongarm_hold.sp at tt, ss and ff.
-     - See doc/failures.rst.
+     - The comparator was changed to inverters before a NAND latch. On the committed cut the bench finds no FLAG edge at tt, so the hold is not shown yet.
    * - 9
      - The switch node rises above its static level at the drain peak to 1.33 to 1.39 V at ff, 85 C, 3.47 V, and the cascode sees about 3.45 V at ss, -20 C, 3.14 V; neither point was a row.
      - major
@@ -72,7 +72,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - An even number of inversions, so GATE follows CLK and a stopped clock parks the switch off; peak VDS from rest.
      - parked bench: CLK held low 5 ns from rest, GATE and feed current while parked, peak VDS from t = 0.
-     - See doc/failures.rst.
+     - GATE stays within 0.3 uV and the feed under 25 uA while parked, and the gate_parked row holds at every corner. Peaks from rest stay within the steady ones.
    * - 11
      - A BPSK phase reversal can stretch an on phase to a full period, building feed current as a stopped clock does.
      - major
@@ -96,7 +96,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - The DC and carrier ratios, with C1 switching, must match within 0.5%, and that mismatch is part of the threshold budget.
      - benches/divider.sp prints the DC-to-carrier mismatch; threshold bench.
-     - See doc/failures.rst.
+     - The mismatch is 5% on this cut (divider bench, tt). Listed as divider_ratio in signoff/pending.
    * - 15
      - Extraction with capacitance only leaves the metal, contact and via resistance of the stack out of the extracted power and PAE rows: one ohm at ss costs about 0.7 mW, enough to take PAE from 32% to 29% while the row still reads 32%.
      - major
