@@ -60,7 +60,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - NOR SR latch, so FLAG holds through reset.
      - benches/strongarm_hold.sp at tt, ss and ff.
-     - The comparator uses inverters before a NAND latch, which the fix allows. FLAG holds both decisions through 10 ns of parked strobe at tt, ss and ff. The decision takes 0.73 ns (high) and 0.69 ns (low) for 1 mV at tt. At ss and ff the bench's decision-time measure finds no rising edge, because FLAG already stands high before the first decision, so the 1 ns decision time at ss is not shown yet.
+     - The comparator uses inverters before a NAND latch, which the fix allows. FLAG holds both decisions through 10 ns of parked strobe at tt, ss and ff. The decision takes 0.73 ns (high) and 0.69 ns (low) for 1 mV at tt. At ss and ff the bench's decision-time measure finds no rising edge of FLAG after 2 ns, so the 1 ns decision time at ss is not shown yet.
    * - 9
      - The switch node rises above its static level at the drain peak to 1.33 to 1.39 V at ff, 85 C, 3.47 V, and the cascode sees about 3.45 V at ss, -20 C, 3.14 V; neither point was a row.
      - major
