@@ -5,11 +5,15 @@
 * Off plates follow about 85% of the drain swing around this level, so it is
 * set high enough that a plate never pulls below the switch's junction clamp
 * and low enough that the plate peak stays under 3.6 V at 1.26 V.
+* A 1:2 split of 50 and 100 kohm draws 8 uA, and 0.6 pF holds the node
+* against the plates' coupled ripple.
 XRB1 VDD pbias VSS rppd w=0.5u l=96u b=0
 XRB2 pbias VSS VSS rppd w=0.5u l=192u b=0
 XCB pbias VSS cap_cmim w=20u l=20u
 
 * bit 0, one 30 fF unit
+* Each plate takes its bias through 200 kohm, so even the 30 fF bit holds its
+* charge for 6 ns, many carrier periods, and the bias costs the bank almost no Q.
 XC0 DRAIN p0 cap_cmim w=4.4u l=4.4u
 XS0 p0 TG0 VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=1
 XR0 p0 pbias VSS rppd w=0.5u l=384u b=0
