@@ -35,8 +35,9 @@ def solve(q, m, steps=400):
 
     The drain node holds the shunt C, the feed inductor L = 1/q^2 from VDD and
     the switch resistance m during the first half period. The load current is
-    the sinusoid a cos(t) + b sin(t) leaving the node, as in the Brito thesis
-    (section 4.2). ZVS and ZDVS at t = 2 pi fix a and b.
+    the sinusoid a cos(t) + b sin(t) leaving the node, as in Analysis and
+    Performance Evaluation of High Efficiency Amplifiers for 5G and Wi-Fi
+    Waveforms, section 4.2. ZVS and ZDVS at t = 2 pi fix a and b.
     """
     inductance = 1.0 / q**2
     period = 2 * math.pi
@@ -95,13 +96,8 @@ def solve(q, m, steps=400):
     impedance = phasor / current
     resistance, reactance = impedance.real, impedance.imag
 
-    on = mid_t < half
-    supply = np.mean(states[:-1, 1] * 0 + 0)  # placeholder, replaced below
-    i_switch = np.where(on, mid_v / m, 0.0)
-    p_switch = np.sum(i_switch * mid_v) * dt / period
     p_out = 0.5 * abs(current) ** 2 * resistance
     p_dc = np.mean(0.5 * (states[1:, 1] + states[:-1, 1]))
-    del supply
     return DesignPoint(
         q=q, m=m,
         k_c=resistance,
