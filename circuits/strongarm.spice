@@ -1,4 +1,4 @@
-* PMOS-input StrongARM with NOR latch
+* PMOS-input StrongARM with NAND set-reset latch
 .subckt strongarm HOLDP HOLDN STROBE FLAG VDD VSS
 
 * strobe buffer, clkb low while STROBE is high

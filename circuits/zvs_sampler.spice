@@ -11,6 +11,8 @@ XD1P c1p sampleb c1p VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
 XC1P c1p VSS cap_cmim w=4.2u l=4.2u
 XS2P HOLDP s2g c1p VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XD2P HOLDP s2gb HOLDP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* C2 with the comparator's input is about twice C1, not equal to it, to keep
+* the kickback on HOLDP and HOLDN small.
 XC2P HOLDP VSS cap_cmim w=5.6u l=5.6u
 
 * REF path, a copy of the DIV path
