@@ -126,3 +126,17 @@ The divider gives 0.250 at DC and 0.2375 to 0.240 from the carrier to the fifth 
 Cause: not found yet.
 
 Fix: open, listed as divider_ratio.
+
+Sense first-cut failures, fixed
+-------------------------------
+
+Each of these was met on the sense's block benches at tt, and the fix is in the committed cut.
+
+- Floating StrongARM tail: left floating in reset, it drained through the input pair for nanoseconds and kept HOLD high when S2 closed, which pumped charge into DIV and REF. Fix: the tail is reset to ground.
+- Slow S2 turn-off: S2's NOR turned off about 15 ps after S1 closed, so HOLD saw the start of the drain hump (+70 mV). Fix: the PHB PMOS sits next to the output, with a 2 um pull-down.
+- Half-size S1 dummy: it overcompensated, because the slow SAMPLE edge sends most of S1's charge to DIV. Fix: a one-finger dummy, about a sixth of S1.
+- Single top capacitor in the divider: the resistor string's own node capacitance gave DIV a memory into the next turn-on and a 1.3 to 4% ratio rise toward 12.5 GHz. Fix: each top unit is bridged by its own capacitor.
+- Transmission-gate S1, tried to keep C1 on the divider: its mid-range resistance lagged the hump by 0.25 V. Fix: reverted to the NMOS with a small C1.
+- NOR latch straight on the StrongARM outputs: it loaded them by its state, so decisions near the threshold turned against the one before. Fix: output inverters before a NAND set-reset latch, which holds through reset because both inverters sit high then.
+- Early S2 copy after STROBE falls: it carried the comparator's kickback into the next decision. Fix: S2 waits for a delayed copy of STROBE's fall.
+- Slow decision: a three-stage strobe buffer and a small latch took 0.9 ns at tt. Fix: a one-stage buffer and a wider input pair.
