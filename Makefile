@@ -1,22 +1,37 @@
 # ravtrim build and sign-off
 
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/installed
+PACKAGES := numpy scipy matplotlib pytest
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit signoff trim sweep review sizing tables clean
+# Put the project environment first, so that the benches' python3 is its own
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all test unit signoff trim sweep review search sizing tables clean
 
 all: test
+
+# Python environment with the packages that the project imports
+$(STAMP): pyproject.toml
+	@echo "making the Python environment in $(VENV)"
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q $(PACKAGES)
+	@touch $@
 
 # Python tests, then every sign-off configuration whole
 test: unit signoff
 
-unit:
+unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: $(STAMP)
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
@@ -24,26 +39,28 @@ signoff:
 	done
 
 # trim procedure at one corner on the transistors
-trim:
+trim: $(STAMP)
 	$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER)
 
 # exhaustive schematic sweep: 16 codes, three corners, VDD in five steps
-sweep:
+sweep: $(STAMP)
+	@mkdir -p build
 	@set -e; for corner in tt ss ff; do \
 	  $(SIGNOFF) sim signoff/ravtrim.toml sweep --corner $$corner --at vdd=0.3,0.54,0.78,1.02,1.26 | tee build/sweep.$$corner.log; \
 	done
 
 # design-review benches, once each at typical
-review:
+review: $(STAMP)
+	@mkdir -p build
 	@set -e; for bench in network stack_qv sampler_timing strobe_phase threshold strongarm_hold parked; do \
 	  $(SIGNOFF) sim signoff/ravtrim.toml $$bench --corner tt | tee build/review.$$bench.log; \
 	done
 
 # kit tables and stage sizing
-tables:
+tables: $(STAMP)
 	$(PYTHON) -m ravtrim.tables
 
-sizing:
+sizing: $(STAMP)
 	$(PYTHON) -m ravtrim.sizing
 
 clean:

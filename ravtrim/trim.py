@@ -9,8 +9,9 @@ import numpy as np
 LOWEST_CODE = 0
 HIGHEST_CODE = 15
 RESET_CODE = 8
-NO_TRIP = HIGHEST_CODE + 1
-CALL_LIMIT = 7
+PROBES = (8, 5, 11, 2, 14, 0)
+CALL_LIMIT = 8
+NO_MARGIN = "no code reaches ZVS with margin"
 
 
 class TrimError(ValueError):
@@ -19,10 +20,11 @@ class TrimError(ValueError):
 
 @dataclass
 class TrimResult:
-    code: int
-    edge: int
+    code: int | None
     untrimmed_flag: bool
     readings: dict = field(default_factory=dict)
+    window: tuple | None = None
+    candidates: list = field(default_factory=list)
     calls: int = 0
     note: str = ""
 
@@ -43,7 +45,7 @@ def _current(code, value):
         raise TrimError(f"code {code}: supply current is {value}")
 
     # A current of zero or below means a dead supply or the source's own sign
-    # convention, and either would turn the tie-break the wrong way.
+    # convention, and either would turn the choice of code the wrong way.
     if value <= 0.0:
         raise TrimError(f"code {code}: supply current {value!r} A is not positive")
     return value
@@ -52,72 +54,108 @@ def _current(code, value):
 def _unpack(code, reading):
     if reading is None:
         raise TrimError(f"code {code}: measurement is missing (None)")
+    if isinstance(reading, (tuple, list)):
+        if len(reading) != 2:
+            raise TrimError(f"code {code}: measurement {reading!r} is not (flag, supply_current)")
+        return reading
     if hasattr(reading, "flag") or hasattr(reading, "supply_current"):
+        # Refuse a run made at another code, such as a stale folder
+        returned = getattr(reading, "code", code)
+        if returned != code:
+            raise TrimError(f"code {code}: measurement is of code {returned!r}")
         try:
             return reading.flag, reading.supply_current
         except AttributeError as error:
             raise TrimError(f"code {code}: measurement lacks a field ({error})") from None
-    if isinstance(reading, (tuple, list)) and len(reading) == 2:
-        return reading
     raise TrimError(f"code {code}: measurement {reading!r} is not (flag, supply_current)")
 
 
-def _check_monotonic(readings):
-    low_codes = [code for code, (flag, _) in readings.items() if not flag]
-    high_codes = [code for code, (flag, _) in readings.items() if flag]
-    if low_codes and high_codes and min(high_codes) < max(low_codes):
-        raise TrimError(
-            f"flag is not monotonic: high at code {min(high_codes)} "
-            f"but low at code {max(low_codes)}"
-        )
+def _check_contiguous(values):
+    low_codes = [code for code, (flag, _) in values.items() if not flag]
+    if not low_codes:
+        return
+    bottom, top = min(low_codes), max(low_codes)
+    between = sorted(code for code, (flag, _) in values.items() if flag and bottom < code < top)
+    if between:
+        raise TrimError(f"low codes are not contiguous: code {between[0]} reads high "
+                        f"between low codes {bottom} and {top}")
+
+
+class Readings:
+    """Flag and supply current by code, at most CALL_LIMIT calls of measure"""
+
+    def __init__(self, measure):
+        self.measure = measure
+        self.values = {}
+
+    @property
+    def calls(self):
+        return len(self.values)
+
+    def read(self, code):
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral) \
+                or not LOWEST_CODE <= code <= HIGHEST_CODE:
+            raise TrimError(f"code {code!r} is not a whole number from {LOWEST_CODE} to {HIGHEST_CODE}")
+        code = int(code)
+        if code in self.values:
+            return self.values[code]
+        if self.calls >= CALL_LIMIT:
+            raise TrimError(f"code {code}: the {CALL_LIMIT} measurements are spent")
+        flag, current = _unpack(code, self.measure(code))
+        self.values[code] = (_flag(code, flag), _current(code, current))
+        _check_contiguous(self.values)
+        return self.values[code]
+
+    def flag_if_affordable(self, code):
+        # Return None for a code that is neither read nor affordable
+        if code in self.values or self.calls < CALL_LIMIT:
+            return self.read(code)[0]
+        return None
 
 
 def run_trim(measure):
     """Return the trim code found with measure(code) -> (flag, supply_current)"""
-    readings = {}
+    readings = Readings(measure)
 
-    def read(code):
-        if not LOWEST_CODE <= code <= HIGHEST_CODE:
-            raise TrimError(f"code {code} is outside {LOWEST_CODE} to {HIGHEST_CODE}")
-        if code in readings:
-            return readings[code]
-        if len(readings) >= CALL_LIMIT:
-            raise TrimError(f"more than {CALL_LIMIT} measurements needed")
-        flag, current = _unpack(code, measure(code))
-        readings[code] = (_flag(code, flag), _current(code, current))
-        _check_monotonic(readings)
-        return readings[code]
+    def result(code, window=None, candidates=(), note=""):
+        return TrimResult(code, readings.values[RESET_CODE][0], dict(readings.values), window,
+                          list(candidates), readings.calls, note)
 
-    # Bisect for the edge
-    # An edge of 16 stands for no trip. Probes that all read high need a fifth
-    # at code 0, while probes that all read low have reached code 15 by the fourth.
-    low, high = LOWEST_CODE, NO_TRIP
-    while low < high:
-        probe = (low + high) // 2
-        flag, _ = read(probe)
-        if flag:
-            high = probe
-        else:
-            low = probe + 1
-    edge = low
-    untrimmed_flag = readings[RESET_CODE][0]
+    # probe for a low code
+    first = None
+    for code in PROBES:
+        if not readings.read(code)[0]:
+            first = code
+            break
+    if first is None:
+        probes = ", ".join(str(code) for code in PROBES)
+        return result(None, note=f"{NO_MARGIN}: FLAG reads high at every probe ({probes})")
 
-    # Handle the ends of the bank
-    if edge == LOWEST_CODE:
-        return TrimResult(LOWEST_CODE, edge, untrimmed_flag, readings, len(readings),
-                          f"flag is high at every code, so code {LOWEST_CODE} is returned")
-    if edge == NO_TRIP:
-        return TrimResult(HIGHEST_CODE, edge, untrimmed_flag, readings, len(readings),
-                          f"no code trips the flag, so code {HIGHEST_CODE} is returned")
+    # walk up to the top of the window
+    # The walk upward is never cut short: the probes ahead of the first low one
+    # leave enough calls to reach a high code or code 15 from any of them.
+    top = first
+    while top < HIGHEST_CODE and readings.flag_if_affordable(top + 1) is False:
+        top += 1
 
-    # Read the two codes below the edge
-    # The search has always read edge - 1 low, so a candidate that reads high
-    # fails the monotonic check inside read().
-    candidates = [code for code in (edge - 1, edge - 2) if code >= LOWEST_CODE]
-    for code in candidates:
-        read(code)
+    # walk down with the calls left
+    # A window too wide for the calls left keeps its lowest codes unread. The
+    # supply current of this stage falls with code, so the codes left out are
+    # the ones expected to draw the most.
+    bottom = first
+    while bottom > LOWEST_CODE and readings.flag_if_affordable(bottom - 1) is False:
+        bottom -= 1
+    note = ""
+    if bottom > LOWEST_CODE and bottom - 1 not in readings.values:
+        note = f"codes below {bottom} were not read because the {CALL_LIMIT} measurements were spent"
 
-    # Break the tie on supply current
-    # An exact tie goes to the higher code because it sits nearer ZVS.
-    code = min(candidates, key=lambda candidate: (readings[candidate][1], -candidate))
-    return TrimResult(code, edge, untrimmed_flag, readings, len(readings))
+    # keep low codes whose upper neighbour reads low
+    candidates = list(range(bottom, top))
+    if not candidates:
+        above = "code 15 has no code above it" if top == HIGHEST_CODE else f"code {top + 1} reads high"
+        note = f"{NO_MARGIN}: FLAG reads low at code {top} alone and {above}"
+        return result(None, (bottom, top), candidates, note)
+
+    # take the least supply current, an exact tie to the lower code
+    code = min(candidates, key=lambda candidate: (readings.values[candidate][1], candidate))
+    return result(code, (bottom, top), candidates, note)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from ravtrim import trim, whole
 
+NO_CODE = -1
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -13,7 +15,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vbias = float(os.environ["SIGNOFF_VBIAS"])
-    print(f"trim at corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP')} C", flush=True)
+    print(f"trim at corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP')} C",
+          flush=True)
     runs = {}
 
     # measure one code on the transistors
@@ -21,25 +24,43 @@ def main():
         result = whole.run_code(folder / f"code{code:02d}", code, vdd, vbias, header, netlist)
         runs[code] = result
         print(f"code {code}: flag {result.flag}, supply current {result.supply_current_ma:.3f} mA, "
-              f"drain at turn-on {result.von_pct:.2f} % of VDD", flush=True)
-        return result.flag, result.supply_current
+              f"drain at turn-on {result.von_pct:.2f} % of VDD, switch node {result.vsw_on_pct:.2f} % of VDD",
+              flush=True)
+        return result
 
-    # search, then reuse the chosen code's run as the final one
+    # search the flag window
     found = trim.run_trim(measure)
+    print(f"trim read codes {list(found.readings)} in {found.calls} transients")
+    if found.window:
+        print(f"low codes read: {found.window[0]} to {found.window[1]}, compared: {found.candidates}")
     if found.note:
         print(f"trim note: {found.note}")
-    final = runs[found.code]
     untrimmed = runs[trim.RESET_CODE]
-    print(f"trim returned code {found.code} after {found.calls} transients (flag edge {found.edge})")
+
+    # pick the run that the figures come from
+    # With no qualifying code the part keeps its reset code, so the figures come
+    # from the reset-code run and code -1 marks that nothing was returned.
+    if found.code is None:
+        final = untrimmed
+        code = NO_CODE
+        print(f"NO CODE QUALIFIES: {trim.NO_MARGIN}. Code {NO_CODE} is printed, and the figures below come from "
+              f"the reset code {trim.RESET_CODE}, which the part keeps.")
+    else:
+        final = runs[found.code]
+        code = found.code
+        print(f"trim returned code {code}; the figures below come from its run")
 
     # figures of the final run
-    print(f"code = {found.code}")
+    print(f"code = {code}")
+    print(f"final_run_code = {final.code}")
     print(f"trim_calls = {found.calls}")
     print(f"pout_dbm = {final.pout_dbm:.6g}")
     print(f"pae_pct = {final.pae_pct:.6g}")
     print(f"ptot_mw = {final.ptot_mw:.6g}")
     print(f"von_pct = {final.von_pct:.6g}")
+    print(f"vsw_on_pct = {final.vsw_on_pct:.6g}")
     print(f"von_untrimmed_pct = {untrimmed.von_pct:.6g}")
+    print(f"vsw_on_untrimmed_pct = {untrimmed.vsw_on_pct:.6g}")
     print(f"vds_switch_v = {final.vds_switch_v:.6g}")
     print(f"vds_cascode_v = {final.vds_cascode_v:.6g}")
     print(f"vds_trim_v = {final.vds_trim_v:.6g}")

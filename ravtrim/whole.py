@@ -43,6 +43,7 @@ class Figures:
     ptot_mw: float
     pae_pct: float
     von_pct: float
+    vsw_on_pct: float
     flag: int
     vds_switch_v: float
     vds_cascode_v: float
@@ -97,8 +98,13 @@ def figures(folder, vdd, vbias, code):
     supplies = [pfeed, pvdd, pvbias]
     pae = measure.pae_percent(pout, pin, supplies)
 
-    # drain at turn-on and device stress
+    # drain and switch node at turn-on
+    # The switch node is printed beside the drain because a drain at zero can
+    # still hide a hard turn-on of the switch under the cascode.
     von = measure.turn_on_percent(time, wave["drain"], wave["gate"], threshold, vdd, CARRIER, STEADY_CYCLES)
+    vsw_on = measure.turn_on_percent(time, wave["mid"], wave["gate"], threshold, vdd, CARRIER, STEADY_CYCLES)
+
+    # device stress
     zero = np.zeros_like(time)
     vds_switch = measure.peak_difference(time, wave["mid"], zero)
     vds_cascode = measure.peak_difference(time, wave["drain"], wave["mid"])
@@ -109,7 +115,7 @@ def figures(folder, vdd, vbias, code):
     current = sum(supplies) / vdd
     return Figures(code=code, pout_mw=pout * 1e3, pout_dbm=10 * math.log10(pout * 1e3), pin_mw=pin * 1e3,
                    pfeed_mw=pfeed * 1e3, pvdd_mw=pvdd * 1e3, pvbias_mw=pvbias * 1e3,
-                   ptot_mw=sum(supplies) * 1e3, pae_pct=pae, von_pct=von, flag=flag,
+                   ptot_mw=sum(supplies) * 1e3, pae_pct=pae, von_pct=von, vsw_on_pct=vsw_on, flag=flag,
                    vds_switch_v=vds_switch, vds_cascode_v=vds_cascode, vds_trim_v=vds_trim, h2_dbc=h2,
                    supply_current=current, switch_vth_mv=threshold * 1e3)
 
@@ -169,8 +175,8 @@ def main():
     vdd = _supply_level(folder, "vdd")
     vbias = _supply_level(folder, "vbias")
     result = figures(folder, vdd, vbias, code=8)
-    for name in ("pout_dbm", "pae_pct", "ptot_mw", "von_pct", "flag", "vds_switch_v", "vds_cascode_v",
-                 "vds_trim_v", "h2_dbc", "switch_vth_mv"):
+    for name in ("pout_dbm", "pae_pct", "ptot_mw", "von_pct", "vsw_on_pct", "flag", "vds_switch_v",
+                 "vds_cascode_v", "vds_trim_v", "h2_dbc", "switch_vth_mv"):
         print(f"{name} = {getattr(result, name):.6g}")
     print(f"supply_current_ma = {result.supply_current_ma:.6g}")
 
