@@ -65,3 +65,7 @@ sizing: $(STAMP)
 
 clean:
 	rm -rf build
+
+# stage operating-point search on transistors, recorded in doc/records.rst
+search: $(STAMP)
+	$(PYTHON) -m ravtrim.search --count $(or $(COUNT),60) --workers $(or $(WORKERS),5)

@@ -16,14 +16,21 @@ RFEED feed drain 60
 RCAS casgs casg 1k
 XCAS casg 0 cap_cmim w=80u l=80u
 
-* add the sampler loads
-XLPHB phb 0 cparasitic c=3f
-XLS sample 0 cparasitic c=15f
+* load SAMPLE and VIN_LAST with the sampler, its divider, reference and comparator
+* The sense takes a supply of its own, so the driver's power excludes it.
+VDDS vdds 0 {vdd}
+VSTB stbs 0 pulse(0 {vdd} 1.13n 30p 30p 1.57n 3.2n)
+RSTB stbs stb 50
+XDIV drain div 0 zvs_divider
+XREF vdds ref 0 zvs_ref
+XSAM div ref sample vin_last stb holdp holdn vdds 0 zvs_sampler
+XCMP holdp holdn stb flag vdds 0 strongarm
+CFLAG flag 0 10f
 
 * copy the switch for its threshold, keeping it equal to XSW in pa_stage
 VTD vtd 0 0.1
 VTG vtg 0 0
-XVT vtd vtg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
+XVT vtd vtg 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 
 .options method=gear reltol=1e-4
 .save v(gate) v(clk) v(clks) v(vdd) v(vtg) i(vtd) i(vdd) i(vfeed)
@@ -32,7 +39,7 @@ XVT vtd vtg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
 * find the switch threshold at 100 nA x W/L and VDS = 0.1 V
 dc VTG 0 1 1m
 let idrain = -i(vtd)
-meas dc vth find v(vtg) when idrain=295.4u > meas.log
+meas dc vth find v(vtg) when idrain=147.7u > meas.log
 set vthv = "$&vth"
 
 tran 0.5p 13.4n 0 0.5p

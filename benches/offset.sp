@@ -1,40 +1,42 @@
 ZVS comparator offset, StrongARM with its sampler and reference
 
-* carrier timing: SAMPLE falls at k*tper, PHB leads it by 50 ps
-.param tper=400p t0=1n lead=50p
-.param tsam={t0-12.5p} tphb={t0-lead-12.5p}
+* Time the carrier, SAMPLE falling at t0 + k*tper and VIN_LAST one driver_last
+* delay ahead of it
+.param tper=400p t0=1n lead=30p
+.param tsam={t0-12.5p} tlast={t0-lead-12.5p}
 
-* supply
+* Supply
 VDD vdd 0 {vdd}
 
-* slow ramp on DRAIN, so DIV sweeps 12 mV either side of REF in 90 ns
-VDRN drv 0 pwl(0 {vdd/10-0.048} 5n {vdd/10-0.048} 95n {vdd/10+0.048})
+* Ramp DRAIN slowly, so that DIV sweeps 30 mV either side of REF in 90 ns
+VDRN drv 0 pwl(0 {vdd/10-0.12} 5n {vdd/10-0.12} 95n {vdd/10+0.12})
 RDRN drv drain 5
 XDIV drain div 0 zvs_divider
 XREF vdd ref 0 zvs_ref
-XSAM div ref sample phb strobe holdp holdn vdd 0 zvs_sampler
+XSAM div ref sample vin_last strobe holdp holdn vdd 0 zvs_sampler
 XSA holdp holdn strobe flag vdd 0 strongarm
 CFL flag 0 10f
 
-* clocks
+* Clock the sampler and the StrongARM
 VSAM sample0 0 pulse({vdd} 0 {tsam} 25p 25p {tper/2-25p} {tper})
 RSAM sample0 sample 200
-VPHB phb0 0 pulse({vdd} 0 {tphb} 25p 25p {tper/2-25p} {tper})
-RPHB phb0 phb 200
+VLAST vin_last0 0 pulse({vdd} 0 {tlast} 25p 25p {tper/2-25p} {tper})
+RLAST vin_last0 vin_last 200
 VSTB strobe0 0 pulse(0 {vdd} 1.13n 30p 30p 1.57n 3.2n)
 RSTB strobe0 strobe 50
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
-* power-up state of the hold capacitors
+* Start the hold capacitors empty, as at power-up
 .ic v(holdp)=0 v(holdn)=0
 
 .control
 save div ref flag
 tran 1p 98n
 
-* FLAG toggles a few hundred ps after the strobe that decides; DIV and REF are
-* averaged over the strobe period before that strobe
+* Average DIV and REF over the strobe period before the deciding strobe
+* FLAG rises under 1 ns after the strobe that decides, so the window ends 0.5 ns
+* before the rise and reaches back one strobe period.
 meas tran t_toggle when v(flag)=0.6 rise=last
 let t_end = t_toggle - 0.5n
 let t_start = t_end - 3.2n

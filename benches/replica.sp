@@ -16,14 +16,19 @@ RFEED feed drain 60
 RCAS casgs casg 1k
 XCAS casg 0 cap_cmim w=80u l=80u
 
-* add the sampler loads
-XLPHB phb 0 cparasitic c=3f
-XLS sample 0 cparasitic c=15f
+* load SAMPLE and VIN_LAST with the sampler, its divider, reference and comparator
+VSTB stbs 0 pulse(0 {vdd} 1.13n 30p 30p 1.57n 3.2n)
+RSTB stbs stb 50
+XDIV drain div 0 zvs_divider
+XREF vdd ref 0 zvs_ref
+XSAM div ref sample vin_last stb holdp holdn vdd 0 zvs_sampler
+XCMP holdp holdn stb flag vdd 0 strongarm
+CFLAG flag 0 10f
 
 * copy the switch for its threshold, keeping it equal to XSW in pa_stage
 VTD vtd 0 0.1
 VTG vtg 0 0
-XVT vtd vtg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
+XVT vtd vtg 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 
 .options method=gear reltol=1e-4
 .save v(gate) v(sample) v(vdd) v(vtg) i(vtd)
@@ -32,7 +37,7 @@ XVT vtd vtg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
 * find the switch threshold at 100 nA x W/L and VDS = 0.1 V
 dc VTG 0 1 1m
 let idrain = -i(vtd)
-meas dc vth find v(vtg) when idrain=295.4u > meas.log
+meas dc vth find v(vtg) when idrain=147.7u > meas.log
 let switch_vth_mv = vth*1000
 print switch_vth_mv
 set vthv = "$&vth"
@@ -58,5 +63,12 @@ let skew_ps = on_sum/10*1e12
 let skew_abs_ps = abs(skew_ps)
 let skew_off_ps = off_sum/10*1e12
 print skew_ps skew_abs_ps skew_off_ps
+
+* read how far SAMPLE swings over the same cycles
+meas tran sample_top max v(sample) from=4.6n to=8.6n
+meas tran sample_bottom min v(sample) from=4.6n to=8.6n
+let sample_high_pct = 100*sample_top/v(vdd)[0]
+let sample_low_pct = 100*abs(sample_bottom)/v(vdd)[0]
+print sample_high_pct sample_low_pct
 .endc
 .end

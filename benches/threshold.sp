@@ -25,7 +25,7 @@ CFLAG flag 0 10f
 * copy of the switch for its threshold
 VTHG thg 0 0
 VTHD thd 0 0.1
-XTH thd thg 0 0 sg13_lv_nmos w=384u l=0.13u ng=96
+XTH thd thg 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(xdut.tg0)=0 v(xdut.tg1)=0 v(xdut.tg2)=0 v(xdut.tg3)={vbias} v(flag)=0

@@ -10,8 +10,11 @@ XMN2 PH PHB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 XMP2 PH PHB VDD VDD sg13_lv_pmos w=33.6u l=0.13u ng=8
 
 * predriver, fanout about 2.3 into driver_last
-XMN3 VIN_LAST PH VSS VSS sg13_lv_nmos w=56u l=0.13u ng=14
-XMP3 VIN_LAST PH VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16
+* Halved with driver_last and the switch, then skewed pmos-heavy so that
+* GATE falls earlier and its duty at the switch threshold sits near the 50.3%
+* of the stage search's chosen point (50.4% at tt, driver bench).
+XMN3 VIN_LAST PH VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XMP3 VIN_LAST PH VDD VDD sg13_lv_pmos w=42u l=0.13u ng=10
 
 * wire loads
 XWV VIN_LAST VSS cparasitic c=10f

@@ -20,6 +20,6 @@ Xbank DRAIN tg0 tg1 tg2 tg3 VDD VSS trim_bank
 * ZVS sense
 Xdivider DRAIN div VSS zvs_divider
 Xreference VDD ref VSS zvs_ref
-Xsampler div ref sample phb STROBE holdp holdn VDD VSS zvs_sampler
+Xsampler div ref sample vin_last STROBE holdp holdn VDD VSS zvs_sampler
 Xcomparator holdp holdn STROBE FLAG VDD VSS strongarm
 .ends

@@ -1,9 +1,9 @@
 * ZVS reference, VDD/40
 .subckt zvs_ref VDD REF VSS
 
-* top string, thirteen units in series
-* Unit resistors (0.5 x 16 um) keep the ratio at 1/40 over sheet and contact spread:
-* thirteen in series over three in parallel.
+* Divide by 40 with thirteen units over three
+* Thirteen units in series over three in parallel give exactly 1/40 from one unit
+* (rppd 0.5 x 16 um), whatever the sheet and contact spread. The string draws 11 uA.
 XRT1 VDD t1 VSS rppd w=0.5u l=16u b=0
 XRT2 t1 t2 VSS rppd w=0.5u l=16u b=0
 XRT3 t2 t3 VSS rppd w=0.5u l=16u b=0
@@ -17,20 +17,16 @@ XRT10 t9 t10 VSS rppd w=0.5u l=16u b=0
 XRT11 t10 t11 VSS rppd w=0.5u l=16u b=0
 XRT12 t11 t12 VSS rppd w=0.5u l=16u b=0
 XRT13 t12 tap VSS rppd w=0.5u l=16u b=0
-
-* bottom, three units in parallel
 XRB1 tap VSS VSS rppd w=0.5u l=16u b=0
 XRB2 tap VSS VSS rppd w=0.5u l=16u b=0
 XRB3 tap VSS VSS rppd w=0.5u l=16u b=0
 
-* series resistor
-* Brings the source resistance up to that of DIV (about 9 kohm) so that charge from the
-* sampler settles on REF as it does on DIV.
+* Match the source impedance of DIV
+* The series resistor brings REF to the 9.2 kohm of DIV and the capacitor to its
+* 166 fF, so that S1's charge and its recovery look the same on both paths.
 XRS tap REF VSS rppd w=0.5u l=12.5u b=0
-
-* decoupling, matched to the capacitance at DIV
 XCR REF VSS cap_cmim w=9.32u l=9.32u
 
-* wire load
+* Add wire load
 XWR REF VSS cparasitic c=2f
 .ends

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ravtrim import measure, whole
+from ravtrim import measure, trim, whole
 
 WORKERS = 4
 
@@ -62,8 +62,12 @@ def _environment():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS"]))
 
 
-def strobe_phase(code=8):
-    """FLAG against the strobe's phase, stepped eight times across one carrier period"""
+def strobe_phase(code=1):
+    """FLAG against the strobe's phase, stepped eight times across one carrier period
+
+    Code 1 is the code that the procedure returns at tt (trim bench), with code 2
+    reading low above it, so the drain at turn-on sits close to the trip.
+    """
     folder, header, netlist, vdd, vbias = _environment()
     delays = [1.0 + 0.05 * step for step in range(8)]
 
@@ -103,12 +107,24 @@ def sweep():
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(one, codes))
-    print("code  pout_dbm  pae_pct  von_pct  flag")
+    print("code  pout_dbm  pae_pct  von_pct  vsw_on_pct  flag")
     for result in results:
-        print(f"{result.code:4d}  {result.pout_dbm:8.3f}  {result.pae_pct:7.2f}  {result.von_pct:7.2f}  {result.flag:4d}")
-    edge = next((result.code for result in results if result.flag), 16)
+        print(f"{result.code:4d}  {result.pout_dbm:8.3f}  {result.pae_pct:7.2f}  {result.von_pct:7.2f}  "
+              f"{result.vsw_on_pct:10.2f}  {result.flag:4d}")
+
+    # mark the FLAG-low window and the procedure's code on the same sweep
+    flags = {result.code: result for result in results}
+    low = [code for code in codes if not flags[code].flag]
+    try:
+        code = trim.run_trim(lambda code: flags[code]).code
+    except trim.TrimError as error:
+        print(f"the procedure stops on this sweep: {error}")
+        code = None
     best = max(results, key=lambda result: result.pae_pct)
-    print(f"flag_edge = {edge}")
+    print(f"flag_low_codes = {len(low)}")
+    print(f"window_bottom = {min(low) if low else -1}")
+    print(f"window_top = {max(low) if low else -1}")
+    print(f"procedure_code = {code if code is not None else -1}")
     print(f"best_pae_code = {best.code}")
     print(f"best_pae_pct = {best.pae_pct:.6g}")
 

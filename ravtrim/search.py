@@ -1,0 +1,1260 @@
+"""Stage operating-point search on transistors"""
+
+import argparse
+import csv
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from ravtrim import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "search"
+BENCH = ROOT / "benches" / "search_stage.sp"
+RECORDS = ROOT / "doc" / "records.rst"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+CARRIER = 2.5e9
+PERIOD = 1.0 / CARRIER
+LOAD_OHMS = 50.0
+STEADY_CYCLES = 10
+QUALITY = 15.0
+OMEGA = 2.0 * math.pi * CARRIER
+FINGER_UM = 4.0
+THRESHOLD_CURRENT = 100e-9 * FINGER_UM / 0.13
+CASCODE_FINGER_UM = 6.0
+UNIT_FF = 29.8
+UNIT_SWITCH_UM = 5.4
+SWITCH_RATED_V = 1.32
+SWITCH_AIM_V = 1.25
+CASCODE_RATED_V = 3.6
+TRIM_RATED_V = 3.6
+VON_LIMIT_PCT = 10.0
+DUTY_RANGE = (0.46, 0.54)
+TRIPS_PCT = (7.0, 9.0, 11.0)
+CODES = range(16)
+
+# corner name: MOS, passive and diode sections, VDD, VBIAS, temperature
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 1.2, 3.3, 27.0),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", 1.14, 3.14, 85.0),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", 1.26, 3.47, -20.0),
+}
+STRESS_VDD = 1.26
+STRESS_TEMPS = (-20.0, 85.0)
+
+MARK_START = ".. search table start"
+MARK_END = ".. search table end"
+
+
+@dataclass(frozen=True)
+class Point:
+    switch_um: float = 384.0
+    cascode_um: float = 576.0
+    drop_um: float = 40.0
+    feed_um: float = 137.0
+    replica_um: float = 8.0
+    duty: float = 0.55
+    load_ohms: float = 50.0
+    excess_ohms: float = 30.0
+    tank_q: float = 0.8
+    feed_nh: float = 2.5
+    fixed_ff: float = 0.0
+    lsb_ff: float = 25.0
+
+    def key(self):
+        return tuple(round(value, 4) for value in asdict(self).values())
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    vdd: float
+    vbias: float
+    temp: float
+    code: int
+
+
+def spice_init(folder):
+    """Load the kit's compiled models and keep ngspice on one thread"""
+    osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def nominal(corner, code):
+    *_, vdd, vbias, temp = CORNERS[corner]
+    return Condition(corner, vdd, vbias, temp, code)
+
+
+def stress(corner, temp, code):
+    vbias = CORNERS[corner][6]
+    return Condition(corner, STRESS_VDD, vbias, temp, code)
+
+
+# kit header
+
+def header(condition):
+    mos, res, cap, hbt, dio, *_ = CORNERS[condition.corner]
+    lines = [
+        f"* run at {condition.corner}, {condition.vdd} V, {condition.temp} C",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e12",
+        f".temp {condition.temp:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# resized copies of the leaf cells
+
+def resize(text, changes):
+    """Rewrite w=, l=, ng= on named instance lines; a change of None drops the line"""
+    lines = []
+    for line in text.split("\n"):
+        name = line.split()[0].upper() if line.strip() else ""
+        if name in changes:
+            change = changes[name]
+            if change is None:
+                continue
+            for parameter, value in change.items():
+                line, count = re.subn(rf"\b{parameter}=\S+", f"{parameter}={value}", line)
+                if count != 1:
+                    raise ValueError(f"{name}: no {parameter}= on its line")
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def cap_side_um(capacitance_ff):
+    # solve 1.5 fF/um^2 area and 0.04 fF/um edge for a square plate
+    area, edge = 1.5, 0.04
+    side = (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance_ff)) / (2 * area)
+    return round(side, 2)
+
+
+def fingers(width_um, finger_um):
+    return max(1, round(width_um / finger_um))
+
+
+def stage_changes(point):
+    switch_ng = fingers(point.switch_um, FINGER_UM)
+    cascode_ng = fingers(point.cascode_um, CASCODE_FINGER_UM)
+    changes = {
+        "XSW": {"w": f"{switch_ng * FINGER_UM:g}u", "ng": switch_ng},
+        "XCAS": {"w": f"{cascode_ng * CASCODE_FINGER_UM:g}u", "ng": cascode_ng},
+    }
+    if point.fixed_ff > 0:
+        side = cap_side_um(point.fixed_ff)
+        changes["XCSH"] = {"w": f"{side:g}u", "l": f"{side:g}u"}
+    else:
+        changes["XCSH"] = None
+    return changes
+
+
+def bias_changes(point):
+    replica_ng = fingers(point.replica_um, 4.0)
+    return {"XRT": {"l": f"{point.feed_um:g}u"}, "XRD": {"l": f"{point.drop_um:g}u"},
+            "XMR": {"w": f"{point.replica_um:g}u", "ng": replica_ng}}
+
+
+def bank_changes(text, point):
+    side = cap_side_um(point.lsb_ff)
+    unit_switch = UNIT_SWITCH_UM * point.lsb_ff / UNIT_FF
+    changes = {}
+    for line in text.split("\n"):
+        name = line.split()[0].upper() if line.strip() else ""
+        if re.fullmatch(r"XC\d[A-H]?", name):
+            changes[name] = {"w": f"{side:g}u", "l": f"{side:g}u"}
+    for bit in range(4):
+        width = unit_switch * 2**bit
+        ng = max(1, round(width / 5.4))
+        changes[f"XS{bit}"] = {"w": f"{width:.2f}u", "ng": ng}
+    return changes
+
+
+def driver_changes(point):
+    scale = point.switch_um / 384.0
+    return {
+        "XMN": {"w": f"{fingers(80 * scale, 4) * 4:g}u", "ng": fingers(80 * scale, 4)},
+        "XMP": {"w": f"{fingers(200 * scale, 4) * 4:g}u", "ng": fingers(200 * scale, 4)},
+    }
+
+
+def network_values(point):
+    """Feed, tank and L-section values for the point's load, excess reactance and tank Q"""
+    resistance = point.load_ohms
+    tank_inductive = point.tank_q * resistance + point.excess_ohms
+    tank_capacitive = point.tank_q * resistance
+    values = {"lfeed": point.feed_nh * 1e-9}
+
+    # Step 50 ohm up with a shunt C at the drain side, or down with the series L
+    # merged into the tank and a shunt C at the load side.
+    if resistance >= LOAD_OHMS:
+        q = math.sqrt(resistance / LOAD_OHMS - 1.0)
+        values["lmatch"] = max(q * LOAD_OHMS, 1e-3) / OMEGA
+        values["cmatch"] = 1.0 / (OMEGA * resistance / q) if q > 1e-3 else 1e-18
+        values["side"] = "drain"
+    else:
+        q = math.sqrt(LOAD_OHMS / resistance - 1.0)
+        tank_inductive += q * resistance
+        values["lmatch"] = 1e-3 / OMEGA
+        values["cmatch"] = 1.0 / (OMEGA * LOAD_OHMS / q)
+        values["side"] = "load"
+    values["ltank"] = tank_inductive / OMEGA
+    values["ctank"] = 1.0 / (OMEGA * tank_capacitive)
+    return values
+
+
+def network_text(point):
+    values = network_values(point)
+    lines = [
+        ".subckt network DRAIN FEED OUT VSS",
+        f"LFEED FEED feed_r {values['lfeed']:.5g}",
+        f"RFEED feed_r DRAIN {OMEGA * values['lfeed'] / QUALITY:.5g}",
+        f"LTANK DRAIN tank_a {values['ltank']:.5g}",
+        f"RTANKL tank_a tank_b {OMEGA * values['ltank'] / QUALITY:.5g}",
+        f"CTANK tank_b tank_c {values['ctank']:.5g}",
+        f"RTANKC tank_c match {1 / (OMEGA * values['ctank'] * QUALITY):.5g}",
+    ]
+    if values["side"] == "drain":
+        lines += [
+            f"CMATCH match match_c {values['cmatch']:.5g}",
+            f"RMATCHC match_c VSS {1 / (OMEGA * values['cmatch'] * QUALITY):.5g}",
+            f"LMATCH match match_l {values['lmatch']:.5g}",
+            f"RMATCHL match_l OUT {OMEGA * values['lmatch'] / QUALITY:.5g}",
+        ]
+    else:
+        lines += [
+            "RLINK match OUT 1m",
+            f"CMATCH OUT match_c {values['cmatch']:.5g}",
+            f"RMATCHC match_c VSS {1 / (OMEGA * values['cmatch'] * QUALITY):.5g}",
+        ]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(point):
+    circuits = ROOT / "circuits"
+    stage = resize((circuits / "pa_stage.spice").read_text(), stage_changes(point))
+    bias = resize((circuits / "cascode_bias.spice").read_text(), bias_changes(point))
+    bank_text = (circuits / "trim_bank.spice").read_text()
+    bank = resize(bank_text, bank_changes(bank_text, point))
+    last = resize((circuits / "driver_last.spice").read_text(), driver_changes(point))
+    return "\n".join([stage, bias, bank, last, network_text(point)])
+
+
+def deck_text(point, condition):
+    text = BENCH.read_text()
+    title, body = text.split("\n", 1)
+    source_ohms = 25.0 * 384.0 / point.switch_um
+    body, count = re.subn(
+        r"(?m)^\.param vdd=\S+ vbias=\S+ duty=\S+ edge=\S+ source_ohms=\S+$",
+        f".param vdd={condition.vdd} vbias={condition.vbias} duty={point.duty} edge=30p "
+        f"source_ohms={source_ohms:.4g}", body)
+    body, count_code = re.subn(r"(?m)^\.param code=\S+", f".param code={condition.code}", body)
+    if count != 1 or count_code != 1:
+        raise RuntimeError(f"{BENCH}: parameter lines not found")
+    return f"{title}\n{header(condition)}{cells_text(point)}\n{body}"
+
+
+# one transient
+
+VECTORS = ["v(out)", "v(drain)", "v(gate)", "v(xstage.mid)", "v(casg)", "i(vfeed)", "i(vvdd)", "i(vvbias)",
+           "v(xbank.p0)", "v(xbank.p1)", "v(xbank.p2)", "v(xbank.p3)"]
+NAMES = ["out", "drain", "gate", "mid", "casg", "i_feed", "i_vdd", "i_vbias", "p0", "p1", "p2", "p3"]
+
+_local = threading.local()
+_counter = iter(range(10**6))
+_lock = threading.Lock()
+
+
+def _folder():
+    if not hasattr(_local, "folder"):
+        with _lock:
+            _local.folder = BUILD / f"worker{next(_counter)}"
+        _local.folder.mkdir(parents=True, exist_ok=True)
+        spice_init(_local.folder)
+    return _local.folder
+
+
+def threshold(path):
+    table = measure.read_wrdata(path, ["i(vthd)"])
+    gate, current = table["time"], -table["i(vthd)"]
+    above = np.nonzero(current >= THRESHOLD_CURRENT)[0]
+    if above.size == 0 or above[0] == 0:
+        raise measure.MeasureError("switch threshold outside the sweep")
+    k = above[0]
+    fraction = (THRESHOLD_CURRENT - current[k - 1]) / (current[k] - current[k - 1])
+    return float(gate[k - 1] + fraction * (gate[k] - gate[k - 1]))
+
+
+def duty_at(time_axis, gate, level, cycles):
+    start = time_axis[-1] - cycles * PERIOD
+    crossing = np.nonzero((gate[:-1] < level) != (gate[1:] < level))[0]
+    instants = time_axis[crossing] + (level - gate[crossing]) / (gate[crossing + 1] - gate[crossing]) * (
+        time_axis[crossing + 1] - time_axis[crossing])
+    rising = gate[crossing + 1] >= level
+    on_times = [t for t, r in zip(instants, rising) if r and t >= start]
+    widths = []
+    for t in on_times:
+        falls = instants[(~rising) & (instants > t)]
+        if falls.size:
+            widths.append(falls[0] - t)
+    return float(np.mean(widths) / PERIOD) if widths else math.nan
+
+
+def figures(folder, point, condition, driver):
+    vdd = condition.vdd
+    vth = threshold(folder / "threshold.txt")
+    table = measure.read_wrdata(folder / "stage.txt", VECTORS)
+    t = table["time"]
+    wave = {name: table[vector] for name, vector in zip(NAMES, VECTORS)}
+    flat = np.full_like(t, vdd)
+
+    # power over whole steady cycles
+    pout = measure.load_power(t, wave["out"], LOAD_OHMS, CARRIER, STEADY_CYCLES)
+    pfeed = measure.average_power(t, flat, -wave["i_feed"], CARRIER, STEADY_CYCLES)
+    plast = measure.average_power(t, flat, -wave["i_vdd"], CARRIER, STEADY_CYCLES)
+    pbias = measure.average_power(t, np.full_like(t, condition.vbias), -wave["i_vbias"], CARRIER, STEADY_CYCLES)
+    pdriver = plast * (1.0 + driver["chain_ratio"])
+    pin = driver["pin_w"]
+    supplies = [pfeed, pdriver, pbias]
+    pae = measure.pae_percent(pout, pin, supplies)
+
+    # drain and switch node at turn-on
+    drain_on = measure.turn_on_voltages(t, wave["drain"], wave["gate"], vth, CARRIER, STEADY_CYCLES)
+    mid_on = measure.turn_on_voltages(t, wave["mid"], wave["gate"], vth, CARRIER, STEADY_CYCLES)
+
+    # stress from rest over the whole run
+    zero = np.zeros_like(t)
+    off_bits = [bit for bit in range(4) if not (condition.code >> bit) & 1]
+    plates = [measure.peak_difference(t, wave[f"p{bit}"], zero) for bit in off_bits]
+    start = t[-1] - STEADY_CYCLES * PERIOD
+    return {
+        "pout_dbm": 10 * math.log10(max(pout, 1e-12) * 1e3),
+        "pae_pct": pae,
+        "drain_eff_pct": 100 * pout / pfeed if pfeed > 0 else math.nan,
+        "pfeed_mw": pfeed * 1e3,
+        "pdriver_mw": pdriver * 1e3,
+        "pbias_mw": pbias * 1e3,
+        "ptot_mw": sum(supplies) * 1e3,
+        "current_ma": sum(supplies) / vdd * 1e3,
+        "von_signed_pct": 100 * float(np.max(drain_on)) / vdd,
+        "von_pct": 100 * float(np.max(np.abs(drain_on))) / vdd,
+        "mid_on_pct": 100 * float(np.max(np.abs(mid_on))) / vdd,
+        "duty_th": duty_at(t, wave["gate"], vth, STEADY_CYCLES),
+        "vth_mv": vth * 1e3,
+        "casg_v": float(np.mean(wave["casg"][t >= start])),
+        "vds_switch_v": measure.peak_difference(t, wave["mid"], zero),
+        "vds_cascode_v": measure.peak_difference(t, wave["drain"], wave["mid"]),
+        "vds_trim_v": max(plates) if plates else 0.0,
+    }
+
+
+def simulate(point, condition, driver):
+    folder = _folder()
+    for name in ("stage.txt", "threshold.txt"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "run.sp").write_text(deck_text(point, condition))
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - started
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    problems = [line.strip() for line in text.split("\n")
+                if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|fatal", line)]
+    row = {**asdict(point), **asdict(condition), "seconds": round(seconds, 1), "error": ""}
+    if done.returncode != 0 or problems:
+        row["error"] = (problems[:1] or [f"exit {done.returncode}"])[0][:80]
+        return row
+    try:
+        row.update(figures(folder, point, condition, driver))
+    except measure.MeasureError as error:
+        row["error"] = str(error)[:80]
+    return row
+
+
+# driver chain calibration
+
+CALIBRATION = """driver chain calibration
+{header}.include {circuits}/driver_chain.spice
+.include {circuits}/driver_last.spice
+.include {circuits}/timing_replica.spice
+.include {circuits}/pa_stage.spice
+.include {circuits}/cascode_bias.spice
+VDDC vddc 0 {vdd}
+VDDL vddl 0 {vdd}
+VFEED feed 0 {vdd}
+VVBIAS vbias 0 {vbias}
+VCLK clks 0 pulse(0 {vdd} 0.5n 30p 30p 170p 400p)
+RCLK clks clk 50
+XCHAIN clk phb ph vin_last vddc 0 driver_chain
+XLAST vin_last gate vddl 0 driver_last
+XREP ph sample vddc 0 timing_replica
+XLVL vin_last 0 cparasitic c=5f
+XLS sample 0 cparasitic c=60f
+Xstage drain gate casg 0 pa_stage
+Xbias vbias casg 0 cascode_bias
+RFEED feed drain 60
+.options method=gear reltol=1e-4
+.save v(clk) v(clks) i(vddc) i(vddl) v(vin_last) v(gate)
+.control
+set num_threads=1
+tran 1p 12n 0 1p
+wrdata calibration.txt v(clk) v(clks) i(vddc) i(vddl) v(vin_last) v(gate)
+.endc
+.end
+"""
+
+
+def calibrate(corner):
+    """Chain and replica power against driver_last's, and the clock input power"""
+    condition = nominal(corner, 8)
+    folder = BUILD / f"calibration_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / "run.sp").write_text(CALIBRATION.format(
+        header=header(condition), circuits=ROOT / "circuits", vdd=condition.vdd, vbias=condition.vbias))
+    with open(folder / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    names = ["v(clk)", "v(clks)", "i(vddc)", "i(vddl)", "v(vin_last)", "v(gate)"]
+    table = measure.read_wrdata(folder / "calibration.txt", names)
+    t = table["time"]
+    flat = np.full_like(t, condition.vdd)
+    chain = measure.average_power(t, flat, -table["i(vddc)"], CARRIER, STEADY_CYCLES)
+    last = measure.average_power(t, flat, -table["i(vddl)"], CARRIER, STEADY_CYCLES)
+    clock_current = (table["v(clks)"] - table["v(clk)"]) / 50.0
+    pin = measure.average_power(t, table["v(clk)"], clock_current, CARRIER, STEADY_CYCLES)
+    return {"corner": corner, "chain_mw": chain * 1e3, "last_mw": last * 1e3, "pin_w": pin,
+            "chain_ratio": chain / last}
+
+
+# stack current at the chosen bias
+
+STACK_DC = """stack current against drain voltage
+{header}{cells}
+VVBIAS vbias 0 {vbias}
+VGATE gate 0 {vdd}
+VDRAIN drain 0 0
+Xstage drain gate casg 0 pa_stage
+Xbias vbias casg 0 cascode_bias
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+dc VDRAIN 0 1.2 0.01
+wrdata stack.txt i(vdrain) v(xstage.mid) v(casg)
+.endc
+.end
+"""
+
+
+def stack_current(point, corner="tt"):
+    """Stack current with the switch fully on, at drain 0.3, 0.6 and 1.2 V, and the switch node there"""
+    condition = nominal(corner, 0)
+    folder = BUILD / f"stack_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / "run.sp").write_text(STACK_DC.format(header=header(condition), cells=cells_text(point),
+                                                   vbias=condition.vbias, vdd=condition.vdd))
+    with open(folder / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    table = measure.read_wrdata(folder / "stack.txt", ["i(vdrain)", "v(xstage.mid)", "v(casg)"])
+    drain, current = table["time"], -table["i(vdrain)"]
+    result = {"casg_v": float(table["v(casg)"][0])}
+    for level in (0.3, 0.6, 1.2):
+        result[f"current_{level:g}_ma"] = float(np.interp(level, drain, current)) * 1e3
+        result[f"mid_{level:g}_v"] = float(np.interp(level, drain, table["v(xstage.mid)"]))
+    return result
+
+
+# runs in a pool, logged as they finish
+
+class Log:
+    def __init__(self, path):
+        self.path = path
+        self.rows = []
+        self.lock = threading.Lock()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+
+    def add(self, step, row):
+        row = {"step": step, **row}
+        with self.lock:
+            self.rows.append(row)
+            with open(self.path, "w", newline="") as handle:
+                writer = csv.DictWriter(handle, fieldnames=_fields(self.rows), extrasaction="ignore")
+                writer.writeheader()
+                writer.writerows(self.rows)
+            count = len(self.rows)
+        print(f"[{count:4d}] {step:8s} {_summary(row)}", flush=True)
+        return row
+
+
+def _fields(rows):
+    fields = []
+    for row in rows:
+        fields += [key for key in row if key not in fields]
+    return fields
+
+
+def _summary(row):
+    text = (f"sw {row['switch_um']:.0f} cas {row['cascode_um']:.0f} rep {row['replica_um']:.0f} "
+            f"drop {row['drop_um']:.0f} "
+            f"D {row['duty']:.2f} R {row['load_ohms']:.0f} X {row['excess_ohms']:.0f} Q {row['tank_q']:.2f} "
+            f"Lf {row['feed_nh']:.1f} Cf {row['fixed_ff']:.0f} lsb {row['lsb_ff']:.0f} | {row['corner']} "
+            f"{row['vdd']:.2f} V {row['temp']:+.0f} C code {row['code']:2d} | ")
+    if row["error"]:
+        return text + "failed: " + row["error"]
+    return text + (f"{row['pout_dbm']:5.2f} dBm PAE {row['pae_pct']:5.1f}% von {row['von_signed_pct']:6.1f}% "
+                   f"mid {row['mid_on_pct']:5.1f}% | sw {row['vds_switch_v']:.3f} cas {row['vds_cascode_v']:.2f} "
+                   f"trim {row['vds_trim_v']:.2f} V")
+
+
+def _value(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def load_rows(path):
+    """Rows of an earlier points.csv by (point, condition), for --reuse"""
+    rows = {}
+    if not path.exists():
+        return rows
+    with open(path, newline="") as handle:
+        for raw in csv.DictReader(handle):
+            row = {key: _value(value) for key, value in raw.items() if key != "step"}
+            row["error"] = raw["error"]
+            row["corner"] = raw["corner"]
+            row["code"] = int(float(raw["code"]))
+            point = Point(**{name: row[name] for name in asdict(REFERENCE)})
+            condition = Condition(row["corner"], row["vdd"], row["vbias"], row["temp"], row["code"])
+            rows[(point.key(), condition)] = row
+    return rows
+
+
+class Runner:
+    def __init__(self, workers, log, drivers, budget, earlier=None):
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.log = log
+        self.drivers = drivers
+        self.budget = budget
+        self.used = 0
+        self.cache = {}
+        self.earlier = earlier or {}
+
+    def run(self, step, jobs):
+        """Simulate (point, condition) jobs; rows come back in job order"""
+        todo = []
+        for point, condition in jobs:
+            key = (point.key(), condition)
+            if key not in self.cache and key not in [k for k, _, _ in todo]:
+                todo.append((key, point, condition))
+        if self.used + len(todo) > self.budget:
+            todo = todo[: max(0, self.budget - self.used)]
+        self.used += len(todo)
+
+        def one(item):
+            key, point, condition = item
+            row = self.earlier.get(key) or simulate(point, condition, self.drivers[condition.corner])
+            self.cache[key] = self.log.add(step, row)
+
+        list(self.pool.map(one, todo))
+        return [self.cache.get((point.key(), condition)) for point, condition in jobs]
+
+
+def ok(row):
+    return row is not None and not row["error"]
+
+
+# trim procedure on a code sweep
+
+def procedure(sweep, trip_pct):
+    """Least supply current among FLAG-low codes whose upper neighbour is low, an exact tie to the lower code"""
+    low = {code for code, row in sweep.items() if ok(row) and row["von_signed_pct"] < trip_pct}
+    candidates = [code for code in sorted(low) if code + 1 in low]
+    if not candidates:
+        return None
+    return min(candidates, key=lambda code: (sweep[code]["current_ma"], code))
+
+
+def windows(flags):
+    """Runs of FLAG-low codes"""
+    runs, current = [], []
+    for code in CODES:
+        if flags.get(code) is False:
+            current.append(code)
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
+def trim_figures(sweep):
+    """Procedure, window and best-PAE code of one corner's full code sweep"""
+    good = {code: row for code, row in sweep.items() if ok(row)}
+    if len(good) < len(CODES):
+        return {"trim_ok": False, "window_ok": False, "code_ok": False, "note": "runs failed"}
+    best = max(CODES, key=lambda code: good[code]["pae_pct"])
+    result = {"best_code": best, "codes": {}, "windows": {}}
+
+    # The window must give a code under 10% of VDD for any trip from 7 to 11%,
+    # hold three codes, end below code 15 and, if V-shaped, start at code 0.
+    window_ok = code_ok = True
+    for trip in TRIPS_PCT:
+        flags = {code: good[code]["von_signed_pct"] >= trip for code in CODES}
+        code = procedure(good, trip)
+        runs = windows(flags)
+        result["codes"][trip] = code
+        result["windows"][trip] = runs
+        if code is None or good[code]["von_pct"] >= VON_LIMIT_PCT:
+            window_ok = False
+        if len(runs) != 1 or len(runs[0]) < 3 or not flags[15]:
+            window_ok = False
+        if flags[0] and runs and runs[0][0] != 0:
+            window_ok = False
+        if code is None or abs(code - best) > 1:
+            code_ok = False
+    monotonic = True
+    for trip in TRIPS_PCT:
+        flags = [good[code]["von_signed_pct"] >= trip for code in CODES]
+        if flags[0] or not flags[15] or any(a and not b for a, b in zip(flags, flags[1:])):
+            monotonic = False
+    result.update(trim_ok=window_ok and code_ok, window_ok=window_ok, code_ok=code_ok, monotonic=monotonic)
+    return result
+
+
+# search steps
+
+SWEEP_CODES = (0, 3, 6, 9, 12, 15)
+LEVELS = {
+    "switch_um": (192.0, 288.0, 384.0, 576.0),
+    "cascode_um": (288.0, 432.0, 576.0, 864.0),
+    "drop_um": (30.0, 33.0, 36.0, 39.0),
+    "duty": (0.42, 0.45, 0.48),
+    "load_ohms": (15.0, 25.0, 35.0, 50.0, 70.0),
+    "excess_ohms": (0.0, 40.0, 80.0, 120.0, 160.0),
+    "tank_q": (0.5, 0.8, 1.2),
+    "feed_nh": (2.5, 4.0, 6.0, 9.0),
+    "fixed_ff": (0.0, 0.0, 150.0, 300.0),
+}
+DROPS_UM = {8.0: (27.0, 30.0, 33.0, 36.0, 39.0, 42.0), 40.0: (34.0, 42.0, 50.0)}
+FIT_DROPS_UM = (42.0, 39.0, 36.0, 33.0, 30.0, 27.0, 24.0, 21.0, 18.0)
+SCREEN_SWITCH_V = 1.05
+SCREEN_CASCODE_V = 2.6
+FIT_SWITCH_V = 1.30
+FIT_CASCODE_V = 3.5
+REFERENCE = Point(switch_um=384.0, cascode_um=576.0, duty=0.48, load_ohms=40.0, excess_ohms=30.0, tank_q=0.8,
+                  feed_nh=2.5, fixed_ff=0.0, lsb_ff=25.0)
+
+
+def stress_jobs(point, codes):
+    return [(point, stress(corner, temp, codes[corner])) for corner in CORNERS for temp in STRESS_TEMPS]
+
+
+def worst_stress(rows):
+    if not all(ok(row) for row in rows):
+        return None
+    return {name: max(row[name] for row in rows) for name in ("vds_switch_v", "vds_cascode_v", "vds_trim_v")}
+
+
+def stress_ok(worst, switch_limit=SWITCH_RATED_V):
+    return (worst is not None and worst["vds_switch_v"] <= switch_limit
+            and worst["vds_cascode_v"] <= CASCODE_RATED_V and worst["vds_trim_v"] <= TRIM_RATED_V)
+
+
+def settle_bias(runner):
+    """Switch-node peak over the stress conditions against the replica drop"""
+    print("step 1: replica drop against the stress rows", flush=True)
+    results = {}
+    jobs = [(replace(REFERENCE, replica_um=width, drop_um=drop), None) for width, drops in DROPS_UM.items()
+            for drop in drops]
+    rows = runner.run("bias", [job for point, _ in jobs
+                               for job in stress_jobs(point, {corner: 8 for corner in CORNERS})])
+    for index, (point, _) in enumerate(jobs):
+        chunk = rows[index * 6:(index + 1) * 6]
+        worst = worst_stress(chunk)
+        if worst is not None:
+            worst["casg_tt_v"] = float(np.mean([row["casg_v"] for row in chunk if row["corner"] == "tt"]))
+        results[(point.replica_um, point.drop_um)] = worst
+
+    # keep the highest CASG at tt that holds each switch-node limit
+    def best(limit):
+        passing = [key for key, worst in results.items() if stress_ok(worst, limit)]
+        return max(passing, key=lambda key: results[key]["casg_tt_v"]) if passing else None
+
+    kept = [key for key in (best(SWITCH_AIM_V), best(SWITCH_RATED_V - 0.02)) if key is not None]
+    if not kept:
+        kept = [min(results, key=lambda key: results[key]["vds_switch_v"] if results[key] else 9.0)]
+    kept = sorted(set(kept))
+    print(f"replica width and drop kept: {kept}", flush=True)
+    return kept, results
+
+
+def sweep_score(rows):
+    """Rank a coarse code sweep: ZVS codes first, then their PAE, else the nearest approach"""
+    good = [row for row in rows if ok(row)]
+    if not good:
+        return (0, 0, -1e9, -1e9)
+
+    # The switch node at ff and -20 C runs 0.2 to 0.45 V above its tt peak and the
+    # cascode and trim switches up to 1.45 times theirs, so points above the
+    # screen at tt rank behind every point under it.
+    screen = int(max(row["vds_switch_v"] for row in good) <= SCREEN_SWITCH_V
+                 and max(max(row["vds_cascode_v"], row["vds_trim_v"]) for row in good) <= SCREEN_CASCODE_V)
+    zvs = [row for row in good if row["von_pct"] < VON_LIMIT_PCT]
+    if zvs:
+        return (screen, 1, max(row["pae_pct"] for row in zvs), max(row["pout_dbm"] for row in zvs))
+    return (screen, 0, -min(row["von_pct"] for row in good), max(row["pae_pct"] for row in good))
+
+
+def coarse(runner, step, points):
+    jobs = [(point, nominal("tt", code)) for point in points for code in SWEEP_CODES]
+    rows = runner.run(step, jobs)
+    scored = []
+    for index, point in enumerate(points):
+        chunk = rows[index * len(SWEEP_CODES):(index + 1) * len(SWEEP_CODES)]
+        if any(row is None for row in chunk):
+            continue
+        scored.append((sweep_score(chunk), point, chunk))
+    return scored
+
+
+def sample(count, seed):
+    generator = random.Random(seed)
+    names = list(LEVELS)
+
+    # stratify each variable over the count, then shuffle, as a Latin hypercube
+    columns = {}
+    for name in names:
+        levels = LEVELS[name]
+        column = [levels[k * len(levels) // count] for k in range(count)]
+        generator.shuffle(column)
+        columns[name] = column
+    return [replace(REFERENCE, **{name: columns[name][k] for name in names}) for k in range(count)]
+
+
+def neighbours(point):
+    result = []
+    for name, levels in LEVELS.items():
+        unique = sorted(set(levels))
+        index = unique.index(getattr(point, name))
+        for step in (-1, 1):
+            if 0 <= index + step < len(unique):
+                result.append(replace(point, **{name: unique[index + step]}))
+    return result
+
+
+def window_lsb(point, rows):
+    """Unit capacitor that puts at least three codes into the coarse sweep's ZVS span"""
+    codes = [row["code"] for row in rows if ok(row) and row["von_pct"] < VON_LIMIT_PCT]
+    if not codes:
+        best = min((row for row in rows if ok(row)), key=lambda row: row["von_pct"])
+        codes = [best["code"]]
+    step = SWEEP_CODES[1] - SWEEP_CODES[0]
+    low = max(0.0, (min(codes) - step / 2) * point.lsb_ff)
+    high = (max(codes) + step / 2) * point.lsb_ff
+    width = high - low
+
+    # Aim for a window of about five codes, with its top inside the bank
+    lsb = max(width / 5.0, (high + 0.2 * width) / 15.0, 4.0)
+    return round(lsb, 1)
+
+
+def fit_drop(runner, point, rows):
+    """Lower the replica drop until the switch node holds at ff, 1.26 V and -20 C at both ends of the bank
+
+    Returns None when the cascode or a trim switch is overstressed there, since
+    the drop cannot mend that.
+    """
+    for drop in [drop for drop in FIT_DROPS_UM if drop <= point.drop_um]:
+        trial = replace(point, drop_um=drop)
+        peaks = runner.run("fit", [(trial, nominal("ff", code)) for code in (0, 15)])
+        if not all(ok(row) for row in peaks):
+            return None
+        if max(max(row["vds_cascode_v"], row["vds_trim_v"]) for row in peaks) > FIT_CASCODE_V:
+            return None
+        if max(row["vds_switch_v"] for row in peaks) <= FIT_SWITCH_V:
+            if drop != point.drop_um:
+                rows = runner.run("fit", [(trial, nominal("tt", code)) for code in SWEEP_CODES])
+            return trial, rows
+    return None
+
+
+def family(point):
+    return (point.switch_um, point.cascode_um, point.load_ohms, point.excess_ohms)
+
+
+def candidates(scored, count):
+    """Best-ranked points of distinct families, and the best-PAE point under the screen"""
+    screened = [item for item in scored if item[0][0]]
+    by_pae = sorted(screened, key=lambda item: -max(row["pae_pct"] for row in item[2] if ok(row)))
+    order = scored[:]
+    if by_pae:
+        order.insert(max(0, count - 1), by_pae[0])
+    result, families = [], set()
+    for item in order:
+        if family(item[1]) not in families:
+            families.add(family(item[1]))
+            result.append(item)
+    return result
+
+
+def finalist(runner, point):
+    """Full code sweeps at every corner, then the stress rows at each corner's trimmed code"""
+    jobs = [(point, nominal(corner, code)) for corner in CORNERS for code in CODES]
+    rows = runner.run("final", jobs)
+    sweeps = {corner: {code: rows[k * 16 + code] for code in CODES} for k, corner in enumerate(CORNERS)}
+    trims = {corner: trim_figures(sweeps[corner]) for corner in CORNERS}
+    codes = {}
+    for corner in CORNERS:
+        code = trims[corner].get("codes", {}).get(9.0)
+        codes[corner] = code if code is not None else trims[corner].get("best_code", 8)
+    stress_rows = runner.run("stress", stress_jobs(point, codes))
+    return {"point": point, "sweeps": sweeps, "trims": trims, "codes": codes, "stress": stress_rows,
+            "worst": worst_stress(stress_rows)}
+
+
+SCAN_FF = tuple(float(value) for value in range(0, 501, 50))
+SCAN_LSB_FF = 7.5
+SCAN_MARGIN_FF = 15.0
+SCAN_TOP_MARGIN_FF = 50.0
+
+
+def crossings(levels, trip):
+    """Shunt values where the drain at turn-on passes the trip, as (falling, rising) of the deepest dip"""
+    good = [(fixed, row["von_signed_pct"]) for fixed, row in levels if ok(row)]
+    if len(good) < 3:
+        return None
+    dip = min(range(len(good)), key=lambda k: good[k][1])
+    if good[dip][1] >= trip:
+        return None
+
+    def edge(start, stop, step):
+        for k in range(start, stop, step):
+            (f1, v1), (f2, v2) = good[k], good[k + step]
+            if v2 >= trip:
+                return f1 + (trip - v1) * (f2 - f1) / (v2 - v1)
+        return None
+
+    return edge(dip, 0, -1), edge(dip, len(good) - 1, 1)
+
+
+def scan_shunt(runner, point):
+    """Drain at turn-on against the fixed shunt at code 0 at every corner"""
+    jobs = [(replace(point, fixed_ff=fixed, lsb_ff=SCAN_LSB_FF), nominal(corner, 0))
+            for corner in CORNERS for fixed in SCAN_FF]
+    rows = runner.run("scan", jobs)
+    count = len(SCAN_FF)
+    return {corner: list(zip(SCAN_FF, rows[k * count:(k + 1) * count])) for k, corner in enumerate(CORNERS)}
+
+
+def fit_bank(point, scans):
+    """Fixed shunt and unit that put code 0 inside every corner's window and code 15 above it
+
+    Returns None when no corner has a window. Corners without one are left out of
+    the fit and stay unmet.
+    """
+    edges = {}
+    for corner, levels in scans.items():
+        low, high = crossings(levels, min(TRIPS_PCT)), crossings(levels, max(TRIPS_PCT))
+        if low is None or high is None or low[0] is None or low[1] is None or high[1] is None:
+            continue
+        edges[corner] = (low[0], low[1], high[1])
+    if not edges:
+        return None, edges
+    bottom = max(edge[0] for edge in edges.values()) + SCAN_MARGIN_FF
+    top = max(edge[2] for edge in edges.values()) + SCAN_TOP_MARGIN_FF
+    narrowest = min(edge[1] for edge in edges.values())
+    if narrowest <= bottom:
+        return None, edges
+
+    # Keep three codes in the narrowest window, even if code 15 then falls short
+    lsb = min((top - bottom) / 15.0, (narrowest - bottom) / 3.0)
+    return replace(point, fixed_ff=round(bottom, 0), lsb_ff=round(lsb, 1)), edges
+
+
+def refit(runner, result):
+    """Shunt scan and bank fit for one finalist, then its full sweeps again"""
+    point = result["point"]
+    scans = scan_shunt(runner, point)
+    fitted, edges = fit_bank(point, scans)
+    if fitted is None:
+        return None, scans, edges
+    refitted = finalist(runner, fitted)
+
+    # Shift the bank once by the codes that still read high below the window
+    # at tt, because the off bits leave a residual that grows with the unit.
+    runs = refitted["trims"]["tt"].get("windows", {}).get(min(TRIPS_PCT))
+    if runs and len(runs) == 1 and runs[0][0] > 0:
+        shifted = replace(fitted, fixed_ff=fitted.fixed_ff + runs[0][0] * fitted.lsb_ff)
+        refitted = finalist(runner, shifted)
+    return refitted, scans, edges
+
+
+def rank(result):
+    """Stress rows, duty, then the corners where the trim works, then PAE and output power at tt
+
+    No point of the search has a trim that works at every corner, so rule 2 is
+    counted corner by corner: a working trim, then a working window, then a
+    monotonic flag.
+    """
+    stress_pass = stress_ok(result["worst"])
+    duties = [row["duty_th"] for sweep in result["sweeps"].values() for row in sweep.values() if ok(row)]
+    duty_pass = bool(duties) and DUTY_RANGE[0] <= min(duties) and max(duties) <= DUTY_RANGE[1]
+    trims = sum(bool(result["trims"][corner].get("trim_ok")) for corner in CORNERS)
+    working = sum(bool(result["trims"][corner].get("window_ok")) for corner in CORNERS)
+    monotonic = sum(bool(result["trims"][corner].get("monotonic")) for corner in CORNERS)
+    code = result["codes"]["tt"]
+    tt = result["sweeps"]["tt"][code]
+    pae = tt["pae_pct"] if ok(tt) else -1e9
+    pout = tt["pout_dbm"] if ok(tt) else -1e9
+    return (stress_pass, duty_pass, trims, working, monotonic, round(pae, 3), round(pout, 3))
+
+
+def choose(finals):
+    """Stress rows first, then a working trim corner by corner, then PAE and output power"""
+    return max(finals, key=rank), rank
+
+
+def best_rows(rows):
+    tt = [row for row in rows if row.get("corner") == "tt" and row.get("vdd") == 1.2 and ok(row)]
+    zvs = [row for row in tt if row["von_pct"] < VON_LIMIT_PCT]
+    return {
+        "power": max(tt, key=lambda row: row["pout_dbm"]) if tt else None,
+        "zvs_power": max(zvs, key=lambda row: row["pout_dbm"]) if zvs else None,
+        "zvs_pae": max(zvs, key=lambda row: row["pae_pct"]) if zvs else None,
+        "pae": max(tt, key=lambda row: row["pae_pct"]) if tt else None,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=5)
+    parser.add_argument("--count", type=int, default=60, help="points of the sampled tt step")
+    parser.add_argument("--refine", type=int, default=5, help="best points whose neighbours are run")
+    parser.add_argument("--neighbours", type=int, default=8)
+    parser.add_argument("--finalists", type=int, default=3)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--budget", type=int, default=1400, help="most transients in all")
+    parser.add_argument("--no-records", action="store_true")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take runs from the last points.csv, to redo the ranking and records without ngspice")
+    args = parser.parse_args(argv)
+    workers = min(args.workers, 5)
+    command = (f"make search COUNT={args.count}" if args.count != 60 else "make search")
+    started = time.monotonic()
+
+    # calibrate the driver chain at each corner
+    print("step 0: driver chain against driver_last", flush=True)
+    drivers = {corner: calibrate(corner) for corner in CORNERS}
+    for corner, driver in drivers.items():
+        print(f"  {corner}: chain and replica {driver['chain_mw']:.2f} mW, driver_last {driver['last_mw']:.2f} mW, "
+              f"clock input {driver['pin_w'] * 1e3:.3f} mW", flush=True)
+
+    earlier = load_rows(BUILD / "points.csv") if args.reuse else {}
+    log = Log(BUILD / "points.csv")
+    runner = Runner(workers, log, drivers, args.budget, earlier)
+    drops, bias_results = settle_bias(runner)
+
+    # sample the space at tt with coarse code sweeps
+    print(f"step 2: {args.count} sampled points at tt, codes {SWEEP_CODES}", flush=True)
+    scored = coarse(runner, "sample", sample(args.count, args.seed))
+
+    # run neighbours of the best points
+    print(f"step 3: neighbours of the best {args.refine} points", flush=True)
+    generator = random.Random(args.seed + 1)
+    scored.sort(key=lambda item: item[0], reverse=True)
+    seen = {point.key() for _, point, _ in scored}
+    extra = []
+    for _, point, _ in scored[: args.refine]:
+        options = [candidate for candidate in neighbours(point) if candidate.key() not in seen]
+        generator.shuffle(options)
+        for candidate in options[: args.neighbours]:
+            seen.add(candidate.key())
+            extra.append(candidate)
+    scored += coarse(runner, "refine", extra)
+    scored.sort(key=lambda item: item[0], reverse=True)
+
+    # finalists with the bank fitted to their window
+    print(f"step 4: the best {args.finalists} points at every corner with a fitted bank", flush=True)
+    finals = []
+    for score, point, rows in candidates(scored, args.finalists)[: 3 * args.finalists]:
+        if len(finals) >= args.finalists:
+            break
+        fitted = fit_drop(runner, point, rows)
+        if fitted is None:
+            print(f"  dropped: cascode or trim switch over {FIT_CASCODE_V} V at ff, -20 C", flush=True)
+            continue
+        point, rows = fitted
+        finals.append(finalist(runner, replace(point, lsb_ff=window_lsb(point, rows))))
+    # refit the bank of each finalist from a scan of the shunt at every corner
+    print("step 5: shunt scan and bank refit of each finalist", flush=True)
+    scans = []
+    for result in list(finals):
+        refitted, scan, edges = refit(runner, result)
+        scans.append({"point": result["point"], "scan": scan, "edges": edges, "refit": refitted})
+        if refitted is not None:
+            finals.append(refitted)
+    chosen, rank = choose(finals) if finals else (None, None)
+    stack = stack_current(chosen["point"]) if chosen else None
+
+    # report
+    best = best_rows(log.rows)
+    summary = {"command": command, "points": len({tuple(row[k] for k in asdict(REFERENCE)) for row in log.rows}),
+               "transients": len(log.rows), "minutes": (time.monotonic() - started) / 60,
+               "ngspice_minutes": sum(row.get("seconds", 0.0) for row in log.rows) / 60, "drops": drops,
+               "bias": bias_results, "scored": scored, "finals": finals, "scans": scans, "chosen": chosen, "best": best,
+               "drivers": drivers, "stack": stack}
+    print_summary(summary, rank)
+    if not args.no_records:
+        write_records(summary)
+    return 0
+
+
+# summary and records
+
+VARIABLES = [("switch_um", "Switch (um)", "{:.0f}"), ("cascode_um", "Cascode (um)", "{:.0f}"),
+             ("replica_um", "Replica (um)", "{:.0f}"), ("drop_um", "Drop (um)", "{:.0f}"), ("duty", "Duty in", "{:.2f}"), ("load_ohms", "R (ohm)", "{:.0f}"),
+             ("excess_ohms", "X (ohm)", "{:.0f}"), ("tank_q", "Tank Q", "{:.1f}"), ("feed_nh", "Feed (nH)", "{:.1f}"),
+             ("fixed_ff", "Fixed (fF)", "{:.0f}"), ("lsb_ff", "LSB (fF)", "{:.1f}")]
+
+
+def _table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def _point_cells(point):
+    values = asdict(point)
+    return [fmt.format(values[name]) for name, _, fmt in VARIABLES]
+
+
+def _row_text(row):
+    if row is None:
+        return "none"
+    return (f"{row['pout_dbm']:.2f} dBm, PAE {row['pae_pct']:.1f}%, drain {row['von_signed_pct']:.1f}% and switch "
+            f"node {row['mid_on_pct']:.1f}% of VDD at turn-on, switch-node peak {row['vds_switch_v']:.3f} V "
+            f"at 1.2 V (switch {row['switch_um']:.0f} um, cascode {row['cascode_um']:.0f} um, R {row['load_ohms']:.0f} "
+            f"ohm, X {row['excess_ohms']:.0f} ohm, duty in {row['duty']:.2f}, code {row['code']})")
+
+
+def _window_text(trim):
+    if "windows" not in trim:
+        return "runs failed"
+    parts = []
+    for trip in TRIPS_PCT:
+        runs = trim["windows"][trip]
+        parts.append(f"{trip:.0f}%: " + (", ".join(f"{r[0]}-{r[-1]}" for r in runs) if runs else "none"))
+    return "; ".join(parts)
+
+
+def corner_rows(result):
+    rows = []
+    for corner in CORNERS:
+        trim = result["trims"][corner]
+        code = result["codes"][corner]
+        row = result["sweeps"][corner][code]
+        if not ok(row):
+            rows.append([corner, str(code), "failed"] + [""] * 7)
+            continue
+        codes = trim.get("codes", {})
+        procedure_codes = "/".join("none" if codes.get(t) is None else str(codes.get(t)) for t in TRIPS_PCT)
+        rows.append([corner, procedure_codes, str(trim.get("best_code", "")), f"{row['pout_dbm']:.2f}",
+                     f"{row['pae_pct']:.1f}", f"{row['von_signed_pct']:.1f}", f"{row['mid_on_pct']:.1f}",
+                     f"{row['duty_th'] * 100:.1f}", _window_text(trim),
+                     "yes" if trim.get("monotonic") else "no"])
+    return rows
+
+
+CORNER_HEADER = ["Corner", "Procedure code (7/9/11% trip)", "Best-PAE code", "Output (dBm)", "PAE (%)",
+                 "Drain at turn-on (% VDD)", "Switch node at turn-on (% VDD)", "Duty at threshold (%)",
+                 "FLAG-low codes by trip", "Monotonic"]
+
+
+def stress_rows(result):
+    rows = []
+    for row in result["stress"]:
+        if not ok(row):
+            rows.append([row["corner"] if row else "?", "", "failed", "", "", ""])
+            continue
+        rows.append([row["corner"], f"{row['temp']:+.0f}", str(row["code"]), f"{row['vds_switch_v']:.3f}",
+                     f"{row['vds_cascode_v']:.2f}", f"{row['vds_trim_v']:.2f}"])
+    return rows
+
+
+STRESS_HEADER = ["Corner", "Temperature (C)", "Code", "Switch node peak (V)", "Cascode VDS peak (V)",
+                 "Off trim switch peak (V)"]
+
+
+def print_summary(summary, rank):
+    print(f"\n{summary['points']} points, {summary['transients']} transients in {summary['minutes']:.1f} minutes")
+    for label, key in (("best output power (any switching)", "power"), ("best output power with ZVS", "zvs_power"),
+                       ("best PAE with ZVS", "zvs_pae"), ("best PAE", "pae")):
+        print(f"{label}: {_row_text(summary['best'][key])}")
+    chosen = summary["chosen"]
+    if chosen is None:
+        print("no finalist")
+        return
+    print(f"chosen: {asdict(chosen['point'])}, rank {rank(chosen)}")
+    print(f"stack with the switch on at tt: {summary['stack']}")
+    for row in corner_rows(chosen):
+        print("  " + " | ".join(row))
+    for row in stress_rows(chosen):
+        print("  stress " + " | ".join(row))
+
+
+def records_text(summary):
+    chosen = summary["chosen"]
+    lines = [
+        f"This section is generated by ``{summary['command']}`` (ravtrim/search.py on benches/search_stage.sp) "
+        "and is rewritten on every run. Every figure is from the schematic, on transistors, with the stage, "
+        "the real cascode_bias on VBIAS, the trim bank at its code with its gates driven to 0 or VBIAS through "
+        "10 kohm, driver_last scaled with the switch and driven by a 30 ps pulse through the predriver's "
+        "resistance, and the Q 15 network. The chain and replica are not simulated at each point: their power is "
+        "added in proportion to driver_last's, from one calibration run of the real chain at each corner, and the "
+        "clock input power is taken from the same run. Every run starts at rest with GATE low and "
+        "holds one stretched off phase. The duty in the tables (Duty in) is that of the pulse at VIN_LAST at "
+        "mid-rail. GATE's duty at the switch threshold runs about 5 points higher and is listed for the "
+        "finalists, which must hold it inside the driver's 46 to 54%.",
+        "",
+        f"The search ran {summary['points']} points and {summary['transients']} transients of 24 ns, "
+        f"{summary['ngspice_minutes']:.0f} minutes of ngspice time on one thread each, spread over five workers. "
+        "Every run is listed in build/search/points.csv.",
+        "",
+        "Replica drop",
+        "^^^^^^^^^^^^",
+        "",
+        "The reference point (384 um switch, 576 um cascode, 40 ohm, code 8) was run at 1.26 V at both "
+        "temperature ends of every corner with each replica width and drop resistor length. The worst peaks "
+        "over the six runs are listed.",
+        "",
+    ]
+    rows = []
+    for (width, drop), worst in summary["bias"].items():
+        if worst is None:
+            rows.append([f"{width:.0f}", f"{drop:.0f}", "failed", "", "", ""])
+        else:
+            rows.append([f"{width:.0f}", f"{drop:.0f}", f"{worst['casg_tt_v']:.3f}", f"{worst['vds_switch_v']:.3f}",
+                         f"{worst['vds_cascode_v']:.2f}", f"{worst['vds_trim_v']:.2f}"])
+    lines += [_table(["Replica (um)", "Drop (um)", "CASG at tt, 1.26 V (V)", "Switch node (V)", "Cascode (V)",
+                      "Off trim switch (V)"], rows), ""]
+
+    lines += ["Best points at tt", "^^^^^^^^^^^^^^^^^", "",
+              f"Each point was run at codes {', '.join(map(str, SWEEP_CODES))} at tt with a 25 fF unit. Points "
+              f"whose switch node peaks above {SCREEN_SWITCH_V} V at tt rank behind the rest, because the peak "
+              "at ff and -20 C runs 0.2 to 0.45 V higher. Then points with a code under 10% of VDD at turn-on "
+              "rank by PAE, and the rest by their lowest drain at turn-on. The code shown is the best one by "
+              "the same rule.", ""]
+    rows = []
+    for score, point, chunk in summary["scored"][:12]:
+        good = [row for row in chunk if ok(row)]
+        if not good:
+            continue
+        zvs = [row for row in good if row["von_pct"] < VON_LIMIT_PCT]
+        row = max(zvs, key=lambda r: r["pae_pct"]) if zvs else min(good, key=lambda r: r["von_pct"])
+        rows.append(_point_cells(point) + [str(row["code"]), f"{row['pout_dbm']:.2f}", f"{row['pae_pct']:.1f}",
+                                           f"{row['von_signed_pct']:.1f}", f"{row['mid_on_pct']:.1f}",
+                                           f"{row['vds_switch_v']:.3f}"])
+    lines += [_table([label for _, label, _ in VARIABLES] + ["Code", "Output (dBm)", "PAE (%)",
+                     "Drain at turn-on (% VDD)", "Switch node at turn-on (% VDD)", "Switch node peak (V)"], rows), ""]
+
+    lines += ["Finalists", "^^^^^^^^^", "",
+              "The best points by that ranking, one a family of switch, cascode, load and excess reactance, and "
+              "the best-PAE point under the screen, became candidates. Each was run at ff, 1.26 V and -20 C at "
+              f"codes 0 and 15. A candidate whose cascode or trim switch peaked above {FIT_CASCODE_V} V there was "
+              "dropped. Otherwise its replica drop was lowered in 3 um steps until the switch node held "
+              f"{FIT_SWITCH_V} V, and the coarse tt sweep was repeated at that drop. The bank unit was then fitted to the codes under 10% of "
+              "VDD, and the finalist was run at all 16 codes at tt, ss and ff and at 1.26 V at both temperature "
+              "ends of every corner at that corner's trimmed code (9% trip). The procedure codes are given for "
+              "trips at 7, 9 and 11% of VDD. Figures are at the 9% code, or at the best-PAE code where no "
+              "code qualifies.", ""]
+    for index, result in enumerate(summary["finals"], 1):
+        point = result["point"]
+        lines += [f"Finalist {index}: " + ", ".join(f"{label} {fmt.format(getattr(point, name))}"
+                                                    for name, label, fmt in VARIABLES) + ".", ""]
+        lines += [_table(CORNER_HEADER, corner_rows(result)), ""]
+        lines += [_table(STRESS_HEADER, stress_rows(result)), ""]
+    lines += ["Shunt scans and bank refits", "^^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
+              "Each of the first finalists was then run at code 0 with a "
+              f"{SCAN_LSB_FF:g} fF unit and a fixed shunt of {SCAN_FF[0]:.0f} to {SCAN_FF[-1]:.0f} fF in "
+              f"{SCAN_FF[1] - SCAN_FF[0]:.0f} fF steps at tt, ss and ff. Where a corner shows a window, its "
+              f"edges at the {min(TRIPS_PCT):.0f}% and {max(TRIPS_PCT):.0f}% trips are read off the scan. Code 0 "
+              f"is set {SCAN_MARGIN_FF:.0f} fF above the highest lower edge, code 15 "
+              f"{SCAN_TOP_MARGIN_FF:.0f} fF above the highest upper edge, and the unit is cut where needed to "
+              "keep three codes in the narrowest window. The refitted finalist is run like the others, and once "
+              "more with the bank shifted up if its tt window still starts above code 0. Corners without a "
+              "window are left out of the fit.", ""]
+    rows = []
+    for entry in summary.get("scans", []):
+        cells = []
+        for corner in CORNERS:
+            levels = entry["scan"][corner]
+            dip = min((row["von_signed_pct"], fixed) for fixed, row in levels if ok(row))
+            edge = entry["edges"].get(corner)
+            window = (f"{edge[0]:.0f} to {edge[1]:.0f} fF" if edge else "none")
+            cells.append(f"{window} (lowest {dip[0]:.1f}% at {dip[1]:.0f} fF)")
+        refit_text = "none" if entry["refit"] is None else (
+            f"fixed {entry['refit']['point'].fixed_ff:.0f} fF, unit {entry['refit']['point'].lsb_ff:.1f} fF")
+        rows.append([", ".join(_point_cells(entry["point"])[:10])] + cells + [refit_text])
+    lines += [_table(["Finalist (switch, cascode, replica, drop, duty, R, X, tank Q, feed, fixed)",
+                      f"tt window at {min(TRIPS_PCT):.0f}%", f"ss window at {min(TRIPS_PCT):.0f}%",
+                      f"ff window at {min(TRIPS_PCT):.0f}%", "Refit"], rows), ""]
+    if chosen is not None:
+        index = summary["finals"].index(chosen) + 1
+        lines += [f"Finalist {index} is chosen. The finalists rank first on the stress rows, then on a GATE duty "
+                  f"at the switch threshold inside {DUTY_RANGE[0]:.0%} to {DUTY_RANGE[1]:.0%} at every corner, "
+                  "then on the number of corners where the trim works in full (window and code within one LSB of "
+                  "the best-PAE code), then on the number of corners with a working window, then on the number of "
+                  "corners with a monotonic flag, then on PAE and output power at tt. No finalist has a trim that "
+                  "works at every corner, so the plan's rule is counted corner by corner.", ""]
+
+    stack = summary.get("stack")
+    if stack:
+        lines += [f"With the switch held on at tt, the chosen stack carries {stack['current_0.3_ma']:.1f} mA at "
+                  f"0.3 V on the drain, {stack['current_0.6_ma']:.1f} mA at 0.6 V and {stack['current_1.2_ma']:.1f} mA "
+                  f"at 1.2 V, with CASG at {stack['casg_v']:.3f} V (DC sweep in build/search/stack_tt).", ""]
+    lines += ["Best figures anywhere", "^^^^^^^^^^^^^^^^^^^^^", "", _table(["Figure", "Run at tt, 1.2 V"], [
+        ["Most output power", _row_text(summary["best"]["power"])],
+        ["Most output power with the drain under 10% of VDD", _row_text(summary["best"]["zvs_power"])],
+        ["Most PAE with the drain under 10% of VDD", _row_text(summary["best"]["zvs_pae"])],
+        ["Most PAE", _row_text(summary["best"]["pae"])],
+    ]), ""]
+    return "\n".join(lines)
+
+
+def write_records(summary):
+    text = RECORDS.read_text()
+    block = (f"{MARK_START}\n\nStage search\n------------\n\n{records_text(summary)}\n\n{MARK_END}")
+    pattern = re.compile(re.escape(MARK_START) + r".*?" + re.escape(MARK_END), re.S)
+    if pattern.search(text):
+        text = pattern.sub(lambda _: block, text)
+    else:
+        text = text.rstrip("\n") + "\n\n" + block + "\n"
+    RECORDS.write_text(text)
+    print(f"wrote the search section of {RECORDS}", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
