@@ -19,7 +19,7 @@ The switch node peaks at 1.56 to 1.63 V at tt (trim bench, tt and tt at 1.26 V a
 
 Cause: the cascode gate was raised from 1.60 V to 1.87 V to bring the cascode's on-resistance from about 5.2 ohm down to 4.2 ohm. During the fast drain rise after turn-off the cascode still conducts, and the switch node climbs to about 0.3 V below the gate because of DIBL at the high drain voltage. The diode replica sees no such drain voltage, so its source sits about 0.95 V below the gate, not 0.3 V.
 
-Fix: open, with the stage rework above. vds_switch stays pending.
+Fix: the stage search set the replica drop for the stress rows first. With CASG at 1.29 V at tt the switch node peaks at 1.12 V at tt and 1.26 V (trim bench) and at 1.23 V at worst (stage search, ff, -20 C), so vds_switch is met. The lower CASG costs on-resistance, which is part of why the power rows stay out of reach.
 
 Bias replica set too low at first
 ---------------------------------
@@ -75,6 +75,15 @@ Cause: the complement inverter adds about 20 ps, and the narrow-finger copies ra
 
 Fix: lighter, skewed copies (NMOS-heavy, PMOS-heavy, NMOS-heavy) and no switch-gate copy. The skew is 0.1 to 2.9 ps at every corner and temperature end, and 0.5 to 4.1 ps over 30 mismatch samples at tt (replica bench).
 
+SAMPLE short of the rail at ss
+------------------------------
+
+Once the replica bench loaded SAMPLE with the real sampler in place of 15 fF, SAMPLE peaked at 0.95 V of 1.14 V at ss and 85 C (replica bench, ss).
+
+Cause: the replica's 1.8 um output PMOS drives about 60 fF of S1 gates, dummy drive and NOR input.
+
+Fix: a 5 um output PMOS and a 10 um output NMOS, with a 3 um pull-down and a 12 um pull-up in the stage before. The predriver copy's NMOS (8.6 um) sets the skew. With the driver at a 28 and 32 um predriver, a 40 and 100 um last stage and a 192 um switch, the skew is -1.4 to 3.9 ps at every corner and both temperature ends, and SAMPLE reaches at least 98.9% of VDD (replica bench, schematic).
+
 GATE duty at ss with a skewed first inverter
 --------------------------------------------
 
@@ -103,27 +112,52 @@ Fix: open. The budget is the plan's, not a row of the specification; the PAE row
 Sense does not decide high at ss
 --------------------------------
 
-At ss FLAG never turns high on the threshold ramp, even with the drain at 17% of VDD at turn-on (threshold bench, ss). FLAG falls at the first strobe and stays low.
+At ss FLAG never turned high on the threshold ramp, even with the drain at 17% of VDD at turn-on (threshold bench, ss). FLAG fell at the first strobe and stayed low.
 
-Cause: not found yet. The comparator, sampler and divider are a first cut that was still being reworked when this state was taken.
+Cause: S2's gate was a NOR of PHB, SAMPLE and the delayed strobe. PHB tracks CLK, and GATE lags CLK by more than half a period at ss, so PHB and SAMPLE were never low together and S2 never copied C1 onto C2. The block benches missed it because they drove PHB from an ideal source 50 ps ahead of SAMPLE.
 
-Fix: open, listed as the threshold row.
+Fix: S2's gate is a NOR of VIN_LAST, SAMPLE and the delayed strobe. S2 turns off on VIN_LAST's rise, ahead of S1 tracking, and on after SAMPLE's fall. The sampler bench drives the sampler from the real driver chain, driver_last on a pa_stage gate and the timing replica. S2 turns off 79 ps (tt), 116 ps (ss) and 57 ps (ff) before S1 starts to track (sampler bench, schematic), and the threshold bench gives 10.7% of VDD at tt, 11.2% at ss and 10.2% at ff (schematic). The ss figure still misses the 11% bar by 0.2% of VDD.
 
 Comparator offset and threshold spread
 --------------------------------------
 
-Over 30 mismatch samples at tt the comparator with its sampler and reference shows a sigma of 5.4 mV (offset bench, 26 samples that toggled), against 3 mV, and the flag threshold at the drain spreads with a sigma of 2.3% of VDD (threshold bench, 26 samples), against 1%. Four samples of each give no toggle inside the ramp.
+The first-cut StrongARM had a sigma of 5.4 mV over the 26 of 30 samples that toggled (offset bench, tt), against 3 mV.
 
-Cause: not found yet. The input pair alone is sized for about 1.6 mV, so most of the spread comes from elsewhere in the sampler and comparator.
+Cause: the latch devices set most of the offset. The pair sat at a 30 mV common mode and the tail drove it into triode before the latch fired, so little gain stood ahead of the latch. The offset ramp of plus and minus 18 mV at DIV also left 4 samples without a toggle.
 
-Fix: open, listed as the offset, threshold_mean and threshold_sigma rows.
+Fix: a double-tail comparator. A PMOS pre-stage with a limited tail integrates onto two reset nodes, which drive the NMOS inputs of a separate latch. Output inverters feed a NOR latch, which holds through reset, and small capacitors on the latch bring FLAG up low. The offset ramp now spans plus and minus 30 mV at DIV. See the two entries below for what the first double-tail cut met.
+
+Switched pre-stage tail kicked the hold nodes
+---------------------------------------------
+
+The first double-tail cut switched its pre-stage tail with the strobe and reset it to ground. At each strobe HOLDP and HOLDN rose by about 0.55 V, and the decision for 1 mV took more than 1.4 ns at ss (strongarm_hold bench, ss).
+
+Cause: the pair's inverted channel formed at every strobe and drew its charge through the gate capacitance from the 25 fF hold capacitors. With the well tied to the tail, the well itself added to the coupling.
+
+Fix: the tail is always on with its gate at VSS, and the wells sit on VDD. Only the pre-stage outputs are reset. The decision for 1 mV then takes 694 and 839 ps at ss (strongarm_hold bench, ss, schematic). The always-on tail costs a static current.
+
+Low pre-stage gain in the double tail
+-------------------------------------
+
+With a 12 um by 0.5 um pair, the double tail still gave 2.8 mV sigma over 30 samples (offset bench, tt, schematic), only just inside 3 mV.
+
+Cause: a 20 mV shift at a latch input moved the threshold at HOLDP by 8.4 mV, and at a latch NMOS by about 4 mV. The pre-stage outputs must reach the latch inputs' threshold while the pair, with its gate at 30 mV, stays out of triode, which holds the pre-stage gain near 2.4.
+
+Fix: a 24 um by 0.25 um pair at lower overdrive, 6 um by 0.5 um latch inputs and 0.3 um latch NMOS. The same 20 mV shift at a latch input now moves the threshold by 6.3 mV. The offset is then 1.68 mV sigma over 30 samples, from -2.3 to 4.2 mV (offset bench, tt, schematic). The flag threshold at the drain over 30 samples has a mean of 10.5% of VDD and a sigma of 0.72% (threshold bench, tt, schematic).
+
+Sampler turn-on error at ss and ff
+----------------------------------
+
+On the sampler bench, with the real driver and a class-E drain at 10% of VDD at turn-on, the held difference 4 x (HOLDP - HOLDN) differs from the drain at turn-on less VDD/10 by 1.4% of VDD at tt, 9.7% at ss and 9.0% at ff (schematic). The single-ended 4 x HOLDP error is 4.9%, 6.0% and 8.3%. HOLDP comes within 0.4, 0.9 and 0.1 mV of its final value by the first strobe after 15 ns.
+
+Cause: not fully found. HOLDN sits 10 mV above VDD/40 at tt, 10 mV below it at ss and level with it at ff, so the pedestals of the two paths do not cancel across corners. The DIV path carries the hump, during which S1 cuts off above about 0.6 V and C1 (75 fF) waits, and the cut-off level moves with VDD and the NMOS threshold. The threshold bench, whose drain is a slow ramp with no hump, does not show this error.
+
+Fix: open. A transmission gate for S1 halved the spread between ss and ff on HOLDP alone but shifted the REF path as much, and was reverted. The divider's bottom capacitor is set on the held difference at tt. Listed as divider_ratio.
 
 Divider ratio differs between DC and the carrier
 ------------------------------------------------
 
-The divider gives 0.250 at DC and 0.2375 to 0.240 from the carrier to the fifth harmonic with C1 switching (divider bench, tt), a 5% mismatch against the 0.5% that the threshold budget allows.
-
-Cause: not found yet.
+With S1 tracking, the divider's carrier ratio sits 30 to 33% under its DC ratio at tt, ss and ff (divider bench, schematic), because C1 is now 75 fF at DIV. The same bench, with ideal SAMPLE and VIN_LAST sources, puts DIV at turn-on 20%, 15% and 26% of VDD (referred to the drain) above a quarter of the drain, and the held difference 25%, 30% and 26% of VDD off, at tt, ss and ff. This disagrees with the sampler bench on the real driver, and the cause is not found. The divider adds 39.2, 42.7 and 35.7 fF at the drain at tt, ss and ff, so ss exceeds the 40 fF budget.
 
 Fix: open, listed as divider_ratio.
 
@@ -140,3 +174,47 @@ Each of these was met on the sense's block benches at tt, and the fix is in the 
 - NOR latch straight on the StrongARM outputs: it loaded them by its state, so decisions near the threshold turned against the one before. Fix: output inverters before a NAND set-reset latch, which holds through reset because both inverters sit high then.
 - Early S2 copy after STROBE falls: it carried the comparator's kickback into the next decision. Fix: S2 waits for a delayed copy of STROBE's fall.
 - Slow decision: a three-stage strobe buffer and a small latch took 0.9 ns at tt. Fix: a one-stage buffer and a wider input pair.
+
+Stage search finds no point that meets the stage rows
+-----------------------------------------------------
+
+This is the third of three recorded attempts on pout_tt, pout, pae, von, function_tt and function. The stage was set by a committed search on transistors (``make search``, under Recorded runs, Stage search). It ran the stage alone with the real cascode bias, the trim bank, driver_last and the Q 15 network, over the switch width (192 to 576 um), the cascode width (288 to 864 um), the replica drop, the duty, the drain load (15 to 70 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.5 to 1.2), the feed inductor (2.5 to 9 nH), a fixed shunt and the bank unit and code, 144 points and 1015 transients in all. The stress rows were held first, then the trim window corner by corner, then PAE.
+
+No point has a trim that works at every corner. The chosen point (192 um switch, 864 um cascode, CASG 1.29 V at tt, 25 ohm drain load with 160 ohm of excess reactance, 4 nH feed, 0.28 pF fixed shunt, 13.1 fF unit) has a monotonic FLAG-low window of four codes at tt and twelve at ff for a trip anywhere from 7 to 11% of VDD, and none at ss at any shunt from 0 to 0.5 pF (stage search). It meets every stress row with the switch node at 1.23 V at worst (ff, 1.26 V, -20 C) and the cascode at 2.85 V. It delivers -0.76 dBm at 5.2% PAE at tt at the reset code (trim bench, tt, schematic). The most PAE of the search, 22.1% at 5.0 dBm, and the most output power within the stress rows, 5.63 dBm at 17.8% PAE, were both hard-switched, with the drain at 109 to 123% of VDD at turn-on and no FLAG-low code at any corner. Under the plan's order a working window ranks above PAE, so the hard-switched points lost.
+
+On the whole circuit the window is narrower than in the stage search, because the sense trips near 7% of VDD on the real drain waveform (entry below). With the bank centred on that window, FLAG reads low at codes 0 to 2 at tt and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on, at -0.85 dBm and 4.7% PAE (trim bench, tt, schematic). At tt, -20 C and 1.26 V it returns code 5 at 0.6% of VDD. At tt, 85 C and 1.26 V no low code has a low code above it, and the procedure reports that no code qualifies.
+
+Cause: three properties of the specified stack bind together.
+
+- The cascode's channel charge times its on-resistance is close to L²/µ, about 6.7 pC·ohm for sg13_hv at 0.45 um (hand estimate with an electron mobility near 300 cm²/Vs), whatever its width or overdrive. Below about 1 V on the drain the channel joins the drain node and holds well over a picocoulomb (stack_qv bench, tt). The network can remove that charge before turn-on only at very low power.
+- The cascode gate parks the switch node near CASG minus the cascode's threshold. The switch node at turn-on stays at 14 to 33% of VDD in every run of the search whose drain is under 10% of VDD at turn-on (31 to 34% on the whole circuit), so the drain-side figure hides a hard turn-on of the switch node.
+- The 1.32 V switch-node row sets CASG. At the reference point of the search, the worst switch-node peak rises from 1.04 to 1.37 V as CASG at tt goes from 1.23 to 1.42 V, and at points with larger drain swings the peak at ff and -20 C runs 0.2 to 0.45 V above the tt peak. At the chosen CASG the stack with the switch fully on carries 26 mA at 0.3 V on the drain and 34 mA at 1.2 V (stage search, DC sweep). A class-E stage that delivers 10 dBm at 70% drain efficiency from 1.2 V needs a peak switch current near 34 mA, so the drain cannot be held low in the on phase, which costs power and PAE at every load.
+
+Fix: none found. No row is eased, and no stress row was traded for power. The rows stay in signoff/pending as unmet with the figures above, and they are out of reach for the specified stack under the rule for three recorded attempts.
+
+Search bench without the ZVS divider
+------------------------------------
+
+The first whole-circuit run at the chosen point read the drain at 8.0% of VDD at code 0 and 10.9% at code 2, where the stage search had put code 0 to 3 under 7% (trim bench, tt).
+
+Cause: the search's bench has no ZVS divider, which adds 39 fF at the drain (divider bench, tt), three codes of the bank.
+
+Fix: the fixed shunt was cut by the divider's 39 fF to 0.24 pF. The whole circuit then read 5.5% at code 0 with FLAG low and 6.3% at code 1 with FLAG high, so only code 0 read low and no code qualified (trim bench, tt). A further 20 fF off the fixed shunt, to 0.22 pF, moved code 0 to 5.9% and put codes 0 to 2 under the trip. The search's bench still leaves the divider out, and its record says so.
+
+Sense trips low on the real drain waveform
+------------------------------------------
+
+On the whole circuit at tt the held difference reads 2 to 4% of VDD above the drain at turn-on, and it still falls by about 1% of VDD a strobe at the end of the 24 ns run (trim bench, tt, codes 0, 2 and 5 with the 0.24 pF shunt). FLAG therefore turns high between 6.8 and 7.3% of VDD (sweep bench, tt), while the slow ramp of the threshold bench gives 10.7%.
+
+Cause: C1 (75 fF) with the hold side loads DIV, whose source is 9.2 kohm and 230 fF, so each track takes charge from DIV that the divider restores over about 3.5 ns. The sample then depends on the hump before it and settles over many periods, and the threshold bench, whose drain has no hump, cannot show it.
+
+Fix: open, listed as divider_ratio and sampler_hold. A stiffer divider costs drain load and power, and a smaller C1 breaks the plan's rule that C1 be at least C2 plus the comparator's input.
+
+Predriver skewed for the chosen duty
+------------------------------------
+
+The driver tuned for the first search point gave GATE 54.1% duty at the switch threshold at tt (driver bench), where the chosen point needs about 50.3%.
+
+Cause: the chosen point was searched with a 0.45 duty at VIN_LAST, against 0.48 before.
+
+Fix: the predriver was skewed pmos-heavy (24 um NMOS, 42 um PMOS), which gives 50.7% at tt, 49.3% at ss and 50.4% at ff with GATE edges of 39.6 and 34.4 ps at tt (driver bench). The timing replica's predriver copy was narrowed from 8.6 to 7.2 um to follow, which keeps the replica skew within -3.7 to 2.5 ps at every corner and both temperature ends (replica bench).

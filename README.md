@@ -4,34 +4,38 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ```
  CLK ─50Ω─► driver_chain ─VIN_LAST─► driver_last ─GATE─► pa_stage ─DRAIN─┬─► network.sp ─► 50 Ω
-                 │  PH                                  ▲ CASG            ├─ trim_bank ◄─ level_shift ×4 ◄─ CODE[3:0]
+                 │  PH        │                         ▲ CASG            ├─ trim_bank ◄─ level_shift ×4 ◄─ CODE[3:0]
                  ├─► timing_replica ─SAMPLE─┐      cascode_bias ◄─ VBIAS  └─ zvs_divider ─ DIV
-                 │  PHB                     ├─► zvs_sampler ◄─ DIV, REF (zvs_ref, VDD/40)
-                 └─────────────────────────►┘      │ HOLDP, HOLDN
-                                       STROBE ───► strongarm (NOR latch) ─► FLAG
+                 │            VIN_LAST ─────├─► zvs_sampler ◄─ DIV, REF (zvs_ref, VDD/40)
+                 │                          │      │ HOLDP, HOLDN
+                                       STROBE ───► strongarm (double tail, NOR latch) ─► FLAG
 ```
 
 ## Status
 
-This is a first cut on the schematic. Every leaf block exists as transistors and the whole circuit runs at every corner, but the stage does not yet reach zero-voltage switching at any trim code, so output power, PAE and the drain voltage at turn-on miss their limits, and the procedure returns code 0. The sense turns FLAG high near 11% of VDD at tt and ff, but not at ss, and its mismatch spread is above its limits. The causes and the attempts so far are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs in doc/records.rst, and every open row stands in signoff/pending. No block is drawn yet, and the Python model is not built.
+This is the schematic of every block, with the stage set by a committed search on transistors (`make search`). The stage meets every stress row, but it cannot deliver the power or the efficiency that the specification asks for. The cascode's channel charge below the knee and the cascode gate voltage that the 1.32 V switch-node row allows bound the stack, and after three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach with the figures below. Under the plan's order a FLAG-low trim window ranks above PAE, so the chosen point runs at low power with a window at tt and ff. The stage has no window at ss, and the sense trips near 7% of VDD on the real drain waveform, against 10.7% on the slow ramp of the threshold bench. At tt the procedure returns code 1 with the drain at 6.3% of VDD at turn-on. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs and the search in doc/records.rst, and every open row in signoff/pending. No block is drawn yet, and the Python model is not built.
 
 | Figure | Value | Limit | Run | Source |
 | --- | --- | --- | --- | --- |
-| Output power after trim | 9.08 dBm | at least 10 dBm (tt) | trim bench, tt | schematic |
-| PAE after trim, driver included | 24.1 % | at least 30 % | trim bench, tt | schematic |
-| Total supply power after trim | 33.4 mW | at most 45 mW | trim bench, tt | schematic |
-| Drain at turn-on after trim | 67 % of VDD | at most 10 % | trim bench, tt | schematic |
-| Drain at turn-on at the reset code | 70 % of VDD | printed | trim bench, tt | schematic |
-| Trimmed code | 0 (FLAG high at every code) | | trim bench, tt | schematic |
-| Switch node peak at 1.26 V | 1.74 V | at most 1.32 V | trim bench, tt at -20 C | schematic |
-| Flag threshold at the drain | 11.4 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
-| Cascode bias settling | 2.9 us | at most 5 us | startup bench, tt | schematic |
-
-The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
+| Output power after trim | -0.85 dBm | at least 10 dBm (tt) | trim bench, tt | schematic |
+| PAE after trim, driver included | 4.7 % | at least 30 % | trim bench, tt | schematic |
+| Total supply power after trim | 16.9 mW | at most 45 mW | trim bench, tt | schematic |
+| Trimmed code | 1 (FLAG low at codes 0 to 2) | | trim bench, tt | schematic |
+| Drain at turn-on after trim | 6.3 % of VDD | at most 10 % | trim bench, tt | schematic |
+| Switch node at turn-on after trim | 31.0 % of VDD | printed | trim bench, tt | schematic |
+| Drain at turn-on at the reset code | 15.8 % of VDD | printed | trim bench, tt | schematic |
+| Switch node peak at 1.26 V | 1.12 V | at most 1.32 V | trim bench, tt at -20 C | schematic |
+| Cascode peak at 1.26 V | 2.84 V | at most 3.6 V | trim bench, tt at -20 C | schematic |
+| Output power at the reset code | -0.79 dBm | at least 10 dBm | whole bench, tt | schematic |
+| Best output power within the stress rows, hard-switched | 5.63 dBm at 17.8 % PAE | | stage search, tt | schematic |
+| Flag threshold at the drain, slow ramp | 10.7 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
+| Comparator offset | 1.68 mV sigma over 30 samples | at most 3 mV | offset bench, tt | schematic |
+| Cascode bias settling | 1.70 us | at most 5 us | startup bench, tt | schematic |
+The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table (the offset row with `--samples 30`), or from `make search` where the table says so, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
 
 ## Commands
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and scipy, and `signoff`.
+You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with its venv module, and `signoff`. The Makefile makes its own Python environment in build/venv with the packages that the project imports (numpy, scipy, matplotlib, pytest) the first time a target needs it.
 
 Run the trim procedure at typical on the transistors and print the code it returns with the final run's figures:
 
@@ -41,7 +45,7 @@ Run the tests (Python unit tests, then `signoff run` whole on every configuratio
 
     make test
 
-Other targets: `make sweep` (every code at three corners and five supplies, recorded), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
+Other targets: `make search` (the stage search, recorded in doc/records.rst), `make sweep` (every code at three corners and five supplies, recorded), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
 
 ## Sign-off
 
@@ -53,7 +57,7 @@ The project needs `signoff`, the sign-off tool installed on the build machine. I
 | --- | --- |
 | circuits/ | One leaf block a file as a SPICE subcircuit, and ravtrim.spice, which wires them |
 | benches/ | ngspice decks and the external network |
-| ravtrim/ | Trim procedure, measurements, bench commands, tables and sizing |
+| ravtrim/ | Trim procedure, measurements, bench commands, stage search, tables and sizing |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their cases and the planted faults |
 | doc/ | Design review and design failures |
