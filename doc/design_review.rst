@@ -42,7 +42,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - blocker
      - Size from the shunt first on the stack's Q(V); sizing.py stops if code 0 exceeds the ZVS need at any corner; divider under 40 fF.
      - stack_qv bench; make sizing; bracket bench at tt, ss and ff; von_untrimmed printed.
-     - The case holds on every stack that the stage search tried. The chosen stack with its 0.22 pF fixed shunt holds 1.71 pC under the 1 V knee and 3.69 pC at 4.5 V (stack_qv bench, tt). make sizing still stops, because its linear design space misses by a factor of 2 to 3 here, and every size now comes from the stage search. The bracket bench reads FLAG low at code 0 and high at code 15 at tt. The stage search gives the same at ff and no window at ss.
+     - The case holds on every stack that the stage search tried. The chosen stack with its 0.22 pF fixed shunt holds 1.71 pC under the 1 V knee and 3.69 pC at 4.5 V (stack_qv bench, tt). make sizing still stops, because its linear design space misses by a factor of 2 to 3 here, and every size now comes from the stage search. The bracket bench reads FLAG low at code 0 and high at code 15 at tt and ff, and high at both ends at ss (sign-off run in CI).
    * - 6
      - Supply current falls with code, so the tie-break returns the code just under the flag edge, while PAE can keep rising past ZVS; the best-PAE code may sit 0 to 5 LSB above.
      - major
@@ -66,7 +66,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - Replica at the off cascode's density and length, CASG decoupled; the stress rows run at 1.26 V at both temperature ends at every corner.
      - vds_switch, vds_cascode and vds_trim on the trim bench.
-     - With CASG at 1.29 V at tt the switch node peaks at 1.12 V at tt, 1.26 V and -20 C (trim bench) and at 1.23 V at worst (stage search, ff, -20 C). The cascode peaks at 2.85 V and the worst off trim switch at 2.46 V. vds_switch, vds_cascode and vds_trim are met.
+     - With CASG at 1.29 V at tt the switch node peaks at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C), the cascode at 2.99 V and the worst off trim switch at 2.57 V at the same point. vds_switch, vds_cascode and vds_trim are met at every corner and both temperature ends (sign-off run in CI).
    * - 10
      - With three inversions CLK parked low holds the switch on, building 85 to 105 mA in the feed, and the first edge drives the drain toward 9 to 14 V.
      - major
@@ -136,13 +136,13 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - blocker
      - Stress rows come first in the choice of the operating point, and CASG from the replica is set so that the peak holds at every corner and both temperature ends.
      - vds_switch on the trim bench at 1.26 V, -20 and 85 C, every corner; the search's bias step.
-     - CASG is 1.29 V at tt (startup bench). The switch node peaks at 1.12 V on the trim bench at tt and at 1.23 V at worst in the search (ff, -20 C).
+     - CASG is 1.29 V at tt (startup bench). The switch node peaks at 1.12 V on the trim bench at tt, 1.26 V and -20 C, and at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C).
    * - 19
      - The drain at turn-on is V-shaped in the shunt, so FLAG is high on both sides of a narrow window and the binary edge search with its monotonic check raises or returns a wrong code.
      - blocker
      - Window search: probes 8, 5, 11, 2, 14 and 0, then the neighbours of the first low code, and the least supply current among low codes whose upper neighbour is also low, in at most 8 transients. The bank's unit gives at least three codes inside the window.
      - tests/test_trim.py with V-shaped and monotonic scripted flags at every position, no window and two windows; the trim bench at every corner.
-     - 288 trim tests pass, and no flag pattern takes more than 8 calls. At tt the whole circuit reads FLAG low at codes 0 to 2, and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on after 7 transients (trim bench, tt). At tt, -20 C and 1.26 V it returns code 5 at 0.6%. At tt, 85 C and 1.26 V no code reads low with a low code above it, and the procedure reports that no code qualifies.
+     - 288 trim tests pass, and no flag pattern takes more than 8 calls. At tt the whole circuit reads FLAG low at codes 0 to 2, and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on after 7 transients (trim bench, tt). At ff it returns code 6 at 3.7% of VDD. At ss, and at 85 C and 1.26 V at every corner, no low code has a low code above it, and the procedure reports that no code qualifies (trim bench, sign-off run in CI).
    * - 20
      - At ss FLAG never rose: S2's gate used PHB, which tracks CLK, while GATE lags CLK by more than half a period at ss, so S2 never conducted. The block benches drove PHB from an ideal source.
      - blocker
@@ -178,7 +178,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - minor
      - The Makefile makes its own Python environment in build/venv with the packages that the project imports, and puts it first on PATH for the benches.
      - .ci/run calling make test in a clean clone with an empty HOME; make trim the same way.
-     - CI_RESULT
+     - .ci/run passes on a clean clone with an empty HOME, and make trim runs through the same environment. The sign-off run ends open, with every failing row in signoff/pending.
    * - 26
      - With a V-shaped flag inside the bank FLAG reads high at code 0 and code 15, so the function row reads 0 at every corner.
      - blocker

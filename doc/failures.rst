@@ -19,7 +19,7 @@ The switch node peaks at 1.56 to 1.63 V at tt (trim bench, tt and tt at 1.26 V a
 
 Cause: the cascode gate was raised from 1.60 V to 1.87 V to bring the cascode's on-resistance from about 5.2 ohm down to 4.2 ohm. During the fast drain rise after turn-off the cascode still conducts, and the switch node climbs to about 0.3 V below the gate because of DIBL at the high drain voltage. The diode replica sees no such drain voltage, so its source sits about 0.95 V below the gate, not 0.3 V.
 
-Fix: the stage search set the replica drop for the stress rows first. With CASG at 1.29 V at tt the switch node peaks at 1.12 V at tt and 1.26 V (trim bench) and at 1.23 V at worst (stage search, ff, -20 C), so vds_switch is met. The lower CASG costs on-resistance, which is part of why the power rows stay out of reach.
+Fix: the stage search set the replica drop for the stress rows first. With CASG at 1.29 V at tt the switch node peaks at 1.12 V at tt and 1.26 V and at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C), so vds_switch is met. The lower CASG costs on-resistance, which is part of why the power rows stay out of reach.
 
 Bias replica set too low at first
 ---------------------------------
@@ -180,9 +180,9 @@ Stage search finds no point that meets the stage rows
 
 This is the third of three recorded attempts on pout_tt, pout, pae, von, function_tt and function. The stage was set by a committed search on transistors (``make search``, under Recorded runs, Stage search). It ran the stage alone with the real cascode bias, the trim bank, driver_last and the Q 15 network, over the switch width (192 to 576 um), the cascode width (288 to 864 um), the replica drop, the duty, the drain load (15 to 70 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.5 to 1.2), the feed inductor (2.5 to 9 nH), a fixed shunt and the bank unit and code, 144 points and 1015 transients in all. The stress rows were held first, then the trim window corner by corner, then PAE.
 
-No point has a trim that works at every corner. The chosen point (192 um switch, 864 um cascode, CASG 1.29 V at tt, 25 ohm drain load with 160 ohm of excess reactance, 4 nH feed, 0.28 pF fixed shunt, 13.1 fF unit) has a monotonic FLAG-low window of four codes at tt and twelve at ff for a trip anywhere from 7 to 11% of VDD, and none at ss at any shunt from 0 to 0.5 pF (stage search). It meets every stress row with the switch node at 1.23 V at worst (ff, 1.26 V, -20 C) and the cascode at 2.85 V. It delivers -0.76 dBm at 5.2% PAE at tt at the reset code (trim bench, tt, schematic). The most PAE of the search, 22.1% at 5.0 dBm, and the most output power within the stress rows, 5.63 dBm at 17.8% PAE, were both hard-switched, with the drain at 109 to 123% of VDD at turn-on and no FLAG-low code at any corner. Under the plan's order a working window ranks above PAE, so the hard-switched points lost.
+No point has a trim that works at every corner. The chosen point (192 um switch, 864 um cascode, CASG 1.29 V at tt, 25 ohm drain load with 160 ohm of excess reactance, 4 nH feed, 0.28 pF fixed shunt, 13.1 fF unit) has a monotonic FLAG-low window of four codes at tt and twelve at ff for a trip anywhere from 7 to 11% of VDD, and none at ss at any shunt from 0 to 0.5 pF (stage search). It meets every stress row, with the switch node at 1.28 V at worst and the cascode at 2.99 V (trim bench, ff, 1.26 V, -20 C). It delivers -0.76 dBm at 5.2% PAE at tt at the reset code (trim bench, tt, schematic). The most PAE of the search, 22.1% at 5.0 dBm, and the most output power within the stress rows, 5.63 dBm at 17.8% PAE, were both hard-switched, with the drain at 109 to 123% of VDD at turn-on and no FLAG-low code at any corner. Under the plan's order a working window ranks above PAE, so the hard-switched points lost.
 
-On the whole circuit the window is narrower than in the stage search, because the sense trips near 7% of VDD on the real drain waveform (entry below). With the bank centred on that window, FLAG reads low at codes 0 to 2 at tt and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on, at -0.85 dBm and 4.7% PAE (trim bench, tt, schematic). At tt, -20 C and 1.26 V it returns code 5 at 0.6% of VDD. At tt, 85 C and 1.26 V no low code has a low code above it, and the procedure reports that no code qualifies.
+On the whole circuit the window is narrower than in the stage search, because the sense trips near 7% of VDD on the real drain waveform (entry below). With the bank centred on that window, FLAG reads low at codes 0 to 2 at tt and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on, at -0.85 dBm and 4.7% PAE (trim bench, tt, schematic). At ff it returns code 6 at 3.7% of VDD and 0.74 dBm. At ss no code reads low with a low code above it, and the part keeps the reset code at -3.8 dBm, 3.2% PAE and 38.6% of VDD at turn-on. The same holds at 85 C and 1.26 V at every corner (trim bench, sign-off run in CI, schematic).
 
 Cause: three properties of the specified stack bind together.
 

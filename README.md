@@ -24,14 +24,16 @@ This is the schematic of every block, with the stage set by a committed search o
 | Drain at turn-on after trim | 6.3 % of VDD | at most 10 % | trim bench, tt | schematic |
 | Switch node at turn-on after trim | 31.0 % of VDD | printed | trim bench, tt | schematic |
 | Drain at turn-on at the reset code | 15.8 % of VDD | printed | trim bench, tt | schematic |
-| Switch node peak at 1.26 V | 1.12 V | at most 1.32 V | trim bench, tt at -20 C | schematic |
-| Cascode peak at 1.26 V | 2.84 V | at most 3.6 V | trim bench, tt at -20 C | schematic |
+| Switch node peak at 1.26 V, worst corner | 1.28 V | at most 1.32 V | trim bench, ff at -20 C, sign-off run | schematic |
+| Cascode peak at 1.26 V, worst corner | 2.99 V | at most 3.6 V | trim bench, ff at -20 C, sign-off run | schematic |
+| Trimmed code and drain at turn-on at ff | 6, 3.7 % of VDD | at most 10 % | trim bench, ff, sign-off run | schematic |
+| Trim at ss | no code qualifies, 38.6 % of VDD at the reset code | at most 10 % | trim bench, ss, sign-off run | schematic |
 | Output power at the reset code | -0.79 dBm | at least 10 dBm | whole bench, tt | schematic |
 | Best output power within the stress rows, hard-switched | 5.63 dBm at 17.8 % PAE | | stage search, tt | schematic |
 | Flag threshold at the drain, slow ramp | 10.7 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
 | Comparator offset | 1.68 mV sigma over 30 samples | at most 3 mV | offset bench, tt | schematic |
 | Cascode bias settling | 1.70 us | at most 5 us | startup bench, tt | schematic |
-The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table (the offset row with `--samples 30`), or from `make search` where the table says so, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
+The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table (the offset row with `--samples 30`), from `make search`, or from the sign-off run of .ci/run where the table says so, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
 
 ## Commands
 
