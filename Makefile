@@ -9,11 +9,13 @@ PACKAGES := numpy scipy matplotlib pytest
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
 # Put the project environment first, so that the benches' python3 is its own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test unit signoff trim sweep review search sizing tables clean
+.PHONY: all test unit layout signoff trim sweep review search sizing tables clean
 
 all: test
 
@@ -31,7 +33,13 @@ test: unit signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(STAMP)
+# drawn core: one KLayout script a block, each writing its GDS and picture
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(LAYOUT_PYTHON) $<
+
+signoff: $(STAMP) layout
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \

@@ -9,6 +9,4 @@ XMN GATE VIN_LAST VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
 * Halved with the switch, from 200 um.
 XMP GATE VIN_LAST VDD VDD sg13_lv_pmos w=100u l=0.13u ng=25
 
-* output strap
-XWG GATE VSS cparasitic c=10f
 .ends

@@ -13,16 +13,11 @@ XSW mid GATE VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48
 * about 1 V on the drain its channel joins the drain node and adds its charge.
 XCAS DRAIN CASG mid VSS sg13_hv_nmos w=864u l=0.45u ng=144
 
-* fixed shunt, about 0.22 pF
-* The stage search's shunt scan puts code 0 just inside the FLAG-low window
-* at tt and ff with 0.28 pF here. The search's bench has no ZVS divider, so
-* the 39 fF that the divider adds at the drain (divider bench, tt) is taken
-* off, and 20 fF more, one and a half codes, centres the window that the
-* sense really reads at tt (trim bench) on the bottom codes.
-XCSH DRAIN VSS cap_cmim w=12.14u l=12.14u
-
-* wire loads
-XWD DRAIN VSS cparasitic c=20f
-XWM mid VSS cparasitic c=10f
-XWG GATE VSS cparasitic c=15f
+* fixed shunt, about 0.12 pF
+* Set on the whole circuit with the drawn core extracted (shunt scan at tt,
+* 0 to 0.22 pF). The drawn stack adds about 65 fF at the drain above the
+* knee and its per-finger cascode holds more than twice the schematic's
+* charge below it, so the drain at turn-on bottoms out near 9.4% of VDD at
+* code 0 with this shunt, and FLAG reads low at codes 0 to 3.
+XCSH DRAIN VSS cap_cmim w=9u l=9u
 .ends

@@ -7,7 +7,16 @@ Xlast vin_last gate VDD VSS driver_last
 Xreplica ph sample VDD VSS timing_replica
 
 * power stage and bias
-Xstage DRAIN gate casg VSS pa_stage
+* The stage is simulated from its capacitance-only extraction, because the
+* 2,100 resistors of its full extraction slow a whole-circuit transient about
+* fourfold. Its wiring resistance stands here instead, split by a DC point of
+* that extraction at tt (stack_ron bench, 0.62 ohm in all) and by its gate
+* impedance at the carrier: drain strap, switch node and source straps, and
+* the spread of GATE over the 48 switch fingers.
+Rdrain DRAIN stage_drain 0.19
+Rsource stage_vss VSS 0.43
+Rgate gate stage_gate 2.0
+Xstage stage_drain stage_gate casg stage_vss pa_stage
 Xbias VBIAS casg VSS cascode_bias
 
 * shunt trim

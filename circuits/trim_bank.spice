@@ -7,51 +7,52 @@
 * and low enough that the plate peak stays under 3.6 V at 1.26 V.
 * A 1:2 split of 50 and 100 kohm draws 8 uA, and 0.6 pF holds the node
 * against the plates' coupled ripple.
-XRB1 VDD pbias VSS rppd w=0.5u l=96u b=0
-XRB2 pbias VSS VSS rppd w=0.5u l=192u b=0
+* The divider resistors are drawn folded in 24 um stripes, so l is one stripe
+* and b the bends, as the layout has them: 96 um as 4 stripes and 192 um as 8.
+* The model adds the bends to the length.
+XRB1 VDD pbias VSS rppd w=0.5u l=24u b=3
+XRB2 pbias VSS VSS rppd w=0.5u l=24u b=7
 XCB pbias VSS cap_cmim w=20u l=20u
 
-* bit 0, one 13.1 fF unit
-* The unit and the 0.2 pF range come from the stage search's shunt scan. They
-* hold four codes of the FLAG-low window at tt and twelve at ff for a trip
-* anywhere from 7 to 11% of VDD, with code 15 above the window. ss has no
-* window at any shunt. Each plate takes its bias through 200 kohm, which holds
-* even this bit's charge over many carrier periods and costs almost no Q.
-XC0 DRAIN p0 cap_cmim w=2.9u l=2.9u
+* bit 0, one unit
+* The 2.5 um unit gives an effective step near 8 fF at tt, so the bottom
+* codes step as finely as the window at tt needs. Each plate takes its bias
+* through about 50 kohm of rhigh, ten times the reactance of a unit at the
+* carrier. A 200 kohm rppd plate resistor put about 36 fF of body
+* capacitance on every plate, the same on bit 0 as on bit 3, so the small
+* bits lost most of their step (bank_step bench, step error 2.1 LSB). The
+* short rhigh body keeps that load to a few fF.
+XC0 DRAIN p0 cap_cmim w=2.5u l=2.5u
 XS0 p0 TG0 VSS VSS sg13_hv_nmos w=2.37u l=0.45u ng=1
-XR0 p0 pbias VSS rppd w=0.5u l=384u b=0
+XR0 p0 pbias VSS rhigh w=0.5u l=18u b=0
 
 * bit 1, two units
-XC1A DRAIN p1 cap_cmim w=2.9u l=2.9u
-XC1B DRAIN p1 cap_cmim w=2.9u l=2.9u
+XC1A DRAIN p1 cap_cmim w=2.5u l=2.5u
+XC1B DRAIN p1 cap_cmim w=2.5u l=2.5u
 XS1 p1 TG1 VSS VSS sg13_hv_nmos w=4.75u l=0.45u ng=1
-XR1 p1 pbias VSS rppd w=0.5u l=384u b=0
+XR1 p1 pbias VSS rhigh w=0.5u l=18u b=0
 
 * bit 2, four units
-XC2A DRAIN p2 cap_cmim w=2.9u l=2.9u
-XC2B DRAIN p2 cap_cmim w=2.9u l=2.9u
-XC2C DRAIN p2 cap_cmim w=2.9u l=2.9u
-XC2D DRAIN p2 cap_cmim w=2.9u l=2.9u
+XC2A DRAIN p2 cap_cmim w=2.5u l=2.5u
+XC2B DRAIN p2 cap_cmim w=2.5u l=2.5u
+XC2C DRAIN p2 cap_cmim w=2.5u l=2.5u
+XC2D DRAIN p2 cap_cmim w=2.5u l=2.5u
 XS2 p2 TG2 VSS VSS sg13_hv_nmos w=9.5u l=0.45u ng=2
-XR2 p2 pbias VSS rppd w=0.5u l=384u b=0
+XR2 p2 pbias VSS rhigh w=0.5u l=18u b=0
 
 * bit 3, eight units
 * Switch widths scale with the unit and the bit weight, so each bit keeps the
 * same on resistance against its reactance (under a tenth) and the same
 * off-state residual, which keeps the effective steps binary. The off plates
 * peak at 2.46 V at worst at 1.26 V (stage search, tt, -20 C).
-XC3A DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3B DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3C DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3D DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3E DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3F DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3G DRAIN p3 cap_cmim w=2.9u l=2.9u
-XC3H DRAIN p3 cap_cmim w=2.9u l=2.9u
+XC3A DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3B DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3C DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3D DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3E DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3F DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3G DRAIN p3 cap_cmim w=2.5u l=2.5u
+XC3H DRAIN p3 cap_cmim w=2.5u l=2.5u
 XS3 p3 TG3 VSS VSS sg13_hv_nmos w=19u l=0.45u ng=4
-XR3 p3 pbias VSS rppd w=0.5u l=384u b=0
-
-* wire loads
-XWD DRAIN VSS cparasitic c=12f
-XWP3 p3 VSS cparasitic c=4f
+XR3 p3 pbias VSS rhigh w=0.5u l=18u b=0
 .ends

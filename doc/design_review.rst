@@ -101,8 +101,8 @@ The plan was broken by working concrete cases through it before any circuit exis
      - Extraction with capacitance only leaves the metal, contact and via resistance of the stack out of the extracted power and PAE rows: one ohm at ss costs about 0.7 mW, enough to take PAE from 32% to 29% while the row still reads 32%.
      - major
      - Extract pa_stage, trim_bank and driver_last with resistance, or add series resistances computed from the drawn metal to the netlists of the extracted rows.
-     - The layout's analog configurations.
-     - Not built yet: the layout is pending, and its entries carry this rule.
+     - The layout's analog configurations, whose rows run on the extraction with resistance; the macro's rows on the drawn core.
+     - trim_bank and driver_last run in the macro from their extraction with resistance. pa_stage runs from its capacitance-only extraction, with its 0.62 ohm of strap resistance and 2 ohm of gate wiring lumped in the top level from a DC point and an AC point of its resistive extraction (Recorded runs, Drawn core). Magic extracts the wiring resistance at typical only, so the ss rows see typical wiring.
 
 Review of the first whole circuit
 ---------------------------------

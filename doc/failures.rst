@@ -218,3 +218,30 @@ The driver tuned for the first search point gave GATE 54.1% duty at the switch t
 Cause: the chosen point was searched with a 0.45 duty at VIN_LAST, against 0.48 before.
 
 Fix: the predriver was skewed pmos-heavy (24 um NMOS, 42 um PMOS), which gives 50.7% at tt, 49.3% at ss and 50.4% at ff with GATE edges of 39.6 and 34.4 ps at tt (driver bench). The timing replica's predriver copy was narrowed from 8.6 to 7.2 um to follow, which keeps the replica skew within -3.7 to 2.5 ps at every corner and both temperature ends (replica bench).
+
+Plate resistors loaded the small trim bits
+------------------------------------------
+
+The first drawn bank stepped 8.1 fF a code on average, but the steps were far from binary: code 7 to 8 stepped about three times the average and the worst step missed by 1.8 LSB (bank_step bench, tt, extracted). The schematic gave 2.1 LSB at every corner, so the drawing was not the cause.
+
+Cause: each plate took its bias through a 200 kohm rppd, 384 um long. The kit's model puts about 18 fF of body capacitance at each end of such a resistor, about 36 fF on every plate, the same on bit 0 as on bit 3. An off bit is its units in series with that load, so the small bits lost most of their step and the code-0 capacitance rose to 57 fF.
+
+Fix: each plate takes its bias through about 50 kohm of rhigh (0.5 um by 18 um), still ten times a unit's reactance at the carrier, and the unit shrinks from 2.9 to 2.5 um so that the bottom codes still step by about 8 fF. The bank then steps 8.1 fF at tt with a worst error of 0.23 LSB, 0.22 LSB at ss and 0.25 LSB at ff (bank_step bench, extracted), and the code-0 capacitance falls to 38 fF with its wiring.
+
+Extracted cascode holds more charge than the schematic device
+-------------------------------------------------------------
+
+With the drawn stack extracted, the whole circuit at tt read the drain at 12.8% of VDD at code 0 and FLAG high at every code, where the schematic had read 6% (whole bench, tt, shunt scan).
+
+Cause: the stack with the switch off and the drain at 0.1 V reads 2.89 pF at the carrier extracted, against 1.25 pF on the schematic (small-signal bench at 2.5 GHz, tt). The extraction lists the cascode as 144 one-finger devices, and the schematic as one device of 144 fingers. At 100 MHz the kit's model gives both about 2.4 pF, but at 2.5 GHz it gives the 144-finger device only 0.92 pF, while the one-finger devices keep 2.35 pF. The cause inside the model was not traced. Every schematic run and the stage search therefore saw well under half of the cascode's channel charge below the knee at the carrier. Above the knee the drawn straps add about 65 fF at the drain (71 fF from DRAIN to the switch node, 33 fF to CASG and 30 fF to VSS, extracted).
+
+Fix: the fixed shunt was set again on the whole circuit with the core extracted, over 0 to 0.22 pF (Recorded runs, Shunt scan on the extracted core). At 0.12 pF the drain at turn-on bottoms out at 9.4% of VDD at code 0 and FLAG reads low at codes 0 to 3. No shunt brings it lower, because the extra charge below the knee cannot be removed before turn-on at this drive. The stage search was not run again on the extracted stack.
+
+Divider bench does not converge at ss and -20 C
+-----------------------------------------------
+
+At the slow and cold crossing (ss devices, wcs passives, 1.14 V, -20 C) the divider bench stops at its operating point, and ngspice reports NaN at every node of its AC copy. Every other block bench runs there.
+
+Cause: not found. The copy that holds the sampler with S1 tracking and S2 off fails, and the same copy without the sampler solves. More Newton iterations, a smaller gmin, a lower rshunt and a nodeset on the hold nodes did not help.
+
+Fix: open, listed in signoff/pending as crossing_divider.

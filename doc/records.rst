@@ -143,6 +143,108 @@ Each run below was made with ``signoff sim signoff/ravtrim.toml BENCH --corner t
    * - startup
      - CASG settles within 1% in 1.70 us at 28.9 uA from the bias rail, CASG 1.285 V.
 
+Drawn core
+----------
+
+pa_stage, trim_bank and driver_last are drawn by one KLayout script each (``make layout``, layout/*.py), which places the kit's PCells one at a time and draws the wiring. Each block has its own configuration of kind analog with one row on the block alone. The figures below come from ``signoff run signoff/CELL.toml`` on this commit, with the rows at tt, ss and ff on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+     - DRC, LVS
+     - Row (tt, ss, ff, extracted)
+     - Wiring, extracted
+   * - pa_stage
+     - 3138 um²
+     - Four switch rows of 12 fingers alternate with four cascode rows of 36, mirrored, so each switch drain faces its cascode source across a 1.2 um switch-node strap. Metal3 straps over the fingers, Metal4 to TopMetal1 for DRAIN and VSS.
+     - 0 errors, match
+     - stack_ron 8.75, 11.70 and 6.94 ohm (at most 12)
+     - 333 fF
+   * - trim_bank
+     - 3400 um²
+     - 15 units in a common-centroid array about bit 0, in a ring of 20 dummies, each bit's switch and rhigh under its own plate lines, one TopMetal1 plate on DRAIN
+     - 0 errors, match
+     - bank_step 0.23, 0.22 and 0.25 LSB (at most 0.5), LSB 8.08, 8.78 and 7.29 fF
+     - 104 fF
+   * - driver_last
+     - 141 um²
+     - One row of 4 um fingers, mirror-symmetric about the GATE strap on the axis, VIN_LAST contacted at both finger ends with equal runs
+     - 0 errors, match
+     - driver_last_edge 27.5, 34.6 and 22.2 ps (at most 60)
+     - 46 fF
+
+The planted layout fault (tests/faults/pa_stage_missing_via.patch, Via1 left off the cascode source strips) is caught by LVS in the pa_stage configuration.
+
+Wiring resistance
+^^^^^^^^^^^^^^^^^
+
+trim_bank and driver_last are simulated in the macro from their extraction with resistance (parasitics "rc"). pa_stage is simulated from its extraction with capacitance only, because its full extraction carries 2,101 resistors on 369 nodes and made one whole-circuit transient take 9 min 45 s, against 2 min 47 s with capacitance only and 45 s on the schematic (whole bench, tt). The stage's wiring resistance is lumped in circuits/ravtrim.spice instead. A DC point of the resistive extraction with the stack on and 50 mV on the drain (stack_ron bench, tt) gives 0.62 ohm in all, split by the mean voltage at the device terminals into 0.19 ohm on the drain strap, 0.20 ohm on the switch node and 0.23 ohm on the source strap. The switch node's share is added to the source side. The gate impedance at the carrier rises by 2.0 ohm in its real part with the GATE wiring, which stands as a series resistor.
+
+Magic extracts the wiring resistance once, from the kit's typical sheet, contact and via resistances (9 ohm a via and 17 ohm a contact), so the ss and ff rows see the typical wiring. The kit's high-resistance figures are 20 and 22 ohm, which would put the stack's wiring near 1 ohm at ss (hand estimate, not run) against the 0.3 ohm left under the stack_ron limit there. About 0.15 ohm of the 0.62 ohm comes from contacts inside the PCells, which the device model may partly hold already.
+
+Shunt scan on the extracted core
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The fixed shunt was set on the whole circuit with pa_stage, trim_bank and driver_last extracted (``signoff sim`` of the whole bench at tt, with the shunt's size edited in a copy of the stage's extracted netlist). The drain (von) and switch node at turn-on are in % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt
+     - Code
+     - Output power
+     - PAE
+     - von
+     - Switch node
+     - FLAG
+   * - none
+     - 0, 4, 8, 12, 15
+     - -1.00 to -0.42 dBm
+     - 4.4 to 5.6%
+     - 14.6, 13.6, 13.2, 13.0, 13.0
+     - 15 to 17
+     - low to code 12
+   * - 6 um, 55 fF
+     - 0, 4, 8, 12, 15
+     - -0.61 to -0.18 dBm
+     - 5.1 to 6.5%
+     - 11.2, 11.1, 11.7, 12.5, 13.3
+     - 13 to 20
+     - low to code 8
+   * - 8 um, 98 fF
+     - 0, 2
+     - -0.35, -0.28 dBm
+     - 5.8, 6.0%
+     - 9.7, 10.1
+     - 13, 14
+     - low, low
+   * - 9 um, 124 fF
+     - 0, 1, 2, 3, 4
+     - -0.22 to -0.12 dBm
+     - 6.2 to 6.6%
+     - 9.4, 9.7, 10.1, 10.4, 10.9
+     - 13 to 16
+     - low to code 3
+   * - 10 um, 153 fF
+     - 0, 1, 2
+     - -0.10 to -0.06 dBm
+     - 6.6 to 6.8%
+     - 9.7, 10.2, 10.7
+     - 15 to 16
+     - low at code 0 only
+   * - 12.14 um, 223 fF
+     - 0, 4, 8, 12, 15
+     - 0.06 to 0.10 dBm
+     - 7.7 to 8.4%
+     - 12.8, 15.9, 19.9, 25.0, 29.4
+     - 22 to 43
+     - high at every code
+
+The drain at turn-on never falls under 9.4% of VDD. The 9 um shunt (0.12 pF) is kept, because it gives the widest FLAG-low window that starts at code 0. Note that FLAG reads low with the drain at up to 13% of VDD at the smaller shunts, so the sense trips above the 10% of the threshold bench on this waveform.
+
 .. search table start
 
 Stage search
