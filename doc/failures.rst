@@ -245,3 +245,14 @@ At the slow and cold crossing (ss devices, wcs passives, 1.14 V, -20 C) the divi
 Cause: not found. The copy that holds the sampler with S1 tracking and S2 off fails, and the same copy without the sampler solves. More Newton iterations, a smaller gmin, a lower rshunt and a nodeset on the hold nodes did not help.
 
 Fix: open, listed in signoff/pending as crossing_divider.
+
+Cascode over 3.6 V at ff on the extracted core
+----------------------------------------------
+
+With the core extracted and the 0.12 pF shunt, the first sign-off run of the trim bench put the cascode's peak at 3.63 V at ff, 1.26 V and -20 C, against 3.6 V. The procedure had returned code 0 there with the drain at 0.5% of VDD at turn-on. The peak falls in the first carrier cycle after the drive starts (1.3 ns); in steady state it is 3.58 V.
+
+Cause: at ff the sense trips near 1% of VDD, so the procedure keeps the smallest code, where the drain swings highest. The cascode's gate, set by the replica drop in cascode_bias, sat high enough that the cascode held the drain's full swing less a small switch-node share.
+
+Attempts (whole bench at code 0, ff, 1.26 V, -20 C, extracted core, with the replica drop's length edited in a copy): raising the gate makes it worse (3.70 V at 36 um, 3.72 V at 42 um). Lowering it helps: 3.54 V at 28 um, 3.42 V at 26 um and 3.13 V at 22 um. Each step down costs the window at tt, because the switch node then rises further before turn-on: at 26 um FLAG reads high at codes 0 to 3 at tt (drain near 15% of VDD), and at 28 um only code 0 reads low (12.2% of VDD, -0.67 dBm, 5.4% PAE).
+
+Fix: the replica drop is 28 um, because the stress rows come before the trim window. The sign-off run on the extracted core then gives the cascode 3.52 V at ff, 1.26 V and -20 C (trimmed code 1), 3.14 V at tt and 2.91 V at ff and 85 C, and the switch node at most 0.95 V. At tt the procedure returns code 0 with the drain at 12.2% of VDD at turn-on, where FLAG reads low at codes 0 and 1 (von, pending).

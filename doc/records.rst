@@ -245,6 +245,53 @@ The fixed shunt was set on the whole circuit with pa_stage, trim_bank and driver
 
 The drain at turn-on never falls under 9.4% of VDD. The 9 um shunt (0.12 pF) is kept, because it gives the widest FLAG-low window that starts at code 0. Note that FLAG reads low with the drain at up to 13% of VDD at the smaller shunts, so the sense trips above the 10% of the threshold bench on this waveform.
 
+Crossings
+---------
+
+Each block's shortest bench ran once at four crossing corners outside CI (signoff/crossings/corners.toml): ss_cold (ss devices, wcs passives, 1.14 V, -20 C), ff_hot_low (ff devices, bcs passives, 1.14 V, 85 C), ss_bcs (ss devices, bcs passives, 1.14 V, 85 C) and ff_wcs (ff devices, wcs passives, 1.26 V, -20 C). The block benches of the macro ran with ``signoff sim signoff/crossings/ravtrim_crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0`` on the schematics, before the drawn core and before the cascode bias's replica drop was shortened from 30 to 28 um (the startup bench is the only one of them that holds that resistor). The drawn blocks' rows ran the same way through signoff/crossings/pa_stage_crossings.toml, trim_bank_crossings.toml and driver_last_crossings.toml on the extracted netlists. The offset bench ran without its samples, so it gives the nominal offset only. The whole circuit and the trim bench were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures over the four crossings
+     - Result
+   * - startup
+     - cascode bias settles in 1.43 to 2.04 us
+     - met (at most 5 us)
+   * - replica
+     - skew at most 3.07 ps in magnitude
+     - met
+   * - driver
+     - GATE rise at most 48.4 ps, duty 48.6 to 50.4%
+     - met
+   * - level_shift
+     - every bit switches both ways
+     - met
+   * - sampler
+     - S2 gap at least 62 ps, settle at most 0.88 mV; held difference 8.2 to 10.5% of VDD from the drain at turn-on less VDD/10
+     - gap and settle met; sampler_hold missed, as at tt, ss and ff
+   * - strongarm
+     - decides within 907 ps, powers up and holds
+     - met
+   * - offset
+     - nominal offset -0.19 to 2.04 mV, no samples
+     - printed
+   * - divider
+     - ss_cold: no operating point (doc/failures.rst, Divider bench does not converge at ss and -20 C); ff_hot_low, ss_bcs and ff_wcs: carrier ratio 30.6 to 32.4% under its DC ratio, 35.7 to 42.8 fF at the drain
+     - fails to run at ss_cold; divider_load missed at ff_wcs (42.8 fF against 40); divider_ratio missed as at every corner
+   * - stack_ron (pa_stage, extracted)
+     - 6.94 to 11.70 ohm
+     - met (at most 12)
+   * - bank_step (trim_bank, extracted)
+     - at most 0.249 LSB
+     - met (at most 0.5)
+   * - driver_last_edge (driver_last, extracted)
+     - 22.2 to 34.6 ps
+     - met (at most 60)
+
+The divider at ss_cold stays open in signoff/pending as crossing_divider. The divider_load and divider_ratio misses stand under their rows there. No block was mended for the crossings.
+
 .. search table start
 
 Stage search

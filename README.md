@@ -13,27 +13,28 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-This is the schematic of every block, with the stage set by a committed search on transistors (`make search`). The stage meets every stress row, but it cannot deliver the power or the efficiency that the specification asks for. The cascode's channel charge below the knee and the cascode gate voltage that the 1.32 V switch-node row allows bound the stack, and after three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach with the figures below. Under the plan's order a FLAG-low trim window ranks above PAE, so the chosen point runs at low power with a window at tt and ff. The stage has no window at ss, and the sense trips near 7% of VDD on the real drain waveform, against 10.7% on the slow ramp of the threshold bench. At tt the procedure returns code 1 with the drain at 6.3% of VDD at turn-on. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs and the search in doc/records.rst, and every open row in signoff/pending. No block is drawn yet, and the Python model is not built.
+Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The stage was set by a committed search on transistors (`make search`). It meets every stress row on the extracted core, but it cannot deliver the power or the efficiency that the specification asks for: the cascode's channel charge below the knee, larger in the extracted stack than in the schematic device, and the cascode gate voltage that the stress rows allow bound the stack. After three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach with the figures below. At tt the procedure returns code 0 with the drain at 12.2% of VDD at turn-on, ff trims to 0.8%, and ss has no FLAG-low window. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the search, the drawn core and the crossings in doc/records.rst, and every open row in signoff/pending. The Python model and the datasheet are not built yet.
 
 | Figure | Value | Limit | Run | Source |
 | --- | --- | --- | --- | --- |
-| Output power after trim | -0.85 dBm | at least 10 dBm (tt) | trim bench, tt | schematic |
-| PAE after trim, driver included | 4.7 % | at least 30 % | trim bench, tt | schematic |
-| Total supply power after trim | 16.9 mW | at most 45 mW | trim bench, tt | schematic |
-| Trimmed code | 1 (FLAG low at codes 0 to 2) | | trim bench, tt | schematic |
-| Drain at turn-on after trim | 6.3 % of VDD | at most 10 % | trim bench, tt | schematic |
-| Switch node at turn-on after trim | 31.0 % of VDD | printed | trim bench, tt | schematic |
-| Drain at turn-on at the reset code | 15.8 % of VDD | printed | trim bench, tt | schematic |
-| Switch node peak at 1.26 V, worst corner | 1.28 V | at most 1.32 V | trim bench, ff at -20 C, sign-off run | schematic |
-| Cascode peak at 1.26 V, worst corner | 2.99 V | at most 3.6 V | trim bench, ff at -20 C, sign-off run | schematic |
-| Trimmed code and drain at turn-on at ff | 6, 3.7 % of VDD | at most 10 % | trim bench, ff, sign-off run | schematic |
-| Trim at ss | no code qualifies, 38.6 % of VDD at the reset code | at most 10 % | trim bench, ss, sign-off run | schematic |
-| Output power at the reset code | -0.79 dBm | at least 10 dBm | whole bench, tt | schematic |
+| Output power after trim | -0.67 dBm | at least 10 dBm (tt) | trim bench, tt, sign-off run | extracted core |
+| PAE after trim, driver included | 5.4 % | at least 30 % | trim bench, tt, sign-off run | extracted core |
+| Total supply power after trim | 15.5 mW | at most 45 mW | trim bench, tt, sign-off run | extracted core |
+| Trimmed code | 0 (FLAG low at codes 0 and 1) | | trim bench, tt, sign-off run | extracted core |
+| Drain at turn-on after trim | 12.2 % of VDD | at most 10 % | trim bench, tt, sign-off run | extracted core |
+| Switch node at turn-on after trim | 15.9 % of VDD | printed | trim bench, tt, sign-off run | extracted core |
+| Drain at turn-on at the reset code | 13.5 % of VDD | printed | trim bench, tt, sign-off run | extracted core |
+| Switch node peak at 1.26 V, worst corner | 0.95 V | at most 1.32 V | trim bench, sign-off run | extracted core |
+| Cascode peak at 1.26 V, worst corner | 3.52 V | at most 3.6 V | trim bench, ff at -20 C, sign-off run | extracted core |
+| Trimmed code and drain at turn-on at ff | 1, 0.8 % of VDD | at most 10 % | trim bench, ff, sign-off run | extracted core |
+| Trim at ss | no code qualifies, 24.3 % of VDD at the reset code | at most 10 % | trim bench, ss, sign-off run | extracted core |
+| Output power at the reset code | -0.41 dBm | at least 10 dBm | whole bench, tt, sign-off run | extracted core |
 | Best output power within the stress rows, hard-switched | 5.63 dBm at 17.8 % PAE | | stage search, tt | schematic |
-| Flag threshold at the drain, slow ramp | 10.7 % of VDD | 9 to 11 % | threshold bench, tt | schematic |
-| Comparator offset | 1.68 mV sigma over 30 samples | at most 3 mV | offset bench, tt | schematic |
-| Cascode bias settling | 1.70 us | at most 5 us | startup bench, tt | schematic |
-The figures above come from `signoff sim signoff/ravtrim.toml BENCH --corner tt` with the bench named in the table (the offset row with `--samples 30`), from `make search`, or from the sign-off run of .ci/run where the table says so, on the schematics of the commit that last changed this table. The sign-off run in CI prints every row at every corner.
+| Stack on-resistance | 8.75 ohm (11.70 at ss) | at most 12 ohm | stack_ron bench, pa_stage configuration | extracted pa_stage |
+| Trim step error | 0.23 LSB of 8.08 fF | at most 0.5 LSB | bank_step bench, trim_bank configuration | extracted trim_bank |
+| GATE edge into the switch | 27.5 ps | at most 60 ps | driver_last_edges bench, driver_last configuration | extracted driver_last |
+
+The figures above come from the sign-off run (`signoff run signoff/CONFIG.toml`, as in .ci/run) of the commit that last changed this table, at tt unless the table says otherwise, or from `make search`. Where the source says extracted core, pa_stage runs from its extraction with capacitance and its lumped wiring resistance, and trim_bank and driver_last from their extraction with resistance; the other blocks are schematics. The sign-off run in CI prints every row at every corner.
 
 ## Commands
 
@@ -62,4 +63,5 @@ The project needs `signoff`, the sign-off tool installed on the build machine. I
 | ravtrim/ | Trim procedure, measurements, bench commands, stage search, tables and sizing |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their cases and the planted faults |
-| doc/ | Design review and design failures |
+| layout/ | One KLayout script a drawn block (pa_stage, trim_bank, driver_last), each writing its GDS to build/layout and its picture to doc/ |
+| doc/ | Design review, design failures, recorded runs and layout pictures |
