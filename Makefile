@@ -15,7 +15,7 @@ LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/kit.py,
 # Put the project environment first, so that the benches' python3 is its own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test unit layout signoff trim sweep review search sizing tables clean
+.PHONY: all test unit layout signoff trim sweep review search sizing tables plots clean
 
 all: test
 
@@ -50,12 +50,21 @@ signoff: $(STAMP) layout
 trim: $(STAMP)
 	$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER)
 
-# exhaustive schematic sweep: 16 codes, three corners, VDD in five steps
-sweep: $(STAMP)
-	@mkdir -p build
+# exhaustive schematic sweep: 16 codes, three corners, VDD in five steps, with the
+# model beside it, then the extracted core at each corner's supply
+sweep: $(STAMP) layout
+	@mkdir -p build/sweep
 	@set -e; for corner in tt ss ff; do \
-	  $(SIGNOFF) sim signoff/ravtrim.toml sweep --corner $$corner --at vdd=0.3,0.54,0.78,1.02,1.26 | tee build/sweep.$$corner.log; \
+	  $(SIGNOFF) sim signoff/ravtrim.toml sweep --schematic --corner $$corner --at vdd=0.3,0.54,0.78,1.02,1.26 \
+	    -j 1 --out build/sweep/$$corner | tee build/sweep/$$corner.log; \
+	  $(SIGNOFF) sim signoff/ravtrim.toml model --schematic --corner $$corner \
+	    -j 1 --out build/sweep/model_$$corner | tee build/sweep/model_$$corner.log; \
 	done
+	$(SIGNOFF) sim signoff/ravtrim.toml sweep --corner tt,ss,ff -j 1 --out build/sweep/extracted \
+	  | tee build/sweep/extracted.log
+	$(SIGNOFF) sim signoff/ravtrim.toml model --corner tt,ss,ff -j 3 --out build/sweep/model_extracted \
+	  | tee build/sweep/model_extracted.log
+	$(PYTHON) -m ravtrim.sweep_record
 
 # design-review benches, once each at typical
 review: $(STAMP)
@@ -70,6 +79,10 @@ tables: $(STAMP)
 
 sizing: $(STAMP)
 	$(PYTHON) -m ravtrim.sizing
+
+# datasheet plots from a finished trim run and the extracted code sweep
+plots: $(STAMP)
+	$(PYTHON) -m ravtrim.plots --run $(or $(RUN),build/signoff/ravtrim) --sweep $(or $(SWEEP),build/sweep/extracted)
 
 clean:
 	rm -rf build

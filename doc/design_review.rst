@@ -48,7 +48,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - major
      - sizing.py runs the model's code sweep and stops unless the best-PAE code lies within one LSB of the highest code under 10% VDD.
      - make sweep (PAE against code with the flag edge at each corner); code row on the trim bench.
-     - The stage search's full code sweeps put the best-PAE code at 14 to 15 at every corner, against procedure codes of 2 to 5 at tt and 10 to 12 at ff, because PAE keeps rising with the shunt past the window. The model is not built yet, so the code row stays pending.
+     - The stage search's full code sweeps put the best-PAE code at 14 to 15 at every corner, against procedure codes of 2 to 5 at tt and 10 to 12 at ff, because PAE keeps rising with the shunt past the window. The model and the extracted code sweep agree that the best-PAE code is 15 at every corner, so the code row misses by 15 LSB at tt and 14 at ff and stays pending (Datasheet, Model).
    * - 7
      - Four probes cannot tell 17 flag-edge outcomes apart, the edge at code 1 was ambiguous, and every read was trusted.
      - major
@@ -189,7 +189,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - The operating-point rule never compared the procedure's code with the best-PAE code, and PAE still rose at code 15 while the drain climbed.
      - major
      - The procedure's code must lie within one LSB of the best-PAE code of the point's sweep at every corner.
-     - The search's finalist tables at tt, ss and ff; the code row once the model stands.
+     - The search's finalist tables at tt, ss and ff; the code row on the trim bench at every corner.
      - No point of the search meets it: PAE keeps rising with the shunt past the window, so the best-PAE code sits at 14 to 15 on the chosen point. The search ranks this after the window, and the code row stays pending.
    * - 28
      - The least supply current picks the top low code, which can read up to the trip, so von fails on a die whose comparator trips high.

@@ -256,3 +256,21 @@ Cause: at ff the sense trips near 1% of VDD, so the procedure keeps the smallest
 Attempts (whole bench at code 0, ff, 1.26 V, -20 C, extracted core, with the replica drop's length edited in a copy): raising the gate makes it worse (3.70 V at 36 um, 3.72 V at 42 um). Lowering it helps: 3.54 V at 28 um, 3.42 V at 26 um and 3.13 V at 22 um. Each step down costs the window at tt, because the switch node then rises further before turn-on: at 26 um FLAG reads high at codes 0 to 3 at tt (drain near 15% of VDD), and at 28 um only code 0 reads low (12.2% of VDD, -0.67 dBm, 5.4% PAE).
 
 Fix: the replica drop is 28 um, because the stress rows come before the trim window. The sign-off run on the extracted core then gives the cascode 3.52 V at ff, 1.26 V and -20 C (trimmed code 1), 3.14 V at tt and 2.91 V at ff and 85 C, and the switch node at most 0.95 V. At tt the procedure returns code 0 with the drain at 12.2% of VDD at turn-on, where FLAG reads low at codes 0 and 1 (von, pending).
+
+Model with the stack as one drain charge
+----------------------------------------
+
+The first model held the stack as one nonlinear charge at the drain, read with the switch node free to follow (small-signal capacitance from -0.5 to 4 V, switch off), beside the stack's DC current against drain and gate. At tt on the extracted core it gave 1.35 dBm and 11.2% PAE at code 0 with the drain at -7.7% of VDD at turn-on, where the transistors give -0.67 dBm, 5.4% PAE and 12.2% (model against a whole-bench run at codes 0 and 15 on the same netlists). It took 7.4 mW from the feed against 11.0 mW.
+
+Cause: below the knee the switch node lags the drain by tens of picoseconds, because the cascode in reverse conduction is a resistance of tens of ohms against about 1.2 pF on the switch node. The switch node therefore stands at 0.4 to 0.5 V when the switch turns on, and its charge is dumped into the switch. A charge that follows the drain at once cannot show that.
+
+Fix: the model keeps the switch node as a state of its own, with the cascode's current against drain and switch node, the switch's current against switch node and gate, and a capacitance at each node. At code 0 at tt it then gives -0.02 dBm, 6.59% PAE and 7.3% of VDD at turn-on, against -0.67 dBm, 5.36% and 12.2% on the transistors (trim bench at tt on the extracted core), so model_pae reads 1.23 points. The drain at turn-on still reads about 5% of VDD low.
+
+Negative stack capacitance on the schematic
+-------------------------------------------
+
+The model's first block run on the schematic stack printed a negative drain capacitance of up to -16 pF below 0.4 V, and the model stopped there.
+
+Cause: the capacitance run held the switch node at 0.5 V at every drain level, so below 0.5 V the cascode carried DC current in reverse. The schematic device reads the phase of that conduction at 100 MHz as a negative capacitance. The extracted stack, whose fingers are separate devices, did not show it.
+
+Fix: the switch node is held at the drain's level up to 0.5 V (and the drain at the switch node's level in the switch-node run), so no DC current flows in the cascode while the capacitance is read. Both the schematic and the extracted stack then read 1.0 to 1.1 pF at the drain below the knee.

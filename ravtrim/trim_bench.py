@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from ravtrim import trim, whole
+from ravtrim import model, trim, whole
 
 NO_CODE = -1
 
@@ -65,6 +65,22 @@ def main():
     print(f"vds_cascode_v = {final.vds_cascode_v:.6g}")
     print(f"vds_trim_v = {final.vds_trim_v:.6g}")
     print(f"h2_dbc = {final.h2_dbc:.6g}")
+
+    # model at this corner, its sweep and the agreement at the final run's code
+    _, points, summary = model.evaluate(folder / "model", header, netlist, vdd, vbias,
+                                        os.environ.get("SIGNOFF_CORNER", ""), code=final.code)
+    modelled = points[(vdd, final.code)]
+    print(f"model at code {final.code}: PAE {modelled.pae_pct:.2f} % against {final.pae_pct:.2f} % on the "
+          f"transistors, output {modelled.pout_dbm:.2f} dBm against {final.pout_dbm:.2f} dBm, drain at turn-on "
+          f"{modelled.von_pct:.2f} % against {final.von_pct:.2f} % of VDD")
+    print(f"model_best_code = {summary['best_code']}")
+    print(f"model_pae_pct = {modelled.pae_pct:.6g}")
+    print(f"model_pae_error_pts = {abs(modelled.pae_pct - final.pae_pct):.6g}")
+    if found.code is None:
+        print(f"code_error_lsb is not printed: the procedure returned no code, so none can be held against the "
+              f"model's best-PAE code {summary['best_code']}")
+    else:
+        print(f"code_error_lsb = {abs(found.code - summary['best_code'])}")
 
 
 if __name__ == "__main__":

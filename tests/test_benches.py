@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from ravtrim import bracket_bench, measure, review, trim, trim_bench, whole
+from ravtrim import bracket_bench, measure, model, review, trim, trim_bench, whole
 
 
 def write_columns(path, columns):
@@ -197,6 +197,17 @@ class ScriptedMacro:
                              supply_current=(30.0 - code) * 1e-3, switch_vth_mv=420.0)
 
 
+def scripted_model(folder, header, netlist, vdd, vbias, corner="", code=None):
+    """Stands in for the model: PAE two points above the scripted macro's, best at code 12"""
+    points = {(vdd, number): model.Point(code=number, supply_v=vdd, pout_w=1e-2, amplitude_v=1.0, feed_w=0.1,
+                                         vdd_w=0.0, bias_w=0.0, input_w=0.0, losses_w={}, von_pct=5.0,
+                                         vsw_on_pct=2.0, drain_peak_v=3.0, mid_peak_v=1.0, periods=20)
+              for number in range(16)}
+    for (_, number), point in points.items():
+        point.pout_w = (32.0 + number) / 100 * point.feed_w
+    return None, points, {"best_code": 12}
+
+
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
@@ -207,6 +218,7 @@ def signoff_run(tmp_path, monkeypatch):
     def start(bench, low):
         macro = ScriptedMacro(low)
         monkeypatch.setattr(whole, "run_code", macro)
+        monkeypatch.setattr(model, "evaluate", scripted_model)
         bench.main()
         return macro
 
@@ -224,7 +236,8 @@ def test_trim_bench_reuses_probe_and_final_run(signoff_run, capsys):
     lines = printed(capsys)
     assert macro.codes == [8, 9, 10, 11, 7, 6, 5]
     for line in ("code = 9", "final_run_code = 9", "trim_calls = 7", "pae_pct = 39", "von_pct = 9",
-                 "vsw_on_pct = 4.5", "von_untrimmed_pct = 5", "vsw_on_untrimmed_pct = 2.5"):
+                 "vsw_on_pct = 4.5", "von_untrimmed_pct = 5", "vsw_on_untrimmed_pct = 2.5",
+                 "model_best_code = 12", "model_pae_error_pts = 2", "code_error_lsb = 3"):
         assert line in lines
 
 
@@ -233,8 +246,11 @@ def test_trim_bench_without_a_code_prints_minus_one(signoff_run, capsys):
     lines = printed(capsys)
     assert macro.codes == [8, 5, 11, 2, 14, 0]
     assert any(line.startswith("NO CODE QUALIFIES") for line in lines)
-    for line in ("code = -1", "final_run_code = 8", "trim_calls = 6", "von_pct = 5", "pae_pct = 38"):
+    for line in ("code = -1", "final_run_code = 8", "trim_calls = 6", "von_pct = 5", "pae_pct = 38",
+                 "model_pae_error_pts = 2"):
         assert line in lines
+    # with no code there is nothing to hold against the model's best code
+    assert not any(line.startswith("code_error_lsb =") for line in lines)
 
 
 def test_trim_bench_garbled_run_fails(signoff_run, monkeypatch):

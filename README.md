@@ -13,7 +13,11 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The stage was set by a committed search on transistors (`make search`). It meets every stress row on the extracted core, but it cannot deliver the power or the efficiency that the specification asks for: the cascode's channel charge below the knee, larger in the extracted stack than in the schematic device, and the cascode gate voltage that the stress rows allow bound the stack. After three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach with the figures below. At tt the procedure returns code 0 with the drain at 12.2% of VDD at turn-on, ff trims to 0.8%, and ss has no FLAG-low window. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the search, the drawn core and the crossings in doc/records.rst, and every open row in signoff/pending. The Python model and the datasheet are not built yet.
+Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The stage was set by a committed search on transistors (`make search`). It meets every stress row on the extracted core, but it cannot deliver the power or the efficiency that the specification asks for: the cascode's channel charge below the knee, larger in the extracted stack than in the schematic device, and the cascode gate voltage that the stress rows allow bound the stack. After three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.4 points at the trimmed code at every corner, and it shows, as the transistor sweep does, that PAE rises across the whole bank while the FLAG-low window lies at its bottom, so the code row fails by 14 to 15 LSB.
+
+The Datasheet (in doc/) gives the ports, the trim procedure for a tester, every row at tt, ss and ff with its source and run, the model, and the rows out of reach with their analysis. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the code sweeps, the search, the drawn core and the crossings in doc/records.rst, and every open row in signoff/pending.
+
+The main figures are below; the Datasheet, section Specification rows, holds every row at every corner with its source and run.
 
 | Figure | Value | Limit | Run | Source |
 | --- | --- | --- | --- | --- |
@@ -28,13 +32,15 @@ Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_
 | Cascode peak at 1.26 V, worst corner | 3.52 V | at most 3.6 V | trim bench, ff at -20 C, sign-off run | extracted core |
 | Trimmed code and drain at turn-on at ff | 1, 0.8 % of VDD | at most 10 % | trim bench, ff, sign-off run | extracted core |
 | Trim at ss | no code qualifies, 24.3 % of VDD at the reset code | at most 10 % | trim bench, ss, sign-off run | extracted core |
+| Model PAE against the transistors at the trimmed code | 1.23 points (tt), 1.31 (ss), 0.88 (ff) | at most 3 points | trim bench, one run a corner | model and extracted core |
+| Procedure's code against the model's best-PAE code | 15 LSB (tt), no code (ss), 14 LSB (ff) | at most 1 LSB | trim bench, one run a corner | model |
 | Output power at the reset code | -0.41 dBm | at least 10 dBm | whole bench, tt, sign-off run | extracted core |
 | Best output power within the stress rows, hard-switched | 5.63 dBm at 17.8 % PAE | | stage search, tt | schematic |
 | Stack on-resistance | 8.75 ohm (11.70 at ss) | at most 12 ohm | stack_ron bench, pa_stage configuration | extracted pa_stage |
 | Trim step error | 0.23 LSB of 8.08 fF | at most 0.5 LSB | bank_step bench, trim_bank configuration | extracted trim_bank |
 | GATE edge into the switch | 27.5 ps | at most 60 ps | driver_last_edges bench, driver_last configuration | extracted driver_last |
 
-The figures above come from the sign-off run (`signoff run signoff/CONFIG.toml`, as in .ci/run) of the commit that last changed this table, at tt unless the table says otherwise, or from `make search`. Where the source says extracted core, pa_stage runs from its extraction with capacitance and its lumped wiring resistance, and trim_bank and driver_last from their extraction with resistance; the other blocks are schematics. The sign-off run in CI prints every row at every corner.
+The figures above come from the sign-off run (`signoff run signoff/CONFIG.toml`, as in .ci/run) of the commit that last changed this table, at tt unless the table says otherwise, from `make search`, or, for the model's two rows, from one trim-bench run a corner (`signoff sim signoff/ravtrim.toml trim --corner C`) on this commit. Where the source says extracted core, pa_stage runs from its extraction with capacitance and its lumped wiring resistance, and trim_bank and driver_last from their extraction with resistance; the other blocks are schematics. The sign-off run in CI prints every row at every corner.
 
 ## Commands
 
@@ -48,7 +54,7 @@ Run the tests (Python unit tests, then `signoff run` whole on every configuratio
 
     make test
 
-Other targets: `make search` (the stage search, recorded in doc/records.rst), `make sweep` (every code at three corners and five supplies, recorded), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
+Other targets: `make search` (the stage search, recorded in doc/records.rst), `make sweep` (every code at three corners and five supplies on the schematic, then at each corner's supply on the extracted core, each beside the model's sweep, recorded in doc/records.rst), `make plots` (the datasheet's plots from a trim run and the extracted sweep), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
 
 ## Sign-off
 
@@ -60,8 +66,8 @@ The project needs `signoff`, the sign-off tool installed on the build machine. I
 | --- | --- |
 | circuits/ | One leaf block a file as a SPICE subcircuit, and ravtrim.spice, which wires them |
 | benches/ | ngspice decks and the external network |
-| ravtrim/ | Trim procedure, measurements, bench commands, stage search, tables and sizing |
+| ravtrim/ | Trim procedure, the stage model, measurements, bench commands, stage search, sweep record, plots, tables and sizing |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their cases and the planted faults |
 | layout/ | One KLayout script a drawn block (pa_stage, trim_bank, driver_last), each writing its GDS to build/layout and its picture to doc/ |
-| doc/ | Design review, design failures, recorded runs and layout pictures |
+| doc/ | Datasheet, design review, design failures, recorded runs, plots and layout pictures |
