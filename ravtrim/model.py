@@ -38,13 +38,11 @@ class ModelError(ValueError):
 
 
 def _finite(name, value):
+    # the measurements' own check, reported as a model error
     try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    return value
+        return measure._number(name, value)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def _spice_number(text):
