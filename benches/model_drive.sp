@@ -28,7 +28,7 @@ RCODE2 code2src code2 1k
 RCODE3 code3src code3 1k
 
 * macro
-Xdut clk strobe code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
+Xdut clk strobe vdd code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
 CFLAG flag 0 10f
 
 * copy of the switch for its threshold (100 nA W/L at 0.1 V)

@@ -19,7 +19,7 @@ VCODE3 code3 0 {vdd}
 * the drain down only while it is on, so the sample at turn-on reads the level.
 VRAMP rampsrc 0 pwl(0 {0.05*vdd} 3n {0.05*vdd} 57n {0.17*vdd})
 RRAMP rampsrc drain 5
-Xdut clk strobe 0 0 0 code3 flag drain vdd vbias 0 ravtrim
+Xdut clk strobe vdd 0 0 0 code3 flag drain vdd vbias 0 ravtrim
 CFLAG flag 0 10f
 
 * copy of the switch for its threshold

@@ -33,7 +33,7 @@ RCODE2 code2src code2 1k
 RCODE3 code3src code3 1k
 
 * macro, external network and 50 ohm load
-Xdut clk strobe code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
+Xdut clk strobe vdd code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
 Xnetwork drain feed out 0 network
 RLOAD out 0 50
 CFLAG flag 0 10f

@@ -1,5 +1,5 @@
 * ravtrim macro
-.subckt ravtrim CLK STROBE CODE0 CODE1 CODE2 CODE3 FLAG DRAIN VDD VBIAS VSS
+.subckt ravtrim CLK STROBE SENSE_EN CODE0 CODE1 CODE2 CODE3 FLAG DRAIN VDD VBIAS VSS
 
 * driver
 Xchain CLK phb ph vin_last VDD VSS driver_chain

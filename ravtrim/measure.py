@@ -236,3 +236,69 @@ def worst(named_values):
     values = {name: _number(str(name), value) for name, value in dict(named_values).items()}
     name = max(values, key=values.get)
     return name, values[name]
+
+
+# FLAG reading
+STROBE_PERIOD = 3.2e-9
+FLAG_READ_DELAY = 1.2e-9
+SETTLED_STROBES = 4
+
+
+def strobe_rises(time, strobe, vdd):
+    """Instants where STROBE rises through VDD/2"""
+    time, (strobe,) = _waveforms(time, strobe=strobe)
+    vdd = _number("vdd", vdd, positive=True)
+    middle = vdd / 2.0
+    index = np.nonzero((strobe[:-1] < middle) & (strobe[1:] >= middle))[0]
+    fraction = (middle - strobe[index]) / (strobe[index + 1] - strobe[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def flag_reads(time, flag, strobe, vdd, delay=FLAG_READ_DELAY, period=STROBE_PERIOD):
+    """FLAG after every strobe, read at a fixed delay after STROBE rises
+
+    Returns (rise instant, flag) pairs for every strobe whose read instant lies
+    inside the run. A strobe missing from the train, a read before the delay
+    that a decision needs, or a FLAG between the logic levels raises.
+    """
+    time, (flag, strobe) = _waveforms(time, flag=flag, strobe=strobe)
+    vdd = _number("vdd", vdd, positive=True)
+    delay = _number("delay", delay, positive=True)
+    period = _number("period", period, positive=True)
+    if delay < FLAG_READ_DELAY:
+        raise MeasureError(f"read delay {delay * 1e9:.3g} ns is under the {FLAG_READ_DELAY * 1e9:.3g} ns "
+                           f"that a decision needs")
+    if delay >= period:
+        raise MeasureError(f"read delay {delay * 1e9:.3g} ns is not under the strobe period")
+    rises = strobe_rises(time, strobe, vdd)
+    rises = rises[rises + delay <= time[-1]]
+    if rises.size == 0:
+        raise MeasureError("no strobe rises a read delay before the end of the run")
+
+    # Refuse a train with a strobe missing or an extra edge
+    gaps = np.diff(rises)
+    wrong = np.nonzero(np.abs(gaps - period) > 0.1 * period)[0]
+    if wrong.size:
+        raise MeasureError(f"strobe rises at {rises[wrong[0]] * 1e9:.3f} and {rises[wrong[0] + 1] * 1e9:.3f} ns "
+                           f"are not one period of {period * 1e9:.3g} ns apart")
+
+    # Read each decision as a logic level
+    levels = np.interp(rises + delay, time, flag)
+    reads = []
+    for instant, level in zip(rises, levels):
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"FLAG is {level:.3f} V, between the logic levels, {delay * 1e9:.3g} ns after the "
+                               f"strobe at {instant * 1e9:.3f} ns")
+        reads.append((float(instant), int(level >= 0.8 * vdd)))
+    return reads
+
+
+def settled_flag(time, flag, strobe, vdd, settle, delay=FLAG_READ_DELAY, strobes=SETTLED_STROBES,
+                 period=STROBE_PERIOD):
+    """FLAG of the last strobe, with at least `strobes` strobes after `settle`"""
+    settle = _number("settle", settle)
+    strobes = _whole("strobes", strobes)
+    reads = [read for read in flag_reads(time, flag, strobe, vdd, delay, period) if read[0] >= settle]
+    if len(reads) < strobes:
+        raise MeasureError(f"{len(reads)} strobes read after {settle * 1e9:.3g} ns, {strobes} needed")
+    return reads[-1][1]
