@@ -9,7 +9,7 @@ PACKAGES := numpy scipy matplotlib pytest
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
 # Put the project environment first, so that the benches' python3 is its own
@@ -37,6 +37,8 @@ unit: $(STAMP)
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/kit.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: point it at a Python with the klayout module" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
 	$(LAYOUT_PYTHON) $<
 
 signoff: $(STAMP) layout

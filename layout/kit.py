@@ -2,7 +2,10 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+# require the kit's location from the environment
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # make the kit's PCell library importable outside the KLayout application

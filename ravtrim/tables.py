@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "tables"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.2, "vbias": 3.3, "temp": 27},
@@ -159,6 +159,8 @@ def read(name):
 
 
 def main():
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     for corner in ("tt", "ss", "ff"):
         print(f"tables at {corner}", flush=True)
         write(f"ron_{corner}", on_resistance(corner))
