@@ -18,91 +18,91 @@ The plan was broken by working concrete cases through it before any circuit exis
      - blocker
      - timing_replica makes SAMPLE, the complement of GATE, falling within 5 ps of GATE crossing the switch threshold, and S1 opens on it.
      - benches/replica.sp at tt, ss, ff and both temperature ends; sampler_timing bench (skew and 4 x HOLDP against the drain at turn-on).
-     - The replica_skew row holds at every corner and temperature end, within -3.7 to 2.5 ps (replica bench). In the whole circuit at the reset code S1 opens 0.6 ps after turn-on on average and 0.7 ps at worst (sampler_timing bench, tt). 4 x HOLDP still differs from the drain at turn-on by up to 21% of VDD there, because the hold is still settling at 24 ns (row 30 below). Listed as sampler_hold and divider_ratio.
+     - The replica_skew row holds at every corner and temperature end, within -3.7 to 2.5 ps (replica bench). In the whole circuit at the reset code S1 opens 0.6 ps after turn-on on average and 0.7 ps at worst (sampler_timing bench, tt). 4 x HOLDP still differs from the drain at turn-on by up to 21% of VDD there, because the hold is still settling at 24 ns (row 30 below). Listed as sampler_hold and divider_ratio. (commit fae0300)
    * - 2
      - S2 opened a gate delay after S1 closed, so HOLD saw DIV rising at about 26 mV/ps in half the strobe phases.
      - major
      - S2's gate was first NOR(PHB, SAMPLE, STROBE). It is now NOR(VIN_LAST, SAMPLE, delayed STROBE), so S2 turns off on VIN_LAST's rise, ahead of S1 closing, and on after SAMPLE's fall (row 26 below).
      - strobe_phase bench: the strobe stepped eight times across one carrier period; FLAG must not change. The sampler bench prints the gap between S2 turning off and S1 tracking.
-     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt). The gap between S2 turning off and S1 tracking is 87, 127 and 62 ps at tt, ss and ff (sampler bench).
+     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt). The gap between S2 turning off and S1 tracking is 87, 127 and 62 ps at tt, ss and ff (sampler bench). (commit fae0300)
    * - 3
      - Charge injection of S1 (40 to 150 mV) and comparator kickback exceed the 30 mV reference, and a 1 pF HOLD fed by 30 fF copies was 60 to 125 mV off after 24 ns, so FLAG read high at codes 0 and 15.
      - blocker
      - Pseudo-differential sampler with an identical REF path and half-size dummies; C2 about equal to C1.
      - sampler_timing bench (HOLDP against DIV at each strobe after 15 ns); threshold bench (a slow drain ramp with the driver and strobe running).
-     - On the slow ramp the threshold reads 10.7% of VDD at tt, 11.2% at ss and 10.8% at ff (threshold bench), so ss misses 11% by 0.2% of VDD. Over 30 samples at tt the mean is 10.5% and the sigma 0.72% of VDD (threshold bench, before the last driver retune). On the real drain waveform of the whole circuit FLAG trips between 6.8 and 7.3% of VDD at tt (sweep bench). threshold, sampler_hold and divider_ratio are listed in signoff/pending.
+     - On the slow ramp the threshold reads 10.7% of VDD at tt, 11.2% at ss and 10.8% at ff (threshold bench), so ss misses 11% by 0.2% of VDD. Over 30 samples at tt the mean is 10.5% and the sigma 0.72% of VDD (threshold bench, before the last driver retune). On the real drain waveform of the whole circuit FLAG trips between 6.8 and 7.3% of VDD at tt (sweep bench). threshold, sampler_hold and divider_ratio are listed in signoff/pending. (commit fae0300)
    * - 4
      - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the plan's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
      - blocker
      - Tank at loaded Q near 1, one L-section match, about 6 ohm in the stack, 6 mW for the driver; every reactance carries X/15, also at DC.
      - network bench (AC loss of each element at 2.5 GHz); trim bench rows pout_tt, pout and pae.
-     - The network changed with the stage search's point (25 ohm, 160 ohm of excess reactance, tank at loaded Q 1.2, 4 nH feed). From a 25 ohm source the network bench loses 41.5% in the feed, 23.1% in the tank and 2.2% in the match, and 33% reaches the load, because the large excess reactance circulates current through every lossy element. pout_tt, pout and pae are out of reach (row 16 below).
+     - The network changed with the stage search's point (25 ohm, 160 ohm of excess reactance, tank at loaded Q 1.2, 4 nH feed). From a 25 ohm source the network bench loses 41.5% in the feed, 23.1% in the tank and 2.2% in the match, and 33% reaches the load, because the large excess reactance circulates current through every lossy element. pout_tt, pout and pae are out of reach (row 16 below). (commit fae0300)
    * - 5
      - At 115 ohm the shunt is 0.38 to 0.46 pF, but the cascode brings about 0.33 pF and 0.4 to 0.6 pC of channel charge, so FLAG is high at every code.
      - blocker
      - Size from the shunt first on the stack's Q(V); sizing.py stops if code 0 exceeds the ZVS need at any corner; divider under 40 fF.
      - stack_qv bench; make sizing; bracket bench at tt, ss and ff; von_untrimmed printed.
-     - The case holds on every stack that the stage search tried. The chosen stack with its 0.22 pF fixed shunt holds 1.71 pC under the 1 V knee and 3.69 pC at 4.5 V (stack_qv bench, tt). make sizing still stops, because its linear design space misses by a factor of 2 to 3 here, and every size now comes from the stage search. The bracket bench reads FLAG low at code 0 and high at code 15 at tt and ff, and high at both ends at ss (sign-off run in CI).
+     - The case holds on every stack that the stage search tried. The chosen stack with its 0.22 pF fixed shunt holds 1.71 pC under the 1 V knee and 3.69 pC at 4.5 V (stack_qv bench, tt). make sizing still stops, because its linear design space misses by a factor of 2 to 3 here, and every size now comes from the stage search. The bracket bench reads FLAG low at code 0 and high at code 15 at tt and ff, and high at both ends at ss (sign-off run in CI). (commit 59b3b80)
    * - 6
      - Supply current falls with code, so the tie-break returns the code just under the flag edge, while PAE can keep rising past ZVS; the best-PAE code may sit 0 to 5 LSB above.
      - major
      - sizing.py runs the model's code sweep and stops unless the best-PAE code lies within one LSB of the highest code under 10% VDD.
      - make sweep (PAE against code with the flag edge at each corner); code row on the trim bench.
-     - The stage search's full code sweeps put the best-PAE code at 14 to 15 at every corner, against procedure codes of 2 to 5 at tt and 10 to 12 at ff, because PAE keeps rising with the shunt past the window. The model and the extracted code sweep agree that the best-PAE code is 15 at every corner, so the code row misses by 15 LSB at tt and 14 at ff and stays pending (Datasheet, Model).
+     - The stage search's full code sweeps put the best-PAE code at 14 to 15 at every corner, against procedure codes of 2 to 5 at tt and 10 to 12 at ff, because PAE keeps rising with the shunt past the window. The model and the extracted code sweep agree that the best-PAE code is 15 at every corner, so the code row misses by 15 LSB at tt and 14 at ff and stays pending (Datasheet, Model). (commit 94402e8)
    * - 7
      - Four probes cannot tell 17 flag-edge outcomes apart, the edge at code 1 was ambiguous, and every read was trusted.
      - major
      - Replaced by the window search of row 19 below.
      - tests/test_trim.py with scripted measure() callables: every window of 1 to 5 codes at every position, monotonic flags with the edge at every code, all 65,536 flag patterns for the call limit, NaN, missing, garbled and out-of-range readings.
-     - 288 trim tests pass. The 14 windows of one or two codes that hold no probe are missed by design, and the tests check that the procedure reports no code after 6 calls.
+     - 288 trim tests pass. The 14 windows of one or two codes that hold no probe are missed by design, and the tests check that the procedure reports no code after 6 calls. (commit fae0300)
    * - 8
      - A PMOS-input StrongARM resets both outputs low, which a NAND latch takes as set and reset at once, so FLAG went high on every reset.
      - major
      - The first cut used inverters before a NAND latch. The double-tail comparator now drives FLAG through inverters into a NOR latch, which holds through reset.
      - benches/strongarm_hold.sp at tt, ss and ff.
-     - FLAG holds both decisions through 10 ns of parked strobe and powers up low after a supply ramp from zero at tt, ss and ff. The decision for 1 mV takes 536 and 644 ps at tt, 770 and 919 ps at ss and 386 and 463 ps at ff (strongarm_hold bench), so the decision rows hold.
+     - FLAG holds both decisions through 10 ns of parked strobe and powers up low after a supply ramp from zero at tt, ss and ff. The decision for 1 mV takes 536 and 644 ps at tt, 770 and 919 ps at ss and 386 and 463 ps at ff (strongarm_hold bench), so the decision rows hold. (commit fae0300)
    * - 9
      - The switch node rises above its static level at the drain peak to 1.33 to 1.39 V at ff, 85 C, 3.47 V, and the cascode sees about 3.45 V at ss, -20 C, 3.14 V; neither point was a row.
      - major
      - Replica at the off cascode's density and length, CASG decoupled; the stress rows run at 1.26 V at both temperature ends at every corner.
      - vds_switch, vds_cascode and vds_trim on the trim bench.
-     - With CASG at 1.29 V at tt the switch node peaks at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C), the cascode at 2.99 V and the worst off trim switch at 2.57 V at the same point. vds_switch, vds_cascode and vds_trim are met at every corner and both temperature ends (sign-off run in CI).
+     - With CASG at 1.29 V at tt the switch node peaks at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C), the cascode at 2.99 V and the worst off trim switch at 2.57 V at the same point. vds_switch, vds_cascode and vds_trim are met at every corner and both temperature ends (sign-off run in CI). (commit 59b3b80)
    * - 10
      - With three inversions CLK parked low holds the switch on, building 85 to 105 mA in the feed, and the first edge drives the drain toward 9 to 14 V.
      - major
      - An even number of inversions, so GATE follows CLK and a stopped clock parks the switch off; peak VDS from rest.
      - parked bench: CLK held low 5 ns from rest, GATE and feed current while parked, peak VDS from t = 0.
-     - GATE stays within 23 uV while CLK is parked, and the feed carries 24 uA, the DC current of the ZVS divider (parked bench, tt). The gate_parked row holds at every corner. From rest the cascode peaks at 2.40 V, the worst trim switch at 2.04 V and the switch node at 1.01 V.
+     - GATE stays within 23 uV while CLK is parked, and the feed carries 24 uA, the DC current of the ZVS divider (parked bench, tt). The gate_parked row holds at every corner. From rest the cascode peaks at 2.40 V, the worst trim switch at 2.04 V and the switch node at 1.01 V. (commit fae0300)
    * - 11
      - A BPSK phase reversal can stretch an on phase to a full period, building feed current as a stopped clock does.
      - major
      - Reversals happen with CLK low.
      - The whole-circuit deck reverses the phase at 11.9 ns with CLK held low for one extra half period, and the peak VDS figures take the whole run.
-     - Included in every trim-bench run.
+     - Included in every trim-bench run. (commit 0f3d486)
    * - 12
      - A whole-circuit transient was estimated at 1 to 2 minutes, so a trim point costs 8 to 16 minutes.
      - minor
      - At most 8 transients a trim point, 24 ns each, saving only the measured nodes.
      - CI's wall time, printed at the end of .ci/run.
-     - One whole-circuit transient takes about 45 s on one thread; a trim point took 6 to 8 transients at tt.
+     - One whole-circuit transient takes about 45 s on one thread; a trim point took 6 to 8 transients at tt. (commit fae0300)
    * - 13
      - A phase reversal made with CLK low, as the first port rule allowed, can double the on phase: inverting the clock 10 ps after its fall leaves the switch on for almost 400 ps, and the next drain peak pushes the cascode past 3.6 V.
      - major
      - The rule is stated as pulse widths: a reversal holds CLK low for one extra half period, no high phase exceeds half a period, and no low phase is shorter than half a period. The datasheet will carry the rule.
      - The whole-circuit deck makes the reversal by that rule.
-     - Included in every trim-bench run; a bench with the forbidden reversal is not built.
+     - Included in every trim-bench run; a bench with the forbidden reversal is not built. (commit 0f3d486)
    * - 14
      - A divider inside its 2% ratio window can still move the threshold by about 4% of VDD, because the drain's DC average passes through the resistors and the waveform through the capacitors (0.245 at DC against 0.255 at the carrier gives 13.7% of VDD).
      - major
      - The DC and carrier ratios, with C1 switching, must match within 0.5%, and that mismatch is part of the threshold budget.
      - benches/divider.sp prints the DC-to-carrier mismatch; threshold bench.
-     - With S1 tracking the carrier ratio sits 30 to 33% under the DC ratio (divider bench), far outside 0.5%, because C1 is now 75 fF at DIV (row 22 below). Listed as divider_ratio in signoff/pending.
+     - With S1 tracking the carrier ratio sits 30 to 33% under the DC ratio (divider bench), far outside 0.5%, because C1 is now 75 fF at DIV (row 22 below). Listed as divider_ratio in signoff/pending. (commit fae0300)
    * - 15
      - Extraction with capacitance only leaves the metal, contact and via resistance of the stack out of the extracted power and PAE rows: one ohm at ss costs about 0.7 mW, enough to take PAE from 32% to 29% while the row still reads 32%.
      - major
      - Extract pa_stage, trim_bank and driver_last with resistance, or add series resistances computed from the drawn metal to the netlists of the extracted rows.
      - The layout's analog configurations, whose rows run on the extraction with resistance; the macro's rows on the drawn core.
-     - trim_bank and driver_last run in the macro from their extraction with resistance. pa_stage runs from its capacitance-only extraction, with its 0.62 ohm of strap resistance and 2 ohm of gate wiring lumped in the top level from a DC point and an AC point of its resistive extraction (Recorded runs, Drawn core). Magic extracts the wiring resistance at typical only, so the ss rows see typical wiring.
+     - trim_bank and driver_last run in the macro from their extraction with resistance. pa_stage runs from its capacitance-only extraction, with its 0.62 ohm of strap resistance and 2 ohm of gate wiring lumped in the top level from a DC point and an AC point of its resistive extraction (Recorded runs, Drawn core). Magic extracts the wiring resistance at typical only, so the ss rows see typical wiring. (commit 673111d)
 
 Review of the first whole circuit
 ---------------------------------
@@ -124,88 +124,88 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - blocker
      - The stage is set by a committed search on transistors, stress rows first, then a FLAG-low window inside the bank, then PAE and power. What stays unmet is recorded with its analysis and best figure.
      - make search, recorded under Recorded runs, Stage search; the trim bench at tt.
-     - The search ran 144 points and 1015 transients. Its chosen point has a window at tt and ff and none at ss, and delivers -0.76 dBm at 5.2% PAE at tt (trim bench, reset code). The best hard-switched point within the stress rows gives 5.63 dBm at 17.8% PAE. pout_tt, pout, pae, von, function_tt and function are pending as the third of three attempts, with the analysis in doc/failures.rst.
+     - The search ran 144 points and 1015 transients. Its chosen point has a window at tt and ff and none at ss, and delivers -0.76 dBm at 5.2% PAE at tt (trim bench, reset code). The best hard-switched point within the stress rows gives 5.63 dBm at 17.8% PAE. pout_tt, pout, pae, von, function_tt and function are pending as the third of three attempts, with the analysis in doc/failures.rst. (commit fae0300)
    * - 17
      - The first cut added a 0.46 pF fixed shunt on top of the stack, counting the stack's own charge twice.
      - major
      - No fixed shunt unless the search asks for one.
      - The search lists the fixed shunt as a variable (none, 0.15 or 0.3 pF, then 0 to 0.5 pF in the shunt scans).
-     - The search's shunt scan puts code 0 at 0.28 pF. Less the divider's 39 fF and 20 fF to centre the window that the sense reads, pa_stage carries 0.22 pF.
+     - The search's shunt scan puts code 0 at 0.28 pF. Less the divider's 39 fF and 20 fF to centre the window that the sense reads, pa_stage carries 0.22 pF. (commit fae0300)
    * - 18
      - The switch node peaked at 1.56 to 1.95 V at 1.26 V, against 1.32 V, because CASG sat at 1.87 V for on-resistance.
      - blocker
      - Stress rows come first in the choice of the operating point, and CASG from the replica is set so that the peak holds at every corner and both temperature ends.
      - vds_switch on the trim bench at 1.26 V, -20 and 85 C, every corner; the search's bias step.
-     - CASG is 1.29 V at tt (startup bench). The switch node peaks at 1.12 V on the trim bench at tt, 1.26 V and -20 C, and at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C).
+     - CASG is 1.29 V at tt (startup bench). The switch node peaks at 1.12 V on the trim bench at tt, 1.26 V and -20 C, and at 1.28 V at worst (trim bench, ff, 1.26 V, -20 C). (commit 59b3b80)
    * - 19
      - The drain at turn-on is V-shaped in the shunt, so FLAG is high on both sides of a narrow window and the binary edge search with its monotonic check raises or returns a wrong code.
      - blocker
      - Window search: probes 8, 5, 11, 2, 14 and 0, then the neighbours of the first low code, and the least supply current among low codes whose upper neighbour is also low, in at most 8 transients. The bank's unit gives at least three codes inside the window.
      - tests/test_trim.py with V-shaped and monotonic scripted flags at every position, no window and two windows; the trim bench at every corner.
-     - 288 trim tests pass, and no flag pattern takes more than 8 calls. At tt the whole circuit reads FLAG low at codes 0 to 2, and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on after 7 transients (trim bench, tt). At ff it returns code 6 at 3.7% of VDD. At ss, and at 85 C and 1.26 V at every corner, no low code has a low code above it, and the procedure reports that no code qualifies (trim bench, sign-off run in CI).
+     - 288 trim tests pass, and no flag pattern takes more than 8 calls. At tt the whole circuit reads FLAG low at codes 0 to 2, and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on after 7 transients (trim bench, tt). At ff it returns code 6 at 3.7% of VDD. At ss, and at 85 C and 1.26 V at every corner, no low code has a low code above it, and the procedure reports that no code qualifies (trim bench, sign-off run in CI). (commit 59b3b80)
    * - 20
      - At ss FLAG never rose: S2's gate used PHB, which tracks CLK, while GATE lags CLK by more than half a period at ss, so S2 never conducted. The block benches drove PHB from an ideal source.
      - blocker
      - S2's control comes from VIN_LAST and SAMPLE, which track GATE.
      - The sampler bench on the real driver chain, driver_last and replica at tt, ss and ff; the threshold bench at every corner.
-     - FLAG decides at every corner. The threshold reads 10.7, 11.2 and 10.8% of VDD at tt, ss and ff (threshold bench), and ss is listed as unmet.
+     - FLAG decides at every corner. The threshold reads 10.7, 11.2 and 10.8% of VDD at tt, ss and ff (threshold bench), and ss is listed as unmet. (commit fae0300)
    * - 21
      - The comparator's offset was about 9 mV sigma with every device's mismatch on, and 4 of 30 samples fell outside the offset bench's ramp.
      - blocker
      - Double-tail comparator with an integrating pre-stage and a limited tail, larger latch devices, and a ramp of about 30 mV either side.
      - The offset row over 30 samples; the 1 ns decision at ss on the strongarm bench.
-     - 1.68 mV sigma over 30 samples at tt, every sample toggling (offset bench). The decision for 1 mV takes 770 and 919 ps at ss (strongarm_hold bench).
+     - 1.68 mV sigma over 30 samples at tt, every sample toggling (offset bench). The decision for 1 mV takes 770 and 919 ps at ss (strongarm_hold bench). (commit fae0300)
    * - 22
      - The divider's carrier ratio was 0.215 against 0.250 at DC because S1 loads DIV, and retuning the top capacitor on the AC ratio moved the turn-on error from +26 to -26 mV.
      - major
      - S1 and C1 as small as settling allows, and the compensation set on the sampled turn-on error at every corner.
      - The divider bench printing the sampled turn-on error at tt, ss and ff; the threshold rows.
-     - Not mended. C1 had to grow to 75 fF for row 30, so the carrier ratio is now 30 to 33% under DC, and with ideal clocks the held difference is 25 to 30% of VDD off at every corner (divider bench). The divider adds 42.7 fF at the drain at ss against 40 fF. Listed as divider_ratio, divider_sampled and divider_load.
+     - Not mended. C1 had to grow to 75 fF for row 30, so the carrier ratio is now 30 to 33% under DC, and with ideal clocks the held difference is 25 to 30% of VDD off at every corner (divider bench). The divider adds 42.7 fF at the drain at ss against 40 fF. Listed as divider_ratio, divider_sampled and divider_load. (commit fae0300)
    * - 23
      - SAMPLE rose over about 140 ps and peaked at 0.93 V of 1.14 V at ss, because the replica's 1.8 um output PMOS drove about 55 fF of S1 gates.
      - major
      - The replica's output stage is sized for its load.
      - The replica bench at every corner and temperature end, with the real sampler as load.
-     - SAMPLE reaches at least 100.6% of VDD (replica_swing row), with a 5 um output PMOS and a 10 um output NMOS.
+     - SAMPLE reaches at least 100.6% of VDD (replica_swing row), with a 5 um output PMOS and a 10 um output NMOS. (commit fae0300)
    * - 24
      - At ss the comparator's operating point left its latch metastable and FLAG started at 0.89 V, so FLAG's power-up state depended on node hints.
      - major
      - FLAG powers up in a defined state, and idle and decision figures come from a transient.
      - The strongarm_hold bench ramps the supply from zero and measures both decisions at tt, ss and ff.
-     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient.
+     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient. (commit fae0300)
    * - 25
      - On a fresh machine make test failed, because pytest and scipy were installed only by the CI script.
      - minor
      - The Makefile makes its own Python environment in build/venv with the packages that the project imports, and puts it first on PATH for the benches.
      - .ci/run calling make test in a clean clone with an empty HOME; make trim the same way.
-     - .ci/run passes on a clean clone with an empty HOME, and make trim runs through the same environment. The sign-off run ends open, with every failing row in signoff/pending.
+     - .ci/run passes on a clean clone with an empty HOME, and make trim runs through the same environment. The sign-off run ends open, with every failing row in signoff/pending. (commit 59b3b80)
    * - 26
      - With a V-shaped flag inside the bank FLAG reads high at code 0 and code 15, so the function row reads 0 at every corner.
      - blocker
      - The operating point prefers a monotonic flag, and a V-shaped window must start at the bottom of the bank.
      - The bracket bench at tt, ss and ff printing FLAG at codes 0 and 15 and at the trimmed code.
-     - The chosen point's window starts at code 0 at tt and ff. On the whole circuit at tt FLAG reads low at code 0 and high at code 15, and low at the trimmed code 1 (bracket bench). At ss there is no window, so the function row is out of reach there.
+     - The chosen point's window starts at code 0 at tt and ff. On the whole circuit at tt FLAG reads low at code 0 and high at code 15, and low at the trimmed code 1 (bracket bench). At ss there is no window, so the function row is out of reach there. (commit fae0300)
    * - 27
      - The operating-point rule never compared the procedure's code with the best-PAE code, and PAE still rose at code 15 while the drain climbed.
      - major
      - The procedure's code must lie within one LSB of the best-PAE code of the point's sweep at every corner.
      - The search's finalist tables at tt, ss and ff; the code row on the trim bench at every corner.
-     - No point of the search meets it: PAE keeps rising with the shunt past the window, so the best-PAE code sits at 14 to 15 on the chosen point. The search ranks this after the window, and the code row stays pending.
+     - No point of the search meets it: PAE keeps rising with the shunt past the window, so the best-PAE code sits at 14 to 15 on the chosen point. The search ranks this after the window, and the code row stays pending. (commit fae0300)
    * - 28
      - The least supply current picks the top low code, which can read up to the trip, so von fails on a die whose comparator trips high.
      - major
      - Return, among the low codes whose upper neighbour also reads low, the one that draws the least current, and size the window at a 7% trip.
      - Unit tests with scripted windows and monotonic flags at every position; von on the trim bench at every corner.
-     - The tests check that the top low code is never returned. The search fits the bank at the 7% trip.
+     - The tests check that the top low code is never returned. The search fits the bank at the 7% trip. (commit fae0300)
    * - 29
      - S2 turned off by a NOR of SAMPLE and STROBE opened 10 to 15 ps after S1 started tracking, so C2 followed the hump by about 60 mV.
      - major
      - S2 turns off on VIN_LAST's rise, one driver_last delay ahead of S1 closing, and the gap is printed at every corner.
      - The sampler bench on the real driver and replica at tt, ss and ff.
-     - S2 turns off 87, 127 and 62 ps ahead of S1 tracking at tt, ss and ff (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (4.8, 15.7 and 11.2%), and sampler_hold is pending.
+     - S2 turns off 87, 127 and 62 ps ahead of S1 tracking at tt, ss and ff (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (4.8, 15.7 and 11.2%), and sampler_hold is pending. (commit fae0300)
    * - 30
      - A C1 of a few fF copied only 15 to 23% of its error onto HOLDP per strobe period, so HOLDP needed 17 to 37 ns to settle within 1 mV.
      - major
      - C1 at least C2 plus the comparator's input and the wiring; S1 no wider than the hump needs; the divider's compensation absorbs S1's switched load.
      - The sampler bench printing HOLDP against its final value after 15 ns; the divider bench.
-     - With C1 at 75 fF and C2 at 10 fF HOLDP comes within 0.37, 0.84 and 0.11 mV at tt, ss and ff on the sampler bench. On the whole circuit the held difference still moves by about 1% of VDD a strobe at 24 ns, because C1 now loads DIV (row 22).
+     - With C1 at 75 fF and C2 at 10 fF HOLDP comes within 0.37, 0.84 and 0.11 mV at tt, ss and ff on the sampler bench. On the whole circuit the held difference still moves by about 1% of VDD a strobe at 24 ns, because C1 now loads DIV (row 22). (commit fae0300)
