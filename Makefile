@@ -15,7 +15,7 @@ LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/kit.py,
 # Put the project environment first, so that the benches' python3 is its own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test unit layout signoff trim sweep review search sizing tables plots clean
+.PHONY: all test unit layout signoff record trim sweep review search sizing tables plots clean
 
 all: test
 
@@ -47,6 +47,10 @@ signoff: $(STAMP) layout
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# sign-off figures into the datasheet and bench times into the records, from the runs of make signoff
+record: $(STAMP)
+	$(PYTHON) -m ravtrim.signoff_record
 
 # trim procedure at one corner on the transistors
 trim: $(STAMP)

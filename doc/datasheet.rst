@@ -580,6 +580,12 @@ Each drawn block also has a row of its own, run on its extraction with resistanc
 
 The extraction takes the wiring resistance from the kit's typical sheet, contact and via resistances, so the ss and ff rows see the typical wiring.
 
+Sign-off figures
+----------------
+
+.. signoff rows start
+.. signoff rows end
+
 Rows out of reach
 -----------------
 
