@@ -52,9 +52,16 @@ signoff: $(STAMP) layout
 record: $(STAMP)
 	$(PYTHON) -m ravtrim.signoff_record
 
-# trim procedure at one corner on the transistors
-trim: $(STAMP)
-	$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER)
+# trim procedure at one corner on the transistors, following the bench's log
+# signoff sim prints only when the bench ends, so the bench's own log is
+# followed while it runs.
+TRIM_OUT := build/trim
+trim: $(STAMP) layout
+	@mkdir -p build
+	@echo "trim bench at $(CORNER): results in $(TRIM_OUT), progress from $(TRIM_OUT)/spec/trim/$(CORNER)/command.log"
+	@$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER) --out $(TRIM_OUT) > build/trim.log 2>&1 & pid=$$!; \
+	  tail -F --pid=$$pid -n +1 $(TRIM_OUT)/spec/trim/$(CORNER)/command.log 2>/dev/null; \
+	  wait $$pid; status=$$?; cat build/trim.log; exit $$status
 
 # exhaustive schematic sweep: 16 codes, three corners, VDD in five steps, with the
 # model beside it, then the extracted core at each corner's supply
@@ -88,7 +95,7 @@ sizing: $(STAMP)
 
 # datasheet plots from a finished trim run and the extracted code sweep
 plots: $(STAMP)
-	$(PYTHON) -m ravtrim.plots --run $(or $(RUN),build/signoff/ravtrim) --sweep $(or $(SWEEP),build/sweep/extracted)
+	$(PYTHON) -m ravtrim.plots --run $(or $(RUN),$(TRIM_OUT)) --sweep $(or $(SWEEP),build/sweep/extracted)
 
 clean:
 	rm -rf build
