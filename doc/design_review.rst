@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it before any circuit existed. Each row below gives the failing case, its severity, the change made to the plan (or the reason for none) and the test or run that covers it. The last column says what that run showed on this commit's schematics, and says so plainly where the run has not been made yet.
+The design was broken by working concrete cases through it before any circuit existed. Each row below gives the failing case, its severity, the change made to the design (or the reason for none) and the test or run that covers it. The last column says what that run showed and names the commit whose runs made it, and says so plainly where the run has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The plan was broken by working concrete cases through it before any circuit exis
      - sampler_timing bench (HOLDP against DIV at each strobe after 15 ns); threshold bench (a slow drain ramp with the driver and strobe running).
      - On the slow ramp the threshold reads 10.7% of VDD at tt, 11.2% at ss and 10.8% at ff (threshold bench), so ss misses 11% by 0.2% of VDD. Over 30 samples at tt the mean is 10.5% and the sigma 0.72% of VDD (threshold bench, before the last driver retune). On the real drain waveform of the whole circuit FLAG trips between 6.8 and 7.3% of VDD at tt (sweep bench). threshold, sampler_hold and divider_ratio are listed in signoff/pending. (commit fae0300)
    * - 4
-     - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the plan's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
+     - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the first budget's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
      - blocker
      - Tank at loaded Q near 1, one L-section match, about 6 ohm in the stack, 6 mW for the driver; every reactance carries X/15, also at DC.
      - network bench (AC loss of each element at 2.5 GHz); trim bench rows pout_tt, pout and pae.
@@ -107,7 +107,7 @@ The plan was broken by working concrete cases through it before any circuit exis
 Review of the first whole circuit
 ---------------------------------
 
-The first whole circuit was read netlist by netlist, with its benches rerun and the stage searched on its own. Each row gives the failing case found then, the change made to the plan, and the test or run that covers it on this commit.
+The first whole circuit was read netlist by netlist, with its benches rerun and the stage searched on its own. Each row gives the failing case found then, the change made to the design, and the test or run that covers it, with the commit whose runs made its result.
 
 .. list-table::
    :header-rows: 1

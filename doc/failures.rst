@@ -103,11 +103,11 @@ Fix: a 1.5 um buffer PMOS, latch PMOS at 0.6 um length and 4 um pull-downs. The 
 Driver power above its budget
 -----------------------------
 
-The driver with the replica draws 6.65 mW at tt and 7.72 mW at ff against the plan's 6 and 7 mW (driver bench).
+The driver with the replica draws 6.65 mW at tt and 7.72 mW at ff against a budget of 6 and 7 mW (driver bench).
 
 Cause: the last stage needs about 280 um of inverter to drive the 0.61 pF switch gate with edges under 40 ps, so the driver costs about 1.8 times the gate's own CV^2f. About 6 mW needs edges near 45 ps.
 
-Fix: open. The budget is the plan's, not a row of the specification; the PAE row carries the cost.
+Fix: open. The budget is a design target, not a row of the specification, and the PAE row carries the cost.
 
 Sense does not decide high at ss
 --------------------------------
@@ -180,7 +180,7 @@ Stage search finds no point that meets the stage rows
 
 This is the third of three recorded attempts on pout_tt, pout, pae, von, function_tt and function. The stage was set by a committed search on transistors (``make search``, under Recorded runs, Stage search). It ran the stage alone with the real cascode bias, the trim bank, driver_last and the Q 15 network, over the switch width (192 to 576 um), the cascode width (288 to 864 um), the replica drop, the duty, the drain load (15 to 70 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.5 to 1.2), the feed inductor (2.5 to 9 nH), a fixed shunt and the bank unit and code, 144 points and 1015 transients in all. The stress rows were held first, then the trim window corner by corner, then PAE.
 
-No point has a trim that works at every corner. The chosen point (192 um switch, 864 um cascode, CASG 1.29 V at tt, 25 ohm drain load with 160 ohm of excess reactance, 4 nH feed, 0.28 pF fixed shunt, 13.1 fF unit) has a monotonic FLAG-low window of four codes at tt and twelve at ff for a trip anywhere from 7 to 11% of VDD, and none at ss at any shunt from 0 to 0.5 pF (stage search). It meets every stress row, with the switch node at 1.28 V at worst and the cascode at 2.99 V (trim bench, ff, 1.26 V, -20 C). It delivers -0.76 dBm at 5.2% PAE at tt at the reset code (trim bench, tt, schematic). The most PAE of the search, 22.1% at 5.0 dBm, and the most output power within the stress rows, 5.63 dBm at 17.8% PAE, were both hard-switched, with the drain at 109 to 123% of VDD at turn-on and no FLAG-low code at any corner. Under the plan's order a working window ranks above PAE, so the hard-switched points lost.
+No point has a trim that works at every corner. The chosen point (192 um switch, 864 um cascode, CASG 1.29 V at tt, 25 ohm drain load with 160 ohm of excess reactance, 4 nH feed, 0.28 pF fixed shunt, 13.1 fF unit) has a monotonic FLAG-low window of four codes at tt and twelve at ff for a trip anywhere from 7 to 11% of VDD, and none at ss at any shunt from 0 to 0.5 pF (stage search). It meets every stress row, with the switch node at 1.28 V at worst and the cascode at 2.99 V (trim bench, ff, 1.26 V, -20 C). It delivers -0.76 dBm at 5.2% PAE at tt at the reset code (trim bench, tt, schematic). The most PAE of the search, 22.1% at 5.0 dBm, and the most output power within the stress rows, 5.63 dBm at 17.8% PAE, were both hard-switched, with the drain at 109 to 123% of VDD at turn-on and no FLAG-low code at any corner. Under the order of the operating-point rule a working window ranks above PAE, so the hard-switched points lost.
 
 On the whole circuit the window is narrower than in the stage search, because the sense trips near 7% of VDD on the real drain waveform (entry below). With the bank centred on that window, FLAG reads low at codes 0 to 2 at tt and the procedure returns code 1 with the drain at 6.3% of VDD at turn-on, at -0.85 dBm and 4.7% PAE (trim bench, tt, schematic). At ff it returns code 6 at 3.7% of VDD and 0.74 dBm. At ss no code reads low with a low code above it, and the part keeps the reset code at -3.8 dBm, 3.2% PAE and 38.6% of VDD at turn-on. The same holds at 85 C and 1.26 V at every corner (trim bench, sign-off run in CI, schematic).
 
@@ -208,7 +208,7 @@ On the whole circuit at tt the held difference reads 2 to 4% of VDD above the dr
 
 Cause: C1 (75 fF) with the hold side loads DIV, whose source is 9.2 kohm and 230 fF, so each track takes charge from DIV that the divider restores over about 3.5 ns. The sample then depends on the hump before it and settles over many periods, and the threshold bench, whose drain has no hump, cannot show it.
 
-Fix: open, listed as divider_ratio and sampler_hold. A stiffer divider costs drain load and power, and a smaller C1 breaks the plan's rule that C1 be at least C2 plus the comparator's input.
+Fix: open, listed as divider_ratio and sampler_hold. A stiffer divider costs drain load and power, and a smaller C1 breaks the rule that C1 be at least C2 plus the comparator's input.
 
 Predriver skewed for the chosen duty
 ------------------------------------

@@ -99,7 +99,7 @@ def main():
     print(f"loss budget: drain power {power * 1e3:.1f} mW from {supply * 1e3:.1f} mW, conduction "
           f"{(supply - power) * 1e3:.1f} mW, feed DC loss {feed_loss * 1e3:.2f} mW")
 
-    # stop where the plan says the design fails
+    # stop where the stack's charge cannot fit the shunt
     if code0 > shunt:
         raise SizingStop(f"code 0 already holds {code0 * 1e12:.3f} pF, above the {shunt * 1e12:.3f} pF that ZVS "
                          f"needs: the stack's charge does not fit inside the shunt")
