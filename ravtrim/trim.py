@@ -106,11 +106,48 @@ class Readings:
         _check_contiguous(self.values)
         return self.values[code]
 
-    def flag_if_affordable(self, code):
-        # Return None for a code that is neither read nor affordable
-        if code in self.values or self.calls < CALL_LIMIT:
-            return self.read(code)[0]
-        return None
+
+def _least(readings, candidates):
+    # least current, an exact tie to the lower code
+    return min(candidates, key=lambda candidate: (readings.values[candidate][1], candidate))
+
+
+def _open_sides(readings, bottom, top):
+    """Sides of the low run [bottom, top] whose unread codes could still win
+
+    The supply current is taken to fall and then rise at most once across the
+    window, which a current that falls or rises steadily with code also does.
+    Past a code that draws more than the best candidate read, the current can
+    only go on rising, so no unread code beyond it can win, even on a tie.
+    """
+    candidates = range(bottom, top)
+    best = readings.values[_least(readings, candidates)][1] if candidates else math.inf
+    sides = []
+    if top < HIGHEST_CODE and top + 1 not in readings.values and not readings.values[top][1] > best:
+        sides.append(+1)
+    if bottom > LOWEST_CODE and bottom - 1 not in readings.values and not readings.values[bottom][1] > best:
+        sides.append(-1)
+    return sides
+
+
+def _downhill(readings, bottom, top, sides):
+    """Side to read next: toward the lower current read so far"""
+    if len(sides) == 1:
+        return sides[0]
+    values = readings.values
+    if bottom < top:
+        # a flat current ties, and a tie goes to the lower code
+        return -1 if values[bottom][1] <= values[top][1] else +1
+
+    # One low code alone gives no slope, so the nearest high code read sets
+    # the first step. This only orders the reads and rules out no code.
+    others = [code for code in values if code != bottom]
+    if others:
+        nearest = min(others, key=lambda code: (abs(code - bottom), code))
+        slope = (values[nearest][1] - values[bottom][1]) * (nearest - bottom)
+        if slope > 0:
+            return -1
+    return +1
 
 
 def run_trim(measure):
@@ -131,23 +168,29 @@ def run_trim(measure):
         probes = ", ".join(str(code) for code in PROBES)
         return result(None, note=f"{NO_MARGIN}: FLAG reads high at every probe ({probes})")
 
-    # walk up to the top of the window
-    # The walk upward is never cut short: the probes ahead of the first low one
-    # leave enough calls to reach a high code or code 15 from any of them.
-    top = first
-    while top < HIGHEST_CODE and readings.flag_if_affordable(top + 1) is False:
-        top += 1
-
-    # walk down with the calls left
-    # A window too wide for the calls left keeps its lowest codes unread. The
-    # supply current of this stage falls with code, so the codes left out are
-    # the ones expected to draw the most.
-    bottom = first
-    while bottom > LOWEST_CODE and readings.flag_if_affordable(bottom - 1) is False:
-        bottom -= 1
+    # grow the low run toward the codes that can still win
+    # Each read extends the run by one code on the side where the current read
+    # so far falls, so the call limit, when it bites, falls on the side that
+    # draws more.
+    bottom = top = first
     note = ""
-    if bottom > LOWEST_CODE and bottom - 1 not in readings.values:
-        note = f"codes below {bottom} were not read because the {CALL_LIMIT} measurements were spent"
+    while True:
+        sides = _open_sides(readings, bottom, top)
+        if not sides:
+            break
+        step = _downhill(readings, bottom, top, sides)
+        code = top + 1 if step > 0 else bottom - 1
+        if readings.calls >= CALL_LIMIT:
+            unread = [f"above {top}" if side > 0 else f"below {bottom}" for side in sides]
+            note = (f"codes {' and '.join(unread)} could still win but were not read because the "
+                    f"{CALL_LIMIT} measurements were spent")
+            break
+        if readings.read(code)[0]:
+            continue
+        if step > 0:
+            top = code
+        else:
+            bottom = code
 
     # keep low codes whose upper neighbour reads low
     candidates = list(range(bottom, top))
@@ -157,5 +200,4 @@ def run_trim(measure):
         return result(None, (bottom, top), candidates, note)
 
     # take the least supply current, an exact tie to the lower code
-    code = min(candidates, key=lambda candidate: (readings.values[candidate][1], candidate))
-    return result(code, (bottom, top), candidates, note)
+    return result(_least(readings, candidates), (bottom, top), candidates, note)
