@@ -1,7 +1,7 @@
 whole ravtrim macro at one trim code
 .include circuits/ravtrim.spice
 .include benches/network.sp
-.param code=8 strobe_delay=1.0n clock_start=0.5n
+.param code=8 strobe_delay=1.0n clock_start=0.5n sense=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -11,7 +11,7 @@ VVDD vdd 0 {vdd}
 VVBIAS vbias 0 {vbias}
 VFEED feed 0 {vdd}
 
-* carrier clock and sense strobe through 50 ohm
+* carrier clock, sense strobe and sense enable through real source impedances
 * The clock starts at rest, low, so the first off phase starts from the DC
 * operating point. At 11.4 ns past the start the phase reverses the only way the ports
 * allow, with CLK held low for one extra half period, so the stress figures
@@ -19,8 +19,11 @@ VFEED feed 0 {vdd}
 VCLKA clksrc clkmid pulse(0 {vdd} {clock_start} 30p 30p 170p 400p 29)
 VCLKB clkmid 0 pulse(0 {vdd} {clock_start+11.8n} 30p 30p 170p 400p)
 RCLK clksrc clk 50
-VSTROBE strobesrc 0 pulse(0 {vdd} {strobe_delay} 30p 30p 1.57n 3.2n)
+* With sense=0 the macro is in transmission: SENSE_EN and STROBE stay low.
+VSTROBE strobesrc 0 pulse(0 {vdd*sense} {strobe_delay} 30p 30p 1.57n 3.2n)
 RSTROBE strobesrc strobe 50
+VSENSE sensesrc 0 {vdd*sense}
+RSENSE sensesrc sense_en 1k
 
 * trim code pins
 VCODE0 code0src 0 {vdd*bit0}
@@ -33,7 +36,7 @@ RCODE2 code2src code2 1k
 RCODE3 code3src code3 1k
 
 * macro, external network and 50 ohm load
-Xdut clk strobe vdd code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
+Xdut clk strobe sense_en code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
 Xnetwork drain feed out 0 network
 RLOAD out 0 50
 CFLAG flag 0 10f

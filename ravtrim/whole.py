@@ -25,6 +25,18 @@ WAVEFORMS = ["out", "drain", "gate", "mid", "casg", "i_feed", "i_vdd", "i_vbias"
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "whole.sp"
+TRIM_DECK = ROOT / "benches" / "trim_mode.sp"
+STOP_NS = 24.0
+
+# trim mode: FLAG after the carrier settles, as a tester reads it
+TESTER_TEMP = 27.0
+TRIM_STROBE_DELAY_NS = 1.0
+TRIM_SETTLE = 4e-9
+WHOLE_SETTLE = 8e-9
+HOLD_LEAD = 20e-12
+TRIM_VECTORS = ["v(drain)", "v(xdut.gate)", "v(xdut.xstage.mid)", "v(flag)", "v(strobe)", "i(vfeed)", "i(vvdd)",
+                "i(vvbias)", "v(xdut.holdp)", "v(xdut.holdn)"]
+TRIM_WAVEFORMS = ["drain", "gate", "mid", "flag", "strobe", "i_feed", "i_vdd", "i_vbias", "holdp", "holdn"]
 
 
 class BenchError(RuntimeError):
@@ -44,13 +56,28 @@ class Figures:
     pae_pct: float
     von_pct: float
     vsw_on_pct: float
-    flag: int
+    flag: int | None
     vds_switch_v: float
     vds_cascode_v: float
     vds_trim_v: float
     h2_dbc: float
     supply_current: float
     switch_vth_mv: float
+
+    @property
+    def supply_current_ma(self):
+        return self.supply_current * 1e3
+
+
+@dataclass
+class TrimReading:
+    code: int
+    flag: int
+    supply_current: float
+    von_pct: float
+    vsw_on_pct: float
+    flags: list
+    holds_mv: list
 
     @property
     def supply_current_ma(self):
@@ -82,8 +109,8 @@ def read_run(folder):
     return table["time"], dict(zip(WAVEFORMS, (table[name] for name in VECTORS)))
 
 
-def figures(folder, vdd, vbias, code):
-    """All figures of one whole-circuit run in folder"""
+def figures(folder, vdd, vbias, code, strobed=True):
+    """All figures of one whole-circuit run in folder; FLAG only where STROBE ran"""
     folder = Path(folder)
     threshold = switch_threshold(folder / "threshold.txt")
     time, wave = read_run(folder)
@@ -111,7 +138,9 @@ def figures(folder, vdd, vbias, code):
     plates = {f"bit{k}": measure.peak_difference(time, wave[f"plate{k}"], zero) for k in range(4)}
     _, vds_trim = measure.worst(plates)
     h2 = measure.harmonic_dbc(time, wave["out"], CARRIER, STEADY_CYCLES, harmonic=2)
-    flag = int(wave["flag"][-1] > vdd / 2)
+    flag = None
+    if strobed:
+        flag = measure.settled_flag(time, wave["flag"], wave["strobe"], vdd, WHOLE_SETTLE)
     current = sum(supplies) / vdd
     return Figures(code=code, pout_mw=pout * 1e3, pout_dbm=10 * math.log10(pout * 1e3), pin_mw=pin * 1e3,
                    pfeed_mw=pfeed * 1e3, pvdd_mw=pvdd * 1e3, pvbias_mw=pvbias * 1e3,
@@ -130,17 +159,7 @@ def _supply_level(folder, name):
     return float(found[-1])
 
 
-def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None, clock_start_ns=0.5):
-    """The whole-macro deck at one code, with the run's header and cells when given"""
-    if not 0 <= code <= 15:
-        raise BenchError(f"code {code} is outside 0 to 15")
-    text = DECK.read_text()
-    lines = text.split("\n")
-    title, body = lines[0], "\n".join(lines[1:])
-    body, count = re.subn(r"(?m)^\.param code=\S+ strobe_delay=\S+ clock_start=\S+",
-                          f".param code={code} strobe_delay={strobe_delay_ns}n clock_start={clock_start_ns}n", body)
-    if count != 1:
-        raise BenchError(f"{DECK}: the code parameter line was not found")
+def _with_includes(deck, body, header, netlist):
     body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
     includes = ""
@@ -148,25 +167,151 @@ def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None, clock_start_n
         includes += f".include {header}\n"
     if netlist:
         includes += f".include {netlist}\n"
-    return f"{title}\n{includes}{body}\n"
+    return includes + body
 
 
-def run_code(folder, code, vdd, vbias, header, netlist, strobe_delay_ns=1.0, minutes=20, clock_start_ns=0.5):
-    """Simulate the whole macro at one code in its own folder and return its figures"""
+def _set_stop(deck, body, stop_ns):
+    body, count = re.subn(r"(?m)^tran 1p \S+ 0 1p$", f"tran 1p {stop_ns:g}n 0 1p", body)
+    if count != 1:
+        raise BenchError(f"{deck}: the transient line was not found")
+    return body
+
+
+def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None, clock_start_ns=0.5, sense=True,
+             stop_ns=STOP_NS):
+    """The whole-macro deck at one code, with the run's header and cells when given"""
+    if not 0 <= code <= 15:
+        raise BenchError(f"code {code} is outside 0 to 15")
+    text = DECK.read_text()
+    lines = text.split("\n")
+    title, body = lines[0], "\n".join(lines[1:])
+    body, count = re.subn(r"(?m)^\.param code=\S+ strobe_delay=\S+ clock_start=\S+ sense=\S+$",
+                          f".param code={code} strobe_delay={strobe_delay_ns}n clock_start={clock_start_ns}n "
+                          f"sense={int(bool(sense))}", body)
+    if count != 1:
+        raise BenchError(f"{DECK}: the code parameter line was not found")
+    body = _set_stop(DECK, body, stop_ns)
+    return f"{title}\n{_with_includes(DECK, body, header, netlist)}\n"
+
+
+def _simulate(folder, deck_name, text, code, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "whole_run.sp"
-    deck.write_text(deck_for(code, strobe_delay_ns, header, netlist, clock_start_ns))
-    print(f"simulating code {code} in {folder}", flush=True)
+    (folder / deck_name).write_text(text)
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               timeout=minutes * 60)
-    text = (folder / "ngspice.log").read_text()
-    problems = [line for line in text.split("\n")
+    log_text = (folder / "ngspice.log").read_text()
+    problems = [line for line in log_text.split("\n")
                 if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|fatal", line)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed at code {code}: {problems[:2] or done.returncode}; see {folder}/ngspice.log")
-    return figures(folder, vdd, vbias, code)
+
+
+def run_code(folder, code, vdd, vbias, header, netlist, strobe_delay_ns=1.0, minutes=20, clock_start_ns=0.5,
+             sense=True, stop_ns=STOP_NS):
+    """Simulate the whole macro at one code in its own folder and return its figures"""
+    mode = "trim mode" if sense else "transmission"
+    print(f"simulating code {code} in {mode} for {stop_ns:g} ns in {folder}", flush=True)
+    _simulate(folder, "whole_run.sp",
+              deck_for(code, strobe_delay_ns, header, netlist, clock_start_ns, sense, stop_ns), code, minutes)
+    return figures(folder, vdd, vbias, code, strobed=sense)
+
+
+def run_transmission(folder, code, vdd, vbias, header, netlist, stop_ns=STOP_NS, minutes=20):
+    """The macro at one code with SENSE_EN and STROBE low, at the run's own point"""
+    return run_code(folder, code, vdd, vbias, header, netlist, minutes=minutes, sense=False, stop_ns=stop_ns)
+
+
+# trim mode
+
+def trim_stop(strobe_delay=TRIM_STROBE_DELAY_NS * 1e-9, settle=TRIM_SETTLE, strobes=measure.SETTLED_STROBES,
+              delay=measure.FLAG_READ_DELAY, period=measure.STROBE_PERIOD):
+    """Shortest run that holds `strobes` strobe reads after `settle`"""
+    first = strobe_delay + max(0, math.ceil((settle - strobe_delay) / period)) * period
+    last = first + (strobes - 1) * period
+    # 100 ps past the last read covers the strobe's own edge and source delay
+    return last + delay + 100e-12
+
+
+def trim_deck(code, supply, rail, header=None, netlist=None, temperature=TESTER_TEMP, stop=None):
+    """The trim-mode deck at one code, at the given supply, rail and temperature"""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
+        raise BenchError(f"code {code!r} is outside 0 to 15")
+    supply = measure._number("supply", supply, positive=True)
+    rail = measure._number("rail", rail, positive=True)
+    temperature = measure._number("temperature", temperature)
+    stop = trim_stop() if stop is None else stop
+    text = TRIM_DECK.read_text()
+    lines = text.split("\n")
+    title, body = lines[0], "\n".join(lines[1:])
+    body, count = re.subn(r"(?m)^\.temp \S+$", f".temp {temperature:g}", body)
+    if count != 1:
+        raise BenchError(f"{TRIM_DECK}: the temperature line was not found")
+    body, count = re.subn(r"(?m)^\.param supply=\S+ rail=\S+ code=\S+ strobe_delay=\S+",
+                          f".param supply={supply:g} rail={rail:g} code={code} "
+                          f"strobe_delay={TRIM_STROBE_DELAY_NS:g}n", body)
+    if count != 1:
+        raise BenchError(f"{TRIM_DECK}: the tester parameter line was not found")
+    body = _set_stop(TRIM_DECK, body, stop * 1e9)
+    return f"{title}\n{_with_includes(TRIM_DECK, body, header, netlist)}\n"
+
+
+def held_differences(time, holdp, holdn, strobe, vdd, lead=HOLD_LEAD):
+    """HOLDP - HOLDN just before each strobe rise, as (rise instant, volts) pairs"""
+    time, (holdp, holdn) = measure._waveforms(time, holdp=holdp, holdn=holdn)
+    rises = measure.strobe_rises(time, strobe, vdd)
+    rises = rises[rises - lead >= time[0]]
+    if rises.size == 0:
+        raise measure.MeasureError("no strobe rise to read the held difference before")
+    held = np.interp(rises - lead, time, holdp - holdn)
+    return [(float(instant), float(value)) for instant, value in zip(rises, held)]
+
+
+def hold_drift(differences, count=measure.SETTLED_STROBES):
+    """Spread of the last `count` held differences"""
+    if differences is None or len(differences) < count:
+        raise measure.MeasureError(f"{0 if differences is None else len(differences)} held differences, "
+                                   f"{count} needed")
+    values = [measure._number("held difference", value) for _, value in differences[-count:]]
+    return max(values) - min(values)
+
+
+def trim_reading(folder, supply, rail, code):
+    """FLAG, supply current and drain at turn-on of one trim-mode run in folder"""
+    folder = Path(folder)
+    threshold = switch_threshold(folder / "threshold.txt")
+    table = measure.read_wrdata(folder / "trim.txt", TRIM_VECTORS)
+    time = table["time"]
+    wave = dict(zip(TRIM_WAVEFORMS, (table[name] for name in TRIM_VECTORS)))
+
+    # FLAG of the last settled strobe
+    reads = [read for read in measure.flag_reads(time, wave["flag"], wave["strobe"], supply)
+             if read[0] >= TRIM_SETTLE]
+    flag = measure.settled_flag(time, wave["flag"], wave["strobe"], supply, TRIM_SETTLE)
+
+    # supply current over the last strobe period, which is eight carrier periods
+    cycles = 8
+    powers = [measure.average_power(time, np.full_like(time, level), -wave[name], CARRIER, cycles)
+              for level, name in ((supply, "i_feed"), (supply, "i_vdd"), (rail, "i_vbias"))]
+    if min(powers) <= 0.0:
+        raise measure.MeasureError(f"{folder}: a supply delivers {min(powers) * 1e3:.4g} mW")
+    current = sum(powers) / supply
+    von = measure.turn_on_percent(time, wave["drain"], wave["gate"], threshold, supply, CARRIER, cycles)
+    vsw_on = measure.turn_on_percent(time, wave["mid"], wave["gate"], threshold, supply, CARRIER, cycles)
+    holds = held_differences(time, wave["holdp"], wave["holdn"], wave["strobe"], supply)
+    return TrimReading(code=code, flag=flag, supply_current=current, von_pct=von, vsw_on_pct=vsw_on,
+                       flags=[value for _, value in reads], holds_mv=[value * 1e3 for _, value in holds])
+
+
+def run_trim_mode(folder, code, supply, rail, header, netlist, temperature=TESTER_TEMP, minutes=20):
+    """Simulate the macro in trim mode at one code and return FLAG and the supply current"""
+    stop = trim_stop()
+    print(f"simulating code {code} in trim mode at {supply:g} V, {temperature:g} C for {stop * 1e9:.2f} ns "
+          f"in {folder}", flush=True)
+    _simulate(folder, "trim_run.sp", trim_deck(code, supply, rail, header, netlist, temperature, stop), code,
+              minutes)
+    return trim_reading(folder, supply, rail, code)
 
 
 def main():
@@ -179,6 +324,16 @@ def main():
                  "vds_cascode_v", "vds_trim_v", "h2_dbc", "switch_vth_mv"):
         print(f"{name} = {getattr(result, name):.6g}")
     print(f"supply_current_ma = {result.supply_current_ma:.6g}")
+
+    # held difference before each strobe and its drift
+    time, wave = read_run(folder)
+    reads = measure.flag_reads(time, wave["flag"], wave["strobe"], vdd)
+    print(f"FLAG {measure.FLAG_READ_DELAY * 1e9:g} ns after each strobe: "
+          + ", ".join(f"{flag} at {instant * 1e9:.2f} ns" for instant, flag in reads))
+    held = held_differences(time, wave["holdp"], wave["holdn"], wave["strobe"], vdd)
+    print("HOLDP - HOLDN before each strobe: "
+          + ", ".join(f"{value * 1e3:.2f} mV at {instant * 1e9:.2f} ns" for instant, value in held))
+    print(f"hold_drift_mv = {hold_drift(held) * 1e3:.6g}")
 
 
 if __name__ == "__main__":
