@@ -767,7 +767,10 @@ def analyse(folder, blocks, vdd, code=None):
 
 def evaluate(folder, header, netlist, vdd, vbias, corner="", code=None):
     """Block runs at the corner, then the sweep and the report"""
-    blocks = blocks_at_corner(folder, header, netlist, vdd, vbias, corner)
+    # run the block decks one at a time, so the bench holds one core
+    for name in DECKS:
+        run_deck(name, folder, header, netlist)
+    blocks = read_blocks(folder, vdd, vbias, corner)
     points, summary = analyse(folder, blocks, vdd, code)
     return blocks, points, summary
 

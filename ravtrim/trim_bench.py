@@ -1,86 +1,128 @@
-"""Trim procedure on the whole macro at one corner"""
+"""Trim at test temperature, then the stored code in transmission"""
 
 import os
 import sys
+import time
+import tomllib
 from pathlib import Path
 
 from ravtrim import model, trim, whole
 
 NO_CODE = -1
+LIMITS = whole.ROOT / "signoff" / "ravtrim.limits.toml"
+
+
+class SetupError(RuntimeError):
+    pass
+
+
+def corner_point(name, path=LIMITS):
+    """Nominal supply, bias rail and temperature of a corner from the locked limits"""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SetupError(f"{path}: cannot be read ({error})") from None
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1:
+        raise SetupError(f"{path}: {len(found)} corners named {name!r}, exactly one expected")
+    corner = found[0]
+    try:
+        point = (float(corner["vdd"]), float(corner["params"]["vbias"]), float(corner["temp"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SetupError(f"{path}: corner {name!r} lacks a number for {error}") from None
+    return point
+
+
+def environment():
+    """The run's folder, files and point from signoff's variables"""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                 "SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_TEMP") if name not in os.environ]
+    if missing:
+        raise SetupError(f"{', '.join(missing)} not set: run this bench through signoff")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS"]),
+            float(os.environ["SIGNOFF_TEMP"]))
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vbias = float(os.environ["SIGNOFF_VBIAS"])
-    print(f"trim at corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP')} C",
+    started = time.monotonic()
+    folder, header, netlist, corner, vdd, vbias, temp = environment()
+    supply, rail, nominal_temp = corner_point(corner)
+    nominal = abs(vdd - supply) < 1e-9 and abs(temp - nominal_temp) < 1e-9
+    print(f"trim bench at corner {corner}: trim in trim mode at {supply:g} V, {rail:g} V bias, "
+          f"{whole.TESTER_TEMP:g} C; stored code in transmission at {vdd:g} V, {vbias:g} V bias, {temp:g} C",
           flush=True)
     runs = {}
 
-    # measure one code on the transistors
+    # measure one code in trim mode, as the tester does
     def measure(code):
-        result = whole.run_code(folder / f"code{code:02d}", code, vdd, vbias, header, netlist)
-        runs[code] = result
-        print(f"code {code}: flag {result.flag}, supply current {result.supply_current_ma:.3f} mA, "
-              f"drain at turn-on {result.von_pct:.2f} % of VDD, switch node {result.vsw_on_pct:.2f} % of VDD",
-              flush=True)
-        return result
+        reading = whole.run_trim_mode(folder / f"trim{code:02d}", code, supply, rail, header, netlist)
+        runs[code] = reading
+        print(f"code {code}: flag {reading.flag} (settled strobes {reading.flags}), supply current "
+              f"{reading.supply_current_ma:.4f} mA, drain at turn-on {reading.von_pct:.2f} % of VDD, "
+              f"HOLDP - HOLDN {', '.join(f'{value:.1f}' for value in reading.holds_mv)} mV", flush=True)
+        return reading
 
     # search the flag window
     found = trim.run_trim(measure)
-    print(f"trim read codes {list(found.readings)} in {found.calls} transients")
+    print(f"trim read codes {list(found.readings)} in {found.calls} trim-mode transients")
     if found.window:
         print(f"low codes read: {found.window[0]} to {found.window[1]}, compared: {found.candidates}")
     if found.note:
         print(f"trim note: {found.note}")
-    untrimmed = runs[trim.RESET_CODE]
 
-    # pick the run that the figures come from
-    # With no qualifying code the part keeps its reset code, so the figures come
-    # from the reset-code run and code -1 marks that nothing was returned.
+    # stored code
+    # With no qualifying code the part keeps its reset code, so the transmission
+    # run is made there and code -1 marks that nothing was returned.
     if found.code is None:
-        final = untrimmed
-        code = NO_CODE
-        print(f"NO CODE QUALIFIES: {trim.NO_MARGIN}. Code {NO_CODE} is printed, and the figures below come from "
-              f"the reset code {trim.RESET_CODE}, which the part keeps.")
+        stored = trim.RESET_CODE
+        print(f"NO CODE QUALIFIES: {trim.NO_MARGIN}. Code {NO_CODE} is printed, and the transmission run is made "
+              f"at the reset code {trim.RESET_CODE}, which the part keeps.")
     else:
-        final = runs[found.code]
-        code = found.code
-        print(f"trim returned code {code}; the figures below come from its run")
+        stored = found.code
+        print(f"trim returned code {stored}; the figures below come from its transmission run")
 
-    # figures of the final run
-    print(f"code = {code}")
+    # transmission run at the stored code and the run's own point
+    final = whole.run_transmission(folder / f"transmission{stored:02d}", stored, vdd, vbias, header, netlist)
+    print(f"code = {NO_CODE if found.code is None else found.code}")
     print(f"final_run_code = {final.code}")
     print(f"trim_calls = {found.calls}")
+    print(f"transients = {found.calls + 1}")
+    print(f"trim_temp_c = {whole.TESTER_TEMP:g}")
+    print(f"trim_vdd_v = {supply:g}")
     print(f"pout_dbm = {final.pout_dbm:.6g}")
     print(f"pae_pct = {final.pae_pct:.6g}")
     print(f"ptot_mw = {final.ptot_mw:.6g}")
     print(f"von_pct = {final.von_pct:.6g}")
     print(f"vsw_on_pct = {final.vsw_on_pct:.6g}")
-    print(f"von_untrimmed_pct = {untrimmed.von_pct:.6g}")
-    print(f"vsw_on_untrimmed_pct = {untrimmed.vsw_on_pct:.6g}")
+    print(f"von_untrimmed_pct = {runs[trim.RESET_CODE].von_pct:.6g}")
+    print(f"vsw_on_untrimmed_pct = {runs[trim.RESET_CODE].vsw_on_pct:.6g}")
     print(f"vds_switch_v = {final.vds_switch_v:.6g}")
     print(f"vds_cascode_v = {final.vds_cascode_v:.6g}")
     print(f"vds_trim_v = {final.vds_trim_v:.6g}")
-    print(f"h2_dbc = {final.h2_dbc:.6g}")
+    print(f"h2_dbc = {final.h2_dbc:.6g}", flush=True)
 
-    # model at this corner, its sweep and the agreement at the final run's code
-    _, points, summary = model.evaluate(folder / "model", header, netlist, vdd, vbias,
-                                        os.environ.get("SIGNOFF_CORNER", ""), code=final.code)
-    modelled = points[(vdd, final.code)]
-    print(f"model at code {final.code}: PAE {modelled.pae_pct:.2f} % against {final.pae_pct:.2f} % on the "
-          f"transistors, output {modelled.pout_dbm:.2f} dBm against {final.pout_dbm:.2f} dBm, drain at turn-on "
-          f"{modelled.von_pct:.2f} % against {final.von_pct:.2f} % of VDD")
-    print(f"model_best_code = {summary['best_code']}")
-    print(f"model_pae_pct = {modelled.pae_pct:.6g}")
-    print(f"model_pae_error_pts = {abs(modelled.pae_pct - final.pae_pct):.6g}")
-    if found.code is None:
-        print(f"code_error_lsb is not printed: the procedure returned no code, so none can be held against the "
-              f"model's best-PAE code {summary['best_code']}")
+    # model where its rows are judged
+    # The code and model_pae rows hold at the corner's own point only, so the
+    # stress points skip the model and its block runs.
+    if nominal:
+        _, points, summary = model.evaluate(folder / "model", header, netlist, vdd, vbias, corner, code=final.code)
+        modelled = points[(vdd, final.code)]
+        print(f"model at code {final.code}: PAE {modelled.pae_pct:.2f} % against {final.pae_pct:.2f} % on the "
+              f"transistors, output {modelled.pout_dbm:.2f} dBm against {final.pout_dbm:.2f} dBm, drain at "
+              f"turn-on {modelled.von_pct:.2f} % against {final.von_pct:.2f} % of VDD")
+        print(f"model_best_code = {summary['best_code']}")
+        print(f"model_pae_pct = {modelled.pae_pct:.6g}")
+        print(f"model_pae_error_pts = {abs(modelled.pae_pct - final.pae_pct):.6g}")
+        if found.code is None:
+            print(f"code_error_lsb is not printed: the procedure returned no code, so none can be held against "
+                  f"the model's best-PAE code {summary['best_code']}")
+        else:
+            print(f"code_error_lsb = {abs(found.code - summary['best_code'])}")
     else:
-        print(f"code_error_lsb = {abs(found.code - summary['best_code'])}")
+        print(f"model not run: no row reads its figures at {vdd:g} V and {temp:g} C")
+    print(f"trim bench wall time {time.monotonic() - started:.0f} s", flush=True)
 
 
 if __name__ == "__main__":
