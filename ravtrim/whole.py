@@ -109,7 +109,7 @@ def read_run(folder):
     return table["time"], dict(zip(WAVEFORMS, (table[name] for name in VECTORS)))
 
 
-def figures(folder, vdd, vbias, code, strobed=True):
+def figures(folder, vdd, vbias, code, strobed=False):
     """All figures of one whole-circuit run in folder; FLAG only where STROBE ran"""
     folder = Path(folder)
     threshold = switch_threshold(folder / "threshold.txt")
@@ -319,7 +319,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = _supply_level(folder, "vdd")
     vbias = _supply_level(folder, "vbias")
-    result = figures(folder, vdd, vbias, code=8)
+    result = figures(folder, vdd, vbias, code=8, strobed=True)
     for name in ("pout_dbm", "pae_pct", "ptot_mw", "von_pct", "vsw_on_pct", "flag", "vds_switch_v",
                  "vds_cascode_v", "vds_trim_v", "h2_dbc", "switch_vth_mv"):
         print(f"{name} = {getattr(result, name):.6g}")
