@@ -84,7 +84,8 @@ def main():
         print(f"trim returned code {stored}; the figures below come from its transmission run")
 
     # transmission run at the stored code and the run's own point
-    final = whole.run_transmission(folder / f"transmission{stored:02d}", stored, vdd, vbias, header, netlist)
+    # Its folder keeps the name code<NN>, where the datasheet plots read it.
+    final = whole.run_transmission(folder / f"code{stored:02d}", stored, vdd, vbias, header, netlist)
     print(f"code = {NO_CODE if found.code is None else found.code}")
     print(f"final_run_code = {final.code}")
     print(f"trim_calls = {found.calls}")
