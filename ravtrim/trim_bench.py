@@ -72,6 +72,11 @@ def main():
     if found.note:
         print(f"trim note: {found.note}")
 
+    # The held difference must stand still by the decided strobe, or a code
+    # near the trip reads the hold's settling rather than the drain.
+    step = max(abs(reading.holds_mv[-1] - reading.holds_mv[-2]) for reading in runs.values())
+    print(f"hold_step_mv = {step:.6g}")
+
     # stored code
     # With no qualifying code the part keeps its reset code, so the transmission
     # run is made there and code -1 marks that nothing was returned.

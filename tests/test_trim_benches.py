@@ -313,7 +313,7 @@ def test_trim_bench_trims_at_27_c_and_judges_in_transmission(bench_run, capsys):
     assert tester.model_calls == [(1.2, 9)]
     for line in ("code = 9", "final_run_code = 9", "trim_calls = 4", "transients = 5", "pae_pct = 39",
                  "von_pct = 6.5", "von_untrimmed_pct = 5", "vds_cascode_v = 3.09", "model_pae_error_pts = 2",
-                 "code_error_lsb = 3", "trim_temp_c = 27", "trim_vdd_v = 1.2"):
+                 "code_error_lsb = 3", "trim_temp_c = 27", "trim_vdd_v = 1.2", "hold_step_mv = 0.1"):
         assert line in lines
 
 
