@@ -274,3 +274,12 @@ The model's first block run on the schematic stack printed a negative drain capa
 Cause: the capacitance run held the switch node at 0.5 V at every drain level, so below 0.5 V the cascode carried DC current in reverse. The schematic device reads the phase of that conduction at 100 MHz as a negative capacitance. The extracted stack, whose fingers are separate devices, did not show it.
 
 Fix: the switch node is held at the drain's level up to 0.5 V (and the drain at the switch node's level in the switch-node run), so no DC current flows in the cascode while the capacitance is read. Both the schematic and the extracted stack then read 1.0 to 1.1 pF at the drain below the knee.
+
+Trim-mode runs decide before the hold settles
+---------------------------------------------
+
+The trim bench trims in trim mode at 27 C on runs of 15.1 ns, which hold four strobes after the carrier has settled, and decides on the last. On the present sense the procedure then finds no code at tt and at ff (trim bench, ``signoff sim`` at tt and ff, extracted core). At tt FLAG reads low at code 0 alone and high at code 1, where the 24 ns runs of the earlier trim bench read low at codes 0 and 1. At ff every probe reads high, code 0 included, with the drain at 5.5% of VDD at turn-on.
+
+Cause: the held difference HOLDP - HOLDN starts near 210 mV and is still falling when the last strobe is decided. At tt it moves by about 7 mV at DIV (about 2.5% of VDD at the drain) between the last two strobes (1.4 mV before the decided strobe at code 2, 0.2 mV at code 1 and -0.9 mV at code 0), and at ff it still stands at 3.6 mV at code 0. This is the drift of the hold nodes (Design review, finding 36), which a longer run does not cure either, because the hold still moves by about 3 mV a strobe at 24 ns.
+
+Fix: open. The sense is rebuilt with a follower between the two hold capacitors, so that the held difference settles within a strobe or two. The trim bench prints the largest step of the held difference between the last two strobes of its trim-mode runs (hold_step_mv) and each run's held differences, so the run length can be checked against the rebuilt sense. The run length is set by one constant (the settling time in ravtrim.whole).

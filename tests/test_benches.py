@@ -225,6 +225,13 @@ def signoff_run(tmp_path, monkeypatch):
     def start(bench, low):
         macro = ScriptedMacro(low)
         monkeypatch.setattr(whole, "run_code", macro)
+
+        # keep ngspice out of these runs: the benches' own runs are not scripted here
+        def unscripted(*args, **kwargs):
+            raise AssertionError("this fixture scripts whole.run_code only")
+
+        monkeypatch.setattr(whole, "run_trim_mode", unscripted)
+        monkeypatch.setattr(whole, "run_transmission", unscripted)
         monkeypatch.setattr(model, "evaluate", scripted_model)
         bench.main()
         return macro
