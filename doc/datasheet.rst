@@ -179,35 +179,123 @@ Trim procedure
 
 The drain voltage at turn-on is not monotonic in the shunt capacitance. With too little shunt the drain either stays clamped below zero until turn-on (FLAG low) or reaches zero early and rings back up (FLAG high). FLAG therefore reads low over a window of codes, which reaches down to code 0 when the flag is monotonic. The procedure finds that window and returns a code inside it with one low code above it, which leaves a step of margin under the trip.
 
-Measuring one code
-^^^^^^^^^^^^^^^^^^
+The part is trimmed once, at test, and the code is stored. In use the macro runs in transmission with the stored code, SENSE_EN low and STROBE held low, and the sense draws no static current.
+
+Trim at test
+^^^^^^^^^^^^
+
+The tester trims each part at 27 C, with the part's nominal supply on VDD and the feed and its own bias rail on VBIAS. The macro stays in trim mode throughout the trim. The trim bench uses each corner's own supply and bias rail (1.2 V and 3.3 V at tt, 1.14 V and 3.14 V at ss, 1.26 V and 3.47 V at ff) at 27 C, whatever the point that it judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Setting
+     - Value
+     - Note
+   * - Temperature
+     - 27 C
+     - How the stored code holds from -20 to 85 C is given below
+   * - SENSE_EN
+     - high (VDD)
+     - Biases the sense. Hold it high for the whole trim
+   * - CLK
+     - 2.5 GHz, started from rest with CLK low
+     - Started again at every code
+   * - STROBE
+     - 312.5 MHz, 50% duty, first rise 0.5 ns after CLK starts
+     - Runs through every measurement
+   * - Settling before the first read
+     - 3.5 ns after CLK starts
+     - The carrier settles within about 2 ns at tt (whole bench)
+   * - Strobes read at a code
+     - at least 4 after settling
+     - The decision is the last strobe's
+   * - FLAG read delay
+     - 1.2 ns after each STROBE rise
+     - FLAG then holds while STROBE is low
+   * - Supply current
+     - feed, VDD and VBIAS power over the last strobe period (eight carrier periods), divided by VDD
+     - Only its order from code to code matters
+   * - Measurements
+     - at most 8
+     - No code is measured twice
 
 Each measurement is made at one code, in this order:
 
-#. Drive CODE0 to CODE3 with the code.
-#. Run CLK at 2.5 GHz with the network and load in place, and run STROBE.
-#. Read FLAG after a strobe, once the carrier has settled, and read the supply current.
+#. Drive CODE0 to CODE3 with the code, with SENSE_EN high.
+#. Start CLK from rest and run STROBE.
+#. After the carrier has settled, read FLAG 1.2 ns after each of at least four STROBE rises, keep the last read, and read the supply current over the last strobe period.
 
-The testbenches start each code from rest with CLK low, run 24 ns with STROBE running and read FLAG at the end of the run. The supply current is the total supply power drawn from the feed, VDD and VBIAS sources, divided by VDD. Only its order from code to code matters, but it must be a positive, finite number in amperes.
+After the trim, store the code, drive SENSE_EN and STROBE low and start transmission. When no code qualifies, the procedure returns no code and the part keeps the reset code 8, at which the drain at turn-on is not guaranteed under a tenth of VDD.
 
-Note that the trip on the real drain waveform is not the trip of the threshold bench. The slow ramp of the threshold bench trips at 10.7% of VDD at tt (schematic). On the whole circuit at tt with the core extracted the sense trips above 12% of VDD, where FLAG reads low at the drain's 12.2% (sign-off run). The held difference in the sampler still moves by about 1% of VDD a strobe at 24 ns, so a longer run can read a different flag near the trip.
+The trim bench makes each measurement as one trim-mode transient of 15.1 ns. The strobe rises at 1.0 ns and every 3.2 ns after, FLAG is read at 5.4, 8.6, 11.8 and 15.0 ns, and the last read is the decision. The supply current must be a positive, finite number in amperes.
+
+What the stored code guarantees
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The stored code read FLAG low, with FLAG low at the next code up, at 27 C. The macro is specified in transmission at that code, at each corner's own supply and temperature and at 1.26 V at -20 C and 85 C, on these rows: the drain at turn-on (rows von and von_held) and the peak VDS of the switch, the cascode and every off trim switch (rows vds_switch, vds_cascode and vds_trim). Output power and PAE are figures of transmission at the stored code.
+
+The table gives the code that the procedure stored at 27 C at each corner and the drain at turn-on in transmission at that code. Every figure is from the trim bench (``signoff sim signoff/ravtrim.toml trim --corner C``) on the extracted core, with the sense as it now stands. On that sense no corner returns a code (Design failures, Trim-mode runs decide before the hold settles), so every part keeps the reset code 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 20 18 18 18
+
+   * - Corner
+     - Code stored at 27 C
+     - Drain at turn-on at the corner's own point
+     - Drain at turn-on at 1.26 V and -20 C
+     - Drain at turn-on at 1.26 V and 85 C
+     - Peak VDS at 1.26 V, switch, cascode and off trim switch
+   * - tt
+     - none (reset code 8 kept)
+     - 13.5% (1.2 V, 27 C), unmet
+     - 9.0%, met
+     - 19.3%, unmet
+     - 0.92, 3.12 and 2.39 V, met
+   * - ss
+     - none (reset code 8 kept)
+     - 24.3% (1.14 V, 85 C), unmet
+     - 13.9%, unmet
+     - 24.5%, unmet
+     - 0.95, 2.84 and 2.19 V, met
+   * - ff
+     - none (reset code 8 kept)
+     - 6.7% (1.26 V, -20 C), met
+     - 6.7%, met
+     - 15.0%, unmet
+     - 0.91, 3.38 and 2.57 V, met
+
+The code that the part keeps therefore does not hold the drain under a tenth of VDD at 85 C at any corner. The stress rows hold at every corner at both temperature ends. The drain at turn-on rises with temperature by about 0.1% of VDD per kelvin at code 8 (9.0% to 19.3% from -20 C to 85 C at tt, 6.7% to 15.0% at ff), while one code step moves it by about 0.2% of VDD at tt and 0.5% at ff at 27 C (trim-mode runs of the trim bench). At tt the whole bank spans only 3.2% of VDD (12.2% at code 0 to 15.4% at code 14), so no single code holds both temperature ends there, whatever the sense reads.
+
+Retrim rule
+^^^^^^^^^^^
+
+The procedure leaves one code step of margin under the trip, which covers about 2 C of temperature drift at tt and about 6 C at ff. A part must therefore be retrimmed at the temperature of use:
+
+#. Retrim whenever the die temperature differs by more than 2 C from the temperature of the last trim.
+#. Retrim with SENSE_EN high and STROBE running, as at test, and store the new code before SENSE_EN and STROBE are driven low again.
+#. A retrim that returns no code means that no code holds the drain under a tenth of VDD at that temperature. The drain-at-turn-on row is then not met at that temperature, and the part keeps its last stored code.
 
 Search order
 ^^^^^^^^^^^^
 
 #. Codes 8, 5, 11, 2, 14 and 0 are probed in that order, and the probe stops at the first code that reads FLAG low. Every run of three codes inside 0 to 15, and every window that reaches code 0, holds one of these probes.
-#. The codes above the first low code are read one by one until a code reads high or code 15 is reached.
-#. The codes below it are read the same way, with the measurements left. A window too wide for the measurements left keeps its lowest codes unread. The supply current of this stage falls with the code, so the codes left out are the ones expected to draw the most.
+#. The window is then grown one code at a time from the first low code, always on the side toward the lower supply current read so far. With one low code read, the nearest high code read sets the first step, and with none the first step is upward. A side closes where a code reads high or the bank ends.
+#. A side also closes when the current at its last low code exceeds the least current among the codes that already qualify. The supply current is taken to fall and then rise at most once across the window (a current that falls or rises steadily with the code does so too), so no code beyond such a rise can draw less.
 #. Among the low codes whose next code up also reads low, the code that draws the least supply current is returned. An exact tie goes to the lower code.
 
-At most 8 measurements are taken, and no code is read twice. The code-8 probe gives the untrimmed figure. When no probe reads low, or the window holds a single code, no code reaches ZVS with margin. The procedure then returns no code, with a note that says why, and the part keeps the reset code 8. The 14 windows of one or two codes that hold no probe are missed by design.
+At most 8 measurements are taken, and no code is read twice. On this stage the supply current falls with the code, so the window is read upward from the first low code and the codes below it are not read. The code-8 probe gives the untrimmed figure. When no probe reads low, or the window holds a single code, no code reaches ZVS with margin. The procedure then returns no code, with a note that says why. The 14 windows of one or two codes that hold no probe are missed by design.
+
+The measurement limit leaves a code that could still win unread only in windows of eight codes or more around code 8 whose least current lies at code 0 or 1, which no order of eight reads can reach from code 8. The note then names the side left unread. A current that dips twice inside the window can hide its deeper dip behind a rise, and the procedure then returns the dip that it read.
 
 The procedure raises ``TrimError`` (a ``ValueError``) when the low codes read so far are not contiguous, when a measurement is missing or is not a flag and a supply current, when a flag is not 0, 1 or a bool, when a supply current is not a positive, finite number, and when a measurement reports another code.
 
 Python call
 ^^^^^^^^^^^
 
-The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` with a whole number from 0 to 15. ``measure`` returns either a pair ``(flag, supply_current)`` or an object with the attributes ``flag`` and ``supply_current``. If the object also has a ``code`` attribute, it must equal the code asked for. The same procedure runs against ngspice in the trim bench (``make trim`` runs it at tt on the transistors) and against a tester. In the sketch below, ``apply_code``, ``run_carrier``, ``read_flag``, ``read_supply_current`` and ``store`` stand for your tester's own calls.
+The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` with a whole number from 0 to 15. ``measure`` returns either a pair ``(flag, supply_current)`` or an object with the attributes ``flag`` and ``supply_current``. If the object also has a ``code`` attribute, it must equal the code asked for. The same procedure runs against ngspice in the trim bench (``make trim`` runs it at tt on the transistors) and against a tester. In the sketch below, ``set_pin``, ``apply_code``, ``start_carrier``, ``read_flag_after_strobes``, ``read_supply_current`` and ``store`` stand for your tester's own calls.
 
 .. code-block:: python
 
@@ -220,15 +308,19 @@ The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` 
 
    def measure(code):
        apply_code(code)
-       run_carrier()
-       return Reading(code, read_flag(), read_supply_current())
+       start_carrier()
+       flag = read_flag_after_strobes(delay_ns=1.2, strobes=4)
+       return Reading(code, flag, read_supply_current())
 
 
+   set_pin("SENSE_EN", 1)
    result = run_trim(measure)
    if result.code is None:
        print(result.note)
    else:
        store(result.code)
+   set_pin("SENSE_EN", 0)
+   set_pin("STROBE", 0)
 
 ``run_trim`` returns a ``TrimResult`` with these fields:
 
@@ -251,7 +343,7 @@ The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` 
    * - calls
      - Number of measurements taken
    * - note
-     - Why no code was returned, or which low codes were left unread
+     - Why no code was returned, or which side of the window could still win but was left unread
 
 Specification rows
 ------------------
