@@ -123,9 +123,9 @@ def _open_sides(readings, bottom, top):
     candidates = range(bottom, top)
     best = readings.values[_least(readings, candidates)][1] if candidates else math.inf
     sides = []
-    if top < HIGHEST_CODE and top + 1 not in readings.values and not readings.values[top][1] > best:
+    if top < HIGHEST_CODE and top + 1 not in readings.values and readings.values[top][1] <= best:
         sides.append(+1)
-    if bottom > LOWEST_CODE and bottom - 1 not in readings.values and not readings.values[bottom][1] > best:
+    if bottom > LOWEST_CODE and bottom - 1 not in readings.values and readings.values[bottom][1] <= best:
         sides.append(-1)
     return sides
 
