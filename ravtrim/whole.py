@@ -159,7 +159,7 @@ def _supply_level(folder, name):
     return float(found[-1])
 
 
-def _with_includes(deck, body, header, netlist):
+def _with_includes(body, header, netlist):
     body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
     includes = ""
@@ -191,7 +191,7 @@ def deck_for(code, strobe_delay_ns=1.0, header=None, netlist=None, clock_start_n
     if count != 1:
         raise BenchError(f"{DECK}: the code parameter line was not found")
     body = _set_stop(DECK, body, stop_ns)
-    return f"{title}\n{_with_includes(DECK, body, header, netlist)}\n"
+    return f"{title}\n{_with_includes(body, header, netlist)}\n"
 
 
 def _simulate(folder, deck_name, text, code, minutes):
@@ -254,7 +254,7 @@ def trim_deck(code, supply, rail, header=None, netlist=None, temperature=TESTER_
     if count != 1:
         raise BenchError(f"{TRIM_DECK}: the tester parameter line was not found")
     body = _set_stop(TRIM_DECK, body, stop * 1e9)
-    return f"{title}\n{_with_includes(TRIM_DECK, body, header, netlist)}\n"
+    return f"{title}\n{_with_includes(body, header, netlist)}\n"
 
 
 def held_differences(time, holdp, holdn, strobe, vdd, lead=HOLD_LEAD):
