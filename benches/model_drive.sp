@@ -1,21 +1,25 @@
-driver, bias and sense supplies for the model
+driver and bias supplies for the model
 .include circuits/ravtrim.spice
 .param code=8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * supplies, drain held at the supply
-* The drain is held so that only the gate drive, the bias and the sense draw
+* The drain is held so that only the gate drive, the bias and the idle sense draw
 * from VDD and VBIAS; the stage current flows from VDRAIN, which is not read.
 VVDD vdd 0 {vdd}
 VVBIAS vbias 0 {vbias}
 VDRAIN drain 0 {vdd}
 
-* carrier clock and sense strobe through 50 ohm, as on the whole circuit
+* carrier clock through 50 ohm, sense held off as in transmission
+* PAE is a figure of transmission, so SENSE_EN and STROBE stay low and the
+* sense's trim-mode current is kept out of the driver's power.
 VCLK clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 170p 400p)
 RCLK clksrc clk 50
-VSTROBE strobesrc 0 pulse(0 {vdd} 1.0n 30p 30p 1.57n 3.2n)
+VSTROBE strobesrc 0 0
 RSTROBE strobesrc strobe 50
+VSENSE sensesrc 0 0
+RSENSE sensesrc sense_en 1k
 
 * trim code pins
 VCODE0 code0src 0 {vdd*bit0}
@@ -28,7 +32,7 @@ RCODE2 code2src code2 1k
 RCODE3 code3src code3 1k
 
 * macro
-Xdut clk strobe vdd code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
+Xdut clk strobe sense_en code0 code1 code2 code3 flag drain vdd vbias 0 ravtrim
 CFLAG flag 0 10f
 
 * copy of the switch for its threshold (100 nA W/L at 0.1 V)
