@@ -237,6 +237,15 @@ Cause: the stack with the switch off and the drain at 0.1 V reads 2.89 pF at the
 
 Fix: the fixed shunt was set again on the whole circuit with the core extracted, over 0 to 0.22 pF (Recorded runs, Shunt scan on the extracted core). At 0.12 pF the drain at turn-on bottoms out at 9.4% of VDD at code 0 and FLAG reads low at codes 0 to 3. No shunt brings it lower, because the extra charge below the knee cannot be removed before turn-on at this drive. The stage search was not run again on the extracted stack.
 
+Kit's hv card gives every instance 35 ohm of gate resistance
+-------------------------------------------------------------
+
+Written as one instance of 144 fingers, the 864 um cascode shows 0.87 pF at its gate at 2.5 GHz against 1.74 pF at 100 MHz, with the switch off and the drain at 0.1 V, and the stack shows 1.15 pF at the drain against 2.50 pF (stack_cgg deck, tt, schematic). The extracted stack, whose cascode is 144 one-finger devices, keeps 1.75 pF at the gate and 2.61 pF at the drain at the carrier (stack_match bench, tt, extracted). This is the cause that the entry Extracted cascode holds more charge than the schematic device left untraced.
+
+Cause: the kit's standard sg13_hv_nmos card (rfmode=0) sets rgo to 35 ohm, and the PSP model adds NF times RGO per finger and divides by NF, so every instance carries 35 ohm of gate resistance whatever its ng. For 144 fingers in one instance that is 35 ohm against about 1.9 pF, a corner near 2.4 GHz, while 144 one-finger instances carry 0.24 ohm in all. The standard lv card has no such term, but its fringe capacitance (cfrw) scales as 1/ng, so 48 one-finger switch devices read 0.39 pF at the gate with the switch on, against 0.31 pF for one 48-finger instance and 0.32 pF extracted.
+
+Fix: the schematic writes the cascode as 144 one-finger instances with the drawn shared-diffusion area and perimeter, and keeps the switch as one 48-finger instance. The schematic and the extracted stack then agree within 8.7% at tt, 9.2% at ss and 8.3% at ff at 2.5 GHz, worst on the cascode gate, and within 2.2% on the charge below the knee (Recorded runs, Schematic stack against the extraction). The stack_match row of the pa_stage configuration holds the two to 10% at every corner.
+
 Divider bench does not converge at ss and -20 C
 -----------------------------------------------
 
