@@ -89,4 +89,4 @@ clean:
 
 # stage operating-point search on transistors, recorded in doc/records.rst
 search: $(STAMP)
-	$(PYTHON) -m ravtrim.search --count $(or $(COUNT),60) --workers $(or $(WORKERS),5)
+	$(PYTHON) -m ravtrim.search --count $(or $(COUNT),24) --workers $(or $(WORKERS),4)

@@ -33,8 +33,8 @@ OMEGA = 2.0 * math.pi * CARRIER
 FINGER_UM = 4.0
 THRESHOLD_CURRENT = 100e-9 * FINGER_UM / 0.13
 CASCODE_FINGER_UM = 6.0
-UNIT_FF = 29.8
-UNIT_SWITCH_UM = 5.4
+UNIT_FF = 9.8
+UNIT_SWITCH_UM = 2.37
 SWITCH_RATED_V = 1.32
 SWITCH_AIM_V = 1.25
 CASCODE_RATED_V = 3.6
@@ -123,6 +123,17 @@ def header(condition):
 
 # resized copies of the leaf cells
 
+def cascode_fingers(text, count):
+    """Repeat the first one-finger cascode instance count times in place of the drawn ones"""
+    lines = text.split("\n")
+    indices = [k for k, line in enumerate(lines) if re.match(r"(?i)XCAS\d+\s", line)]
+    if not indices or indices != list(range(indices[0], indices[-1] + 1)):
+        raise ValueError("pa_stage: no contiguous block of XCAS fingers")
+    first = lines[indices[0]].split(None, 1)[1]
+    fingers = [f"XCAS{k:03d} {first}" for k in range(count)]
+    return "\n".join(lines[: indices[0]] + fingers + lines[indices[-1] + 1:])
+
+
 def resize(text, changes):
     """Rewrite w=, l=, ng= on named instance lines; a change of None drops the line"""
     lines = []
@@ -156,7 +167,7 @@ def stage_changes(point):
     cascode_ng = fingers(point.cascode_um, CASCODE_FINGER_UM)
     changes = {
         "XSW": {"w": f"{switch_ng * FINGER_UM:g}u", "ng": switch_ng},
-        "XCAS": {"w": f"{cascode_ng * CASCODE_FINGER_UM:g}u", "ng": cascode_ng},
+        "cascode_fingers": cascode_ng,
     }
     if point.fixed_ff > 0:
         side = cap_side_um(point.fixed_ff)
@@ -250,7 +261,9 @@ def network_text(point):
 
 def cells_text(point):
     circuits = ROOT / "circuits"
-    stage = resize((circuits / "pa_stage.spice").read_text(), stage_changes(point))
+    changes = stage_changes(point)
+    stage = cascode_fingers((circuits / "pa_stage.spice").read_text(), changes.pop("cascode_fingers"))
+    stage = resize(stage, changes)
     bias = resize((circuits / "cascode_bias.spice").read_text(), bias_changes(point))
     bank_text = (circuits / "trim_bank.spice").read_text()
     bank = resize(bank_text, bank_changes(bank_text, point))
@@ -644,26 +657,23 @@ def trim_figures(sweep):
 
 # search steps
 
-SWEEP_CODES = (0, 3, 6, 9, 12, 15)
+SWEEP_CODES = (0, 8, 15)
 LEVELS = {
-    "switch_um": (192.0, 288.0, 384.0, 576.0),
-    "cascode_um": (288.0, 432.0, 576.0, 864.0),
-    "drop_um": (30.0, 33.0, 36.0, 39.0),
-    "duty": (0.42, 0.45, 0.48),
-    "load_ohms": (15.0, 25.0, 35.0, 50.0, 70.0),
+    "drop_um": (32.0, 38.0, 44.0, 50.0),
+    "load_ohms": (25.0, 35.0, 50.0, 70.0, 100.0),
     "excess_ohms": (0.0, 40.0, 80.0, 120.0, 160.0),
-    "tank_q": (0.5, 0.8, 1.2),
+    "tank_q": (0.8, 1.2, 2.0),
     "feed_nh": (2.5, 4.0, 6.0, 9.0),
-    "fixed_ff": (0.0, 0.0, 150.0, 300.0),
+    "fixed_ff": (0.0, 60.0, 120.0, 200.0),
 }
-DROPS_UM = {8.0: (27.0, 30.0, 33.0, 36.0, 39.0, 42.0), 40.0: (34.0, 42.0, 50.0)}
-FIT_DROPS_UM = (42.0, 39.0, 36.0, 33.0, 30.0, 27.0, 24.0, 21.0, 18.0)
-SCREEN_SWITCH_V = 1.05
-SCREEN_CASCODE_V = 2.6
-FIT_SWITCH_V = 1.30
-FIT_CASCODE_V = 3.5
-REFERENCE = Point(switch_um=384.0, cascode_um=576.0, duty=0.48, load_ohms=40.0, excess_ohms=30.0, tank_q=0.8,
-                  feed_nh=2.5, fixed_ff=0.0, lsb_ff=25.0)
+DROP_STEP_UM = 4.0
+CASCODE_AIM_V = 3.5
+
+# The drawn stack and driver are kept: the search moves the bias, the network,
+# the fixed shunt and the bank around them.
+REFERENCE = Point(switch_um=192.0, cascode_um=864.0, drop_um=28.0, feed_um=137.0, replica_um=8.0, duty=0.45,
+                  load_ohms=25.0, excess_ohms=160.0, tank_q=1.2, feed_nh=4.0, fixed_ff=120.0, lsb_ff=9.8)
+SCREEN = ("ff", -20.0, 0)
 
 
 def stress_jobs(point, codes):
@@ -681,45 +691,12 @@ def stress_ok(worst, switch_limit=SWITCH_RATED_V):
             and worst["vds_cascode_v"] <= CASCODE_RATED_V and worst["vds_trim_v"] <= TRIM_RATED_V)
 
 
-def settle_bias(runner):
-    """Switch-node peak over the stress conditions against the replica drop"""
-    print("step 1: replica drop against the stress rows", flush=True)
-    results = {}
-    jobs = [(replace(REFERENCE, replica_um=width, drop_um=drop), None) for width, drops in DROPS_UM.items()
-            for drop in drops]
-    rows = runner.run("bias", [job for point, _ in jobs
-                               for job in stress_jobs(point, {corner: 8 for corner in CORNERS})])
-    for index, (point, _) in enumerate(jobs):
-        chunk = rows[index * 6:(index + 1) * 6]
-        worst = worst_stress(chunk)
-        if worst is not None:
-            worst["casg_tt_v"] = float(np.mean([row["casg_v"] for row in chunk if row["corner"] == "tt"]))
-        results[(point.replica_um, point.drop_um)] = worst
-
-    # keep the highest CASG at tt that holds each switch-node limit
-    def best(limit):
-        passing = [key for key, worst in results.items() if stress_ok(worst, limit)]
-        return max(passing, key=lambda key: results[key]["casg_tt_v"]) if passing else None
-
-    kept = [key for key in (best(SWITCH_AIM_V), best(SWITCH_RATED_V - 0.02)) if key is not None]
-    if not kept:
-        kept = [min(results, key=lambda key: results[key]["vds_switch_v"] if results[key] else 9.0)]
-    kept = sorted(set(kept))
-    print(f"replica width and drop kept: {kept}", flush=True)
-    return kept, results
-
-
-def sweep_score(rows):
-    """Rank a coarse code sweep: ZVS codes first, then their PAE, else the nearest approach"""
+def sweep_score(rows, screen_row):
+    """Stress screen at ff and -20 C first, then ZVS codes at tt by PAE, else the nearest approach"""
     good = [row for row in rows if ok(row)]
     if not good:
         return (0, 0, -1e9, -1e9)
-
-    # The switch node at ff and -20 C runs 0.2 to 0.45 V above its tt peak and the
-    # cascode and trim switches up to 1.45 times theirs, so points above the
-    # screen at tt rank behind every point under it.
-    screen = int(max(row["vds_switch_v"] for row in good) <= SCREEN_SWITCH_V
-                 and max(max(row["vds_cascode_v"], row["vds_trim_v"]) for row in good) <= SCREEN_CASCODE_V)
+    screen = int(stress_ok(worst_stress([screen_row])))
     zvs = [row for row in good if row["von_pct"] < VON_LIMIT_PCT]
     if zvs:
         return (screen, 1, max(row["pae_pct"] for row in zvs), max(row["pout_dbm"] for row in zvs))
@@ -727,14 +704,19 @@ def sweep_score(rows):
 
 
 def coarse(runner, step, points):
-    jobs = [(point, nominal("tt", code)) for point in points for code in SWEEP_CODES]
+    """Coarse code sweep at tt and the stress screen, code 0 at ff, 1.26 V and -20 C"""
+    corner, temp, code = SCREEN
+    jobs = []
+    for point in points:
+        jobs += [(point, nominal("tt", code)) for code in SWEEP_CODES] + [(point, stress(corner, temp, code))]
     rows = runner.run(step, jobs)
+    size = len(SWEEP_CODES) + 1
     scored = []
     for index, point in enumerate(points):
-        chunk = rows[index * len(SWEEP_CODES):(index + 1) * len(SWEEP_CODES)]
+        chunk = rows[index * size:(index + 1) * size]
         if any(row is None for row in chunk):
             continue
-        scored.append((sweep_score(chunk), point, chunk))
+        scored.append((sweep_score(chunk[:-1], chunk[-1]), point, chunk[:-1], chunk[-1]))
     return scored
 
 
@@ -756,65 +738,13 @@ def neighbours(point):
     result = []
     for name, levels in LEVELS.items():
         unique = sorted(set(levels))
-        index = unique.index(getattr(point, name))
+        value = getattr(point, name)
+        if value not in unique:
+            continue
+        index = unique.index(value)
         for step in (-1, 1):
             if 0 <= index + step < len(unique):
                 result.append(replace(point, **{name: unique[index + step]}))
-    return result
-
-
-def window_lsb(point, rows):
-    """Unit capacitor that puts at least three codes into the coarse sweep's ZVS span"""
-    codes = [row["code"] for row in rows if ok(row) and row["von_pct"] < VON_LIMIT_PCT]
-    if not codes:
-        best = min((row for row in rows if ok(row)), key=lambda row: row["von_pct"])
-        codes = [best["code"]]
-    step = SWEEP_CODES[1] - SWEEP_CODES[0]
-    low = max(0.0, (min(codes) - step / 2) * point.lsb_ff)
-    high = (max(codes) + step / 2) * point.lsb_ff
-    width = high - low
-
-    # Aim for a window of about five codes, with its top inside the bank
-    lsb = max(width / 5.0, (high + 0.2 * width) / 15.0, 4.0)
-    return round(lsb, 1)
-
-
-def fit_drop(runner, point, rows):
-    """Lower the replica drop until the switch node holds at ff, 1.26 V and -20 C at both ends of the bank
-
-    Returns None when the cascode or a trim switch is overstressed there, since
-    the drop cannot mend that.
-    """
-    for drop in [drop for drop in FIT_DROPS_UM if drop <= point.drop_um]:
-        trial = replace(point, drop_um=drop)
-        peaks = runner.run("fit", [(trial, nominal("ff", code)) for code in (0, 15)])
-        if not all(ok(row) for row in peaks):
-            return None
-        if max(max(row["vds_cascode_v"], row["vds_trim_v"]) for row in peaks) > FIT_CASCODE_V:
-            return None
-        if max(row["vds_switch_v"] for row in peaks) <= FIT_SWITCH_V:
-            if drop != point.drop_um:
-                rows = runner.run("fit", [(trial, nominal("tt", code)) for code in SWEEP_CODES])
-            return trial, rows
-    return None
-
-
-def family(point):
-    return (point.switch_um, point.cascode_um, point.load_ohms, point.excess_ohms)
-
-
-def candidates(scored, count):
-    """Best-ranked points of distinct families, and the best-PAE point under the screen"""
-    screened = [item for item in scored if item[0][0]]
-    by_pae = sorted(screened, key=lambda item: -max(row["pae_pct"] for row in item[2] if ok(row)))
-    order = scored[:]
-    if by_pae:
-        order.insert(max(0, count - 1), by_pae[0])
-    result, families = [], set()
-    for item in order:
-        if family(item[1]) not in families:
-            families.add(family(item[1]))
-            result.append(item)
     return result
 
 
@@ -833,89 +763,19 @@ def finalist(runner, point):
             "worst": worst_stress(stress_rows)}
 
 
-SCAN_FF = tuple(float(value) for value in range(0, 501, 50))
-SCAN_LSB_FF = 7.5
-SCAN_MARGIN_FF = 15.0
-SCAN_TOP_MARGIN_FF = 50.0
-
-
-def crossings(levels, trip):
-    """Shunt values where the drain at turn-on passes the trip, as (falling, rising) of the deepest dip"""
-    good = [(fixed, row["von_signed_pct"]) for fixed, row in levels if ok(row)]
-    if len(good) < 3:
-        return None
-    dip = min(range(len(good)), key=lambda k: good[k][1])
-    if good[dip][1] >= trip:
-        return None
-
-    def edge(start, stop, step):
-        for k in range(start, stop, step):
-            (f1, v1), (f2, v2) = good[k], good[k + step]
-            if v2 >= trip:
-                return f1 + (trip - v1) * (f2 - f1) / (v2 - v1)
-        return None
-
-    return edge(dip, 0, -1), edge(dip, len(good) - 1, 1)
-
-
-def scan_shunt(runner, point):
-    """Drain at turn-on against the fixed shunt at code 0 at every corner"""
-    jobs = [(replace(point, fixed_ff=fixed, lsb_ff=SCAN_LSB_FF), nominal(corner, 0))
-            for corner in CORNERS for fixed in SCAN_FF]
-    rows = runner.run("scan", jobs)
-    count = len(SCAN_FF)
-    return {corner: list(zip(SCAN_FF, rows[k * count:(k + 1) * count])) for k, corner in enumerate(CORNERS)}
-
-
-def fit_bank(point, scans):
-    """Fixed shunt and unit that put code 0 inside every corner's window and code 15 above it
-
-    Returns None when no corner has a window. Corners without one are left out of
-    the fit and stay unmet.
-    """
-    edges = {}
-    for corner, levels in scans.items():
-        low, high = crossings(levels, min(TRIPS_PCT)), crossings(levels, max(TRIPS_PCT))
-        if low is None or high is None or low[0] is None or low[1] is None or high[1] is None:
-            continue
-        edges[corner] = (low[0], low[1], high[1])
-    if not edges:
-        return None, edges
-    bottom = max(edge[0] for edge in edges.values()) + SCAN_MARGIN_FF
-    top = max(edge[2] for edge in edges.values()) + SCAN_TOP_MARGIN_FF
-    narrowest = min(edge[1] for edge in edges.values())
-    if narrowest <= bottom:
-        return None, edges
-
-    # Keep three codes in the narrowest window, even if code 15 then falls short
-    lsb = min((top - bottom) / 15.0, (narrowest - bottom) / 3.0)
-    return replace(point, fixed_ff=round(bottom, 0), lsb_ff=round(lsb, 1)), edges
-
-
-def refit(runner, result):
-    """Shunt scan and bank fit for one finalist, then its full sweeps again"""
-    point = result["point"]
-    scans = scan_shunt(runner, point)
-    fitted, edges = fit_bank(point, scans)
-    if fitted is None:
-        return None, scans, edges
-    refitted = finalist(runner, fitted)
-
-    # Shift the bank once by the codes that still read high below the window
-    # at tt, because the off bits leave a residual that grows with the unit.
-    runs = refitted["trims"]["tt"].get("windows", {}).get(min(TRIPS_PCT))
-    if runs and len(runs) == 1 and runs[0][0] > 0:
-        shifted = replace(fitted, fixed_ff=fitted.fixed_ff + runs[0][0] * fitted.lsb_ff)
-        refitted = finalist(runner, shifted)
-    return refitted, scans, edges
+def hard_switched(runner, point, code):
+    """Stress rows at every corner and the output at ss and ff, at one code"""
+    stress_rows = runner.run("hard", stress_jobs(point, {corner: code for corner in CORNERS}))
+    nominal_rows = runner.run("hard", [(point, nominal(corner, code)) for corner in CORNERS])
+    return {"point": point, "code": code, "stress": stress_rows, "worst": worst_stress(stress_rows),
+            "nominal": dict(zip(CORNERS, nominal_rows))}
 
 
 def rank(result):
     """Stress rows, duty, then the corners where the trim works, then PAE and output power at tt
 
-    No point of the search has a trim that works at every corner, so rule 2 is
-    counted corner by corner: a working trim, then a working window, then a
-    monotonic flag.
+    Rule 2 is counted corner by corner: a working trim, then a working window,
+    then a monotonic flag.
     """
     stress_pass = stress_ok(result["worst"])
     duties = [row["duty_th"] for sweep in result["sweeps"].values() for row in sweep.values() if ok(row)]
@@ -948,19 +808,18 @@ def best_rows(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workers", type=int, default=5)
-    parser.add_argument("--count", type=int, default=60, help="points of the sampled tt step")
-    parser.add_argument("--refine", type=int, default=5, help="best points whose neighbours are run")
-    parser.add_argument("--neighbours", type=int, default=8)
-    parser.add_argument("--finalists", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--count", type=int, default=24, help="points of the sampled tt step")
+    parser.add_argument("--refine", type=int, default=3, help="best points whose neighbours are run")
+    parser.add_argument("--neighbours", type=int, default=2)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--budget", type=int, default=1400, help="most transients in all")
+    parser.add_argument("--budget", type=int, default=250, help="most transients in all")
     parser.add_argument("--no-records", action="store_true")
     parser.add_argument("--reuse", action="store_true",
                         help="take runs from the last points.csv, to redo the ranking and records without ngspice")
     args = parser.parse_args(argv)
-    workers = min(args.workers, 5)
-    command = (f"make search COUNT={args.count}" if args.count != 60 else "make search")
+    workers = min(args.workers, 4)
+    command = f"make search COUNT={args.count} WORKERS={workers}"
     started = time.monotonic()
 
     # calibrate the driver chain at each corner
@@ -973,19 +832,19 @@ def main(argv=None):
     earlier = load_rows(BUILD / "points.csv") if args.reuse else {}
     log = Log(BUILD / "points.csv")
     runner = Runner(workers, log, drivers, args.budget, earlier)
-    drops, bias_results = settle_bias(runner)
 
-    # sample the space at tt with coarse code sweeps
-    print(f"step 2: {args.count} sampled points at tt, codes {SWEEP_CODES}", flush=True)
-    scored = coarse(runner, "sample", sample(args.count, args.seed))
+    # sample the space at tt with coarse code sweeps and the stress screen
+    print(f"step 1: {args.count} sampled points at tt, codes {SWEEP_CODES}, and code 0 at ff, 1.26 V, -20 C",
+          flush=True)
+    scored = coarse(runner, "sample", [REFERENCE] + sample(args.count, args.seed))
 
     # run neighbours of the best points
-    print(f"step 3: neighbours of the best {args.refine} points", flush=True)
+    print(f"step 2: neighbours of the best {args.refine} points", flush=True)
     generator = random.Random(args.seed + 1)
     scored.sort(key=lambda item: item[0], reverse=True)
-    seen = {point.key() for _, point, _ in scored}
+    seen = {point.key() for _, point, _, _ in scored}
     extra = []
-    for _, point, _ in scored[: args.refine]:
+    for _, point, _, _ in scored[: args.refine]:
         options = [candidate for candidate in neighbours(point) if candidate.key() not in seen]
         generator.shuffle(options)
         for candidate in options[: args.neighbours]:
@@ -994,37 +853,52 @@ def main(argv=None):
     scored += coarse(runner, "refine", extra)
     scored.sort(key=lambda item: item[0], reverse=True)
 
-    # finalists with the bank fitted to their window
-    print(f"step 4: the best {args.finalists} points at every corner with a fitted bank", flush=True)
+    # best point with the drawn bank at every corner
+    print("step 3: the best point at every corner", flush=True)
     finals = []
-    for score, point, rows in candidates(scored, args.finalists)[: 3 * args.finalists]:
-        if len(finals) >= args.finalists:
-            break
-        fitted = fit_drop(runner, point, rows)
-        if fitted is None:
-            print(f"  dropped: cascode or trim switch over {FIT_CASCODE_V} V at ff, -20 C", flush=True)
-            continue
-        point, rows = fitted
-        finals.append(finalist(runner, replace(point, lsb_ff=window_lsb(point, rows))))
-    # refit the bank of each finalist from a scan of the shunt at every corner
-    print("step 5: shunt scan and bank refit of each finalist", flush=True)
-    scans = []
-    for result in list(finals):
-        refitted, scan, edges = refit(runner, result)
-        scans.append({"point": result["point"], "scan": scan, "edges": edges, "refit": refitted})
-        if refitted is not None:
-            finals.append(refitted)
-    chosen, rank = choose(finals) if finals else (None, None)
+    if scored:
+        _, point, rows, _ = scored[0]
+        result = finalist(runner, point)
+        finals.append(result)
+
+        # Move CASG against the cascode row at ff at the code that the procedure
+        # returns there: one drop step down when the row fails, one up when it
+        # holds with margin and the switch node has room.
+        ff = [row for row in result["stress"] if ok(row) and row["corner"] == "ff"]
+        if ff:
+            cascode = max(row["vds_cascode_v"] for row in ff)
+            switch = max(row["vds_switch_v"] for row in ff)
+            step = 0.0
+            if cascode > CASCODE_RATED_V and switch < SWITCH_RATED_V - 0.1:
+                step = DROP_STEP_UM
+            elif cascode < CASCODE_AIM_V - 0.2 and switch < SWITCH_RATED_V - 0.15:
+                step = DROP_STEP_UM
+            elif switch > SWITCH_RATED_V:
+                step = -DROP_STEP_UM
+            if step and runner.used + 54 <= runner.budget:
+                print(f"  CASG step: cascode {cascode:.2f} V, switch node {switch:.3f} V at ff, drop "
+                      f"{result['point'].drop_um:g} -> {result['point'].drop_um + step:g} um", flush=True)
+                finals.append(finalist(runner, replace(result["point"], drop_um=result["point"].drop_um + step)))
+    chosen, rank_of = choose(finals) if finals else (None, None)
+
+    # best hard-switched point under the stress screen, at every corner
+    print("step 4: the most output power under the stress screen, at every corner", flush=True)
+    screened = [item for item in scored if item[0][0]]
+    hard = None
+    if screened:
+        _, point, rows, _ = max(screened, key=lambda item: max(row["pout_dbm"] for row in item[2] if ok(row)))
+        code = max((row for row in rows if ok(row)), key=lambda row: row["pout_dbm"])["code"]
+        hard = hard_switched(runner, point, code)
     stack = stack_current(chosen["point"]) if chosen else None
 
     # report
     best = best_rows(log.rows)
     summary = {"command": command, "points": len({tuple(row[k] for k in asdict(REFERENCE)) for row in log.rows}),
                "transients": len(log.rows), "minutes": (time.monotonic() - started) / 60,
-               "ngspice_minutes": sum(row.get("seconds", 0.0) for row in log.rows) / 60, "drops": drops,
-               "bias": bias_results, "scored": scored, "finals": finals, "scans": scans, "chosen": chosen, "best": best,
+               "ngspice_minutes": sum(row.get("seconds", 0.0) for row in log.rows) / 60, "workers": workers,
+               "scored": scored, "finals": finals, "chosen": chosen, "hard": hard, "best": best,
                "drivers": drivers, "stack": stack}
-    print_summary(summary, rank)
+    print_summary(summary, rank_of)
     if not args.no_records:
         write_records(summary)
     return 0
@@ -1113,6 +987,11 @@ def print_summary(summary, rank):
     for label, key in (("best output power (any switching)", "power"), ("best output power with ZVS", "zvs_power"),
                        ("best PAE with ZVS", "zvs_pae"), ("best PAE", "pae")):
         print(f"{label}: {_row_text(summary['best'][key])}")
+    hard = summary["hard"]
+    if hard is not None:
+        print(f"hard-switched: {asdict(hard['point'])} code {hard['code']}, worst stress {hard['worst']}")
+        for corner, row in hard["nominal"].items():
+            print(f"  {corner}: {_row_text(row) if ok(row) else 'failed'}")
     chosen = summary["chosen"]
     if chosen is None:
         print("no finalist")
@@ -1129,112 +1008,91 @@ def records_text(summary):
     chosen = summary["chosen"]
     lines = [
         f"This section is generated by ``{summary['command']}`` (ravtrim/search.py on benches/search_stage.sp) "
-        "and is rewritten on every run. Every figure is from the schematic, on transistors, with the stage, "
-        "the real cascode_bias on VBIAS, the trim bank at its code with its gates driven to 0 or VBIAS through "
-        "10 kohm, driver_last scaled with the switch and driven by a 30 ps pulse through the predriver's "
-        "resistance, and the Q 15 network. The chain and replica are not simulated at each point: their power is "
-        "added in proportion to driver_last's, from one calibration run of the real chain at each corner, and the "
-        "clock input power is taken from the same run. Every run starts at rest with GATE low and "
-        "holds one stretched off phase. The duty in the tables (Duty in) is that of the pulse at VIN_LAST at "
-        "mid-rail. GATE's duty at the switch threshold runs about 5 points higher and is listed for the "
-        "finalists, which must hold it inside the driver's 46 to 54%.",
+        "and is rewritten on every run. Every figure is from the schematic, on transistors, with the cascode "
+        "written as one-finger instances, the real cascode_bias on VBIAS, the trim bank at its code with its "
+        "gates driven to 0 or VBIAS through 10 kohm, driver_last driven by a 30 ps pulse through the "
+        "predriver's resistance, and the Q 15 network. The bench has no ZVS divider, which adds about 39 fF "
+        "at the drain on the whole circuit. The chain and replica are not simulated at each point: their "
+        "power is added in proportion to driver_last's, from one calibration run of the real chain at each "
+        "corner, and the clock input power is taken from the same run. Every run starts at rest with GATE low "
+        "and holds one stretched off phase. The drawn switch (192 um), cascode (864 um) and driver are kept, "
+        "and the search moves the replica drop (CASG), the drain load, the excess reactance, the tank's loaded "
+        "Q, the feed inductor and the fixed shunt. The bank is the drawn one (2.5 um units, about 9.8 fF "
+        "each on the schematic).",
         "",
         f"The search ran {summary['points']} points and {summary['transients']} transients of 24 ns, "
-        f"{summary['ngspice_minutes']:.0f} minutes of ngspice time on one thread each, spread over five workers. "
-        "Every run is listed in build/search/points.csv.",
+        f"{summary['ngspice_minutes']:.0f} minutes of ngspice time on one thread each, spread over "
+        f"{summary['workers']} workers. Every run is listed in build/search/points.csv.",
         "",
-        "Replica drop",
-        "^^^^^^^^^^^^",
+        "Sampled points",
+        "^^^^^^^^^^^^^^",
         "",
-        "The reference point (384 um switch, 576 um cascode, 40 ohm, code 8) was run at 1.26 V at both "
-        "temperature ends of every corner with each replica width and drop resistor length. The worst peaks "
-        "over the six runs are listed.",
+        f"Each point was run at codes {', '.join(map(str, SWEEP_CODES))} at tt and at code 0 at ff, 1.26 V and "
+        "-20 C, where the cascode and the off trim switches peak highest. Points that hold every stress row "
+        "there rank first, then points with a code under 10% of VDD at turn-on rank by PAE, and the rest by "
+        "their lowest drain at turn-on. The code shown is the best one by the same rule.",
         "",
     ]
     rows = []
-    for (width, drop), worst in summary["bias"].items():
-        if worst is None:
-            rows.append([f"{width:.0f}", f"{drop:.0f}", "failed", "", "", ""])
-        else:
-            rows.append([f"{width:.0f}", f"{drop:.0f}", f"{worst['casg_tt_v']:.3f}", f"{worst['vds_switch_v']:.3f}",
-                         f"{worst['vds_cascode_v']:.2f}", f"{worst['vds_trim_v']:.2f}"])
-    lines += [_table(["Replica (um)", "Drop (um)", "CASG at tt, 1.26 V (V)", "Switch node (V)", "Cascode (V)",
-                      "Off trim switch (V)"], rows), ""]
-
-    lines += ["Best points at tt", "^^^^^^^^^^^^^^^^^", "",
-              f"Each point was run at codes {', '.join(map(str, SWEEP_CODES))} at tt with a 25 fF unit. Points "
-              f"whose switch node peaks above {SCREEN_SWITCH_V} V at tt rank behind the rest, because the peak "
-              "at ff and -20 C runs 0.2 to 0.45 V higher. Then points with a code under 10% of VDD at turn-on "
-              "rank by PAE, and the rest by their lowest drain at turn-on. The code shown is the best one by "
-              "the same rule.", ""]
-    rows = []
-    for score, point, chunk in summary["scored"][:12]:
+    for score, point, chunk, screen in summary["scored"][:16]:
         good = [row for row in chunk if ok(row)]
         if not good:
             continue
         zvs = [row for row in good if row["von_pct"] < VON_LIMIT_PCT]
         row = max(zvs, key=lambda r: r["pae_pct"]) if zvs else min(good, key=lambda r: r["von_pct"])
-        rows.append(_point_cells(point) + [str(row["code"]), f"{row['pout_dbm']:.2f}", f"{row['pae_pct']:.1f}",
-                                           f"{row['von_signed_pct']:.1f}", f"{row['mid_on_pct']:.1f}",
-                                           f"{row['vds_switch_v']:.3f}"])
-    lines += [_table([label for _, label, _ in VARIABLES] + ["Code", "Output (dBm)", "PAE (%)",
-                     "Drain at turn-on (% VDD)", "Switch node at turn-on (% VDD)", "Switch node peak (V)"], rows), ""]
+        peaks = (f"{screen['vds_switch_v']:.2f} / {screen['vds_cascode_v']:.2f} / {screen['vds_trim_v']:.2f}"
+                 if ok(screen) else "failed")
+        rows.append(_point_cells(point) + [f"{row['casg_v']:.3f}", str(row["code"]), f"{row['pout_dbm']:.2f}",
+                                           f"{row['pae_pct']:.1f}", f"{row['von_signed_pct']:.1f}",
+                                           f"{row['mid_on_pct']:.1f}", peaks])
+    lines += [_table([label for _, label, _ in VARIABLES] + ["CASG at tt (V)", "Code", "Output (dBm)", "PAE (%)",
+                     "Drain at turn-on (% VDD)", "Switch node at turn-on (% VDD)",
+                     "Switch node / cascode / trim peak at ff, -20 C (V)"], rows), ""]
 
     lines += ["Finalists", "^^^^^^^^^", "",
-              "The best points by that ranking, one a family of switch, cascode, load and excess reactance, and "
-              "the best-PAE point under the screen, became candidates. Each was run at ff, 1.26 V and -20 C at "
-              f"codes 0 and 15. A candidate whose cascode or trim switch peaked above {FIT_CASCODE_V} V there was "
-              "dropped. Otherwise its replica drop was lowered in 3 um steps until the switch node held "
-              f"{FIT_SWITCH_V} V, and the coarse tt sweep was repeated at that drop. The bank unit was then fitted to the codes under 10% of "
-              "VDD, and the finalist was run at all 16 codes at tt, ss and ff and at 1.26 V at both temperature "
-              "ends of every corner at that corner's trimmed code (9% trip). The procedure codes are given for "
-              "trips at 7, 9 and 11% of VDD. Figures are at the 9% code, or at the best-PAE code where no "
-              "code qualifies.", ""]
+              "The best point by that ranking was run at all 16 codes at tt, ss and ff and at 1.26 V at both temperature ends of every corner at that "
+              "corner's trimmed code (9% trip). Its replica drop was then moved one step against the cascode row "
+              "at ff at that code, and the point was run again in full. The procedure codes are given for trips "
+              "at 7, 9 and 11% of VDD. Figures are at the 9% code, or at the best-PAE code where no code "
+              "qualifies.", ""]
     for index, result in enumerate(summary["finals"], 1):
         point = result["point"]
         lines += [f"Finalist {index}: " + ", ".join(f"{label} {fmt.format(getattr(point, name))}"
                                                     for name, label, fmt in VARIABLES) + ".", ""]
         lines += [_table(CORNER_HEADER, corner_rows(result)), ""]
         lines += [_table(STRESS_HEADER, stress_rows(result)), ""]
-    lines += ["Shunt scans and bank refits", "^^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
-              "Each of the first finalists was then run at code 0 with a "
-              f"{SCAN_LSB_FF:g} fF unit and a fixed shunt of {SCAN_FF[0]:.0f} to {SCAN_FF[-1]:.0f} fF in "
-              f"{SCAN_FF[1] - SCAN_FF[0]:.0f} fF steps at tt, ss and ff. Where a corner shows a window, its "
-              f"edges at the {min(TRIPS_PCT):.0f}% and {max(TRIPS_PCT):.0f}% trips are read off the scan. Code 0 "
-              f"is set {SCAN_MARGIN_FF:.0f} fF above the highest lower edge, code 15 "
-              f"{SCAN_TOP_MARGIN_FF:.0f} fF above the highest upper edge, and the unit is cut where needed to "
-              "keep three codes in the narrowest window. The refitted finalist is run like the others, and once "
-              "more with the bank shifted up if its tt window still starts above code 0. Corners without a "
-              "window are left out of the fit.", ""]
-    rows = []
-    for entry in summary.get("scans", []):
-        cells = []
-        for corner in CORNERS:
-            levels = entry["scan"][corner]
-            dip = min((row["von_signed_pct"], fixed) for fixed, row in levels if ok(row))
-            edge = entry["edges"].get(corner)
-            window = (f"{edge[0]:.0f} to {edge[1]:.0f} fF" if edge else "none")
-            cells.append(f"{window} (lowest {dip[0]:.1f}% at {dip[1]:.0f} fF)")
-        refit_text = "none" if entry["refit"] is None else (
-            f"fixed {entry['refit']['point'].fixed_ff:.0f} fF, unit {entry['refit']['point'].lsb_ff:.1f} fF")
-        rows.append([", ".join(_point_cells(entry["point"])[:10])] + cells + [refit_text])
-    lines += [_table(["Finalist (switch, cascode, replica, drop, duty, R, X, tank Q, feed, fixed)",
-                      f"tt window at {min(TRIPS_PCT):.0f}%", f"ss window at {min(TRIPS_PCT):.0f}%",
-                      f"ff window at {min(TRIPS_PCT):.0f}%", "Refit"], rows), ""]
     if chosen is not None:
         index = summary["finals"].index(chosen) + 1
         lines += [f"Finalist {index} is chosen. The finalists rank first on the stress rows, then on a GATE duty "
                   f"at the switch threshold inside {DUTY_RANGE[0]:.0%} to {DUTY_RANGE[1]:.0%} at every corner, "
                   "then on the number of corners where the trim works in full (window and code within one LSB of "
                   "the best-PAE code), then on the number of corners with a working window, then on the number of "
-                  "corners with a monotonic flag, then on PAE and output power at tt. No finalist has a trim that "
-                  "works at every corner, so the plan's rule is counted corner by corner.", ""]
-
+                  "corners with a monotonic flag, then on PAE and output power at tt.", ""]
     stack = summary.get("stack")
     if stack:
         lines += [f"With the switch held on at tt, the chosen stack carries {stack['current_0.3_ma']:.1f} mA at "
                   f"0.3 V on the drain, {stack['current_0.6_ma']:.1f} mA at 0.6 V and {stack['current_1.2_ma']:.1f} mA "
                   f"at 1.2 V, with CASG at {stack['casg_v']:.3f} V (DC sweep in build/search/stack_tt).", ""]
+
+    hard = summary["hard"]
+    lines += ["Hard-switched point", "^^^^^^^^^^^^^^^^^^^", ""]
+    if hard is None:
+        lines += ["No sampled point held the stress screen, so no hard-switched point was run at every corner.", ""]
+    else:
+        point = hard["point"]
+        lines += [f"The sampled point with the most output power under the stress screen was run at its code "
+                  f"{hard['code']} at every corner and at 1.26 V at both temperature ends of every corner: "
+                  + ", ".join(f"{label} {fmt.format(getattr(point, name))}" for name, label, fmt in VARIABLES)
+                  + ".", ""]
+        rows = []
+        for corner, row in hard["nominal"].items():
+            rows.append([corner] + ([f"{row['pout_dbm']:.2f}", f"{row['pae_pct']:.1f}",
+                                     f"{row['von_signed_pct']:.1f}", f"{row['mid_on_pct']:.1f}"]
+                                    if ok(row) else ["failed", "", "", ""]))
+        lines += [_table(["Corner", "Output (dBm)", "PAE (%)", "Drain at turn-on (% VDD)",
+                          "Switch node at turn-on (% VDD)"], rows), ""]
+        lines += [_table(STRESS_HEADER, stress_rows(hard)), ""]
+
     lines += ["Best figures anywhere", "^^^^^^^^^^^^^^^^^^^^^", "", _table(["Figure", "Run at tt, 1.2 V"], [
         ["Most output power", _row_text(summary["best"]["power"])],
         ["Most output power with the drain under 10% of VDD", _row_text(summary["best"]["zvs_power"])],
