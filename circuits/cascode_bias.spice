@@ -9,12 +9,12 @@ XRT VBIAS CASG VSS rppd w=0.5u l=137u b=0
 * cascode conducts little more than leakage while the drain is high.
 XMR CASG CASG rep VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
-* switch-node replica drop, shortened from 93 um by the stage search and
-* from 30 um on the extracted core: at 30 um the cascode peaked at 3.63 V at
-* ff, 1.26 V and -20 C (code 0) against 3.6 V; 28 um gives 3.54 V there and
-* keeps a one-code FLAG-low window at tt (26 um loses it). The switch node
-* stays under 1 V at every corner, well inside 1.32 V.
-XRD rep VSS VSS rppd w=0.5u l=28u b=0
+* switch-node replica drop, lengthened from 28 um by the fourth stage search
+* CASG near 1.49 V at tt puts the switch-node peak at 1.13 V at worst (ff,
+* 1.26 V, -20 C), near the 1.1 V split that the stack is meant to run at, and
+* lets the cascode carry the on-phase current. The cascode then peaks at 2.3 V,
+* far under 3.6 V.
+XRD rep VSS VSS rppd w=0.5u l=50u b=0
 
 * decoupling against the cascode's gate-drain coupling
 XCD1 CASG VSS cap_cmim w=58u l=58u

@@ -160,8 +160,9 @@ XCAS141 DRAIN CASG mid VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=1.14p ad=1.14p ps=6
 XCAS142 DRAIN CASG mid VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.38u pd=6.38u
 XCAS143 DRAIN CASG mid VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.38u pd=6.38u
 
-* fixed shunt, about 0.12 pF
-* Set on the whole circuit with the drawn core extracted (shunt scan at tt,
-* 0 to 0.22 pF).
-XCSH DRAIN VSS cap_cmim w=9u l=9u
+* fixed shunt, about 0.2 pF
+* The fourth stage search's chosen point asks for 200 fF on top of the stack
+* and the bank. It runs hard-switched, and the extra shunt slows the drain's
+* rise, which lowers its peak and the turn-off loss.
+XCSH DRAIN VSS cap_cmim w=11.49u l=11.49u
 .ends

@@ -48,6 +48,8 @@ Cause: the search clamped the drain load to at least 51 ohm for its step-up matc
 
 Fix: the network was rebuilt from the point that was really simulated (51 ohm, a 0.45 nH and 0.18 pF section). The whole circuit then gives 9.23 dBm and 26% PAE at the reset code (whole bench, tt).
 
+This rebuild of the network from a search of the stack was the second of the three recorded attempts on pout_tt, pout, pae, von, function_tt and function, and it left them unmet.
+
 Negative tank capacitor in the network search
 ---------------------------------------------
 
@@ -191,6 +193,40 @@ Cause: three properties of the specified stack bind together.
 - The 1.32 V switch-node row sets CASG. At the reference point of the search, the worst switch-node peak rises from 1.04 to 1.37 V as CASG at tt goes from 1.23 to 1.42 V, and at points with larger drain swings the peak at ff and -20 C runs 0.2 to 0.45 V above the tt peak. At the chosen CASG the stack with the switch fully on carries 26 mA at 0.3 V on the drain and 34 mA at 1.2 V (stage search, DC sweep). A class-E stage that delivers 10 dBm at 70% drain efficiency from 1.2 V needs a peak switch current near 34 mA, so the drain cannot be held low in the on phase, which costs power and PAE at every load.
 
 Fix: none found. No row is eased, and no stress row was traded for power. The rows stay in signoff/pending as unmet with the figures above, and they are out of reach for the specified stack under the rule for three recorded attempts.
+
+Fourth stage search on the per-finger cascode
+---------------------------------------------
+
+The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search``, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). It ran 27 points and 164 transients on the schematic. Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest.
+
+The landed stage read as the review said before the search. On the whole circuit at the reset code the drain rises to 0.93 V while GATE is still high, the switch node peaks at only 0.56 V and the drain at 3.28 V, with CASG at 1.24 V (whole bench, tt, extracted core, before this change). On the per-finger schematic the same point puts the cascode at 3.69 V at ff, 1.26 V and -20 C at code 0, over the 3.6 V row, with the switch node at 0.90 V (stage search, reference point). Raising CASG moves the split the right way at that network, but the drain's peak stays near 4.9 V at ff, so the cascode stays at 3.8 to 3.9 V for CASG 1.33 to 1.60 V.
+
+No point brought the drain under 10% of VDD at turn-on at tt at any code. Within the stress rows the search found two kinds of point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (stage search, schematic)
+     - tt
+     - ss
+     - ff
+     - Stress peaks, worst of six
+   * - Nearest to ZVS: drop 32 um (CASG 1.29 V), 70 ohm, 160 ohm excess, tank Q 2.0, 6 nH feed, no fixed shunt
+     - drain at turn-on 24.4% of VDD at best (code 0), 3.70 dBm and 18.0% PAE at its best-PAE code
+     - 26.3% at best, 2.16 dBm and 15.4% PAE
+     - 25.9% at best, 4.63 dBm and 19.7% PAE
+     - switch node 0.970 V, cascode 3.57 V, trim 3.51 V
+   * - Most output power, hard-switched: drop 50 um (CASG 1.49 V), 50 ohm, 40 ohm excess, tank Q 1.2, 9 nH feed, 200 fF fixed shunt, reset code 8
+     - 8.08 dBm, 33.5% PAE, drain 120% and switch node 67% of VDD at turn-on
+     - 6.59 dBm, 29.7% PAE
+     - 9.15 dBm, 35.6% PAE
+     - switch node 1.128 V, cascode 2.23 V, trim 2.24 V
+
+The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched point on the plan's second rule, and PAE chooses the hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF) and the network a 9 nH feed with a tank of 6.37 nH and 1.06 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.4 V with more than 1.3 V to spare. On the whole circuit at the reset code it delivers 7.96 dBm at 32.9% PAE from 18.9 mW, with the drain at 125% and the switch node at 64% of VDD at turn-on, FLAG high, the switch node at 1.11 V, the cascode at 1.89 V and the off trim switches at 1.69 V, and the second harmonic at -24.4 dBc (whole bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt``). The landed stage gave -0.41 dBm and 6.2% PAE on the same bench.
+
+Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC (stack_qv bench, tt), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The one with the most output power reaches 30% PAE at tt and ff on the schematic, and 8.5 dBm only at ff.
+
+Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet and out of reach. No row is eased and no stress row is traded for power.
 
 Search bench without the ZVS divider
 ------------------------------------

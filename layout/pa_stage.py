@@ -64,7 +64,7 @@ def boxes(cell, spec):
 
 
 # fixed shunt side, as in the schematic
-SHUNT_SIDE = 9.0
+SHUNT_SIDE = 11.49
 
 # make one variant of each PCell
 switch = kit.pcell(layout, "nmos", **SWITCH_SIZE)

@@ -674,6 +674,7 @@ CASCODE_AIM_V = 3.5
 REFERENCE = Point(switch_um=192.0, cascode_um=864.0, drop_um=28.0, feed_um=137.0, replica_um=8.0, duty=0.45,
                   load_ohms=25.0, excess_ohms=160.0, tank_q=1.2, feed_nh=4.0, fixed_ff=120.0, lsb_ff=9.8)
 SCREEN = ("ff", -20.0, 0)
+RESET_CODE = 8
 
 
 def stress_jobs(point, codes):
@@ -764,11 +765,13 @@ def finalist(runner, point):
 
 
 def hard_switched(runner, point, code):
-    """Stress rows at every corner and the output at ss and ff, at one code"""
+    """Stress rows and output at every corner at one code, in the form that rank reads"""
     stress_rows = runner.run("hard", stress_jobs(point, {corner: code for corner in CORNERS}))
     nominal_rows = runner.run("hard", [(point, nominal(corner, code)) for corner in CORNERS])
     return {"point": point, "code": code, "stress": stress_rows, "worst": worst_stress(stress_rows),
-            "nominal": dict(zip(CORNERS, nominal_rows))}
+            "nominal": dict(zip(CORNERS, nominal_rows)), "codes": {corner: code for corner in CORNERS},
+            "sweeps": {corner: {code: row} for corner, row in zip(CORNERS, nominal_rows)},
+            "trims": {corner: {} for corner in CORNERS}}
 
 
 def rank(result):
@@ -820,6 +823,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workers = min(args.workers, 4)
     command = f"make search COUNT={args.count} WORKERS={workers}"
+    if args.reuse:
+        command += "`` and then ``python3 -m ravtrim.search --reuse"
     started = time.monotonic()
 
     # calibrate the driver chain at each corner
@@ -879,16 +884,20 @@ def main(argv=None):
                 print(f"  CASG step: cascode {cascode:.2f} V, switch node {switch:.3f} V at ff, drop "
                       f"{result['point'].drop_um:g} -> {result['point'].drop_um + step:g} um", flush=True)
                 finals.append(finalist(runner, replace(result["point"], drop_um=result["point"].drop_um + step)))
-    chosen, rank_of = choose(finals) if finals else (None, None)
 
     # best hard-switched point under the stress screen, at every corner
+    # No code of such a point reads FLAG low, so the part keeps the reset code,
+    # and its rows are run there.
     print("step 4: the most output power under the stress screen, at every corner", flush=True)
     screened = [item for item in scored if item[0][0]]
     hard = None
     if screened:
         _, point, rows, _ = max(screened, key=lambda item: max(row["pout_dbm"] for row in item[2] if ok(row)))
-        code = max((row for row in rows if ok(row)), key=lambda row: row["pout_dbm"])["code"]
-        hard = hard_switched(runner, point, code)
+        hard = hard_switched(runner, point, RESET_CODE)
+
+    # A finalist without a working window at any corner ties with the
+    # hard-switched point on rule 2, so PAE decides between them.
+    chosen, rank_of = choose(finals + ([hard] if hard else [])) if finals or hard else (None, None)
     stack = stack_current(chosen["point"]) if chosen else None
 
     # report
@@ -998,8 +1007,9 @@ def print_summary(summary, rank):
         return
     print(f"chosen: {asdict(chosen['point'])}, rank {rank(chosen)}")
     print(f"stack with the switch on at tt: {summary['stack']}")
-    for row in corner_rows(chosen):
-        print("  " + " | ".join(row))
+    if chosen is not summary["hard"]:
+        for row in corner_rows(chosen):
+            print("  " + " | ".join(row))
     for row in stress_rows(chosen):
         print("  stress " + " | ".join(row))
 
@@ -1022,7 +1032,8 @@ def records_text(summary):
         "",
         f"The search ran {summary['points']} points and {summary['transients']} transients of 24 ns, "
         f"{summary['ngspice_minutes']:.0f} minutes of ngspice time on one thread each, spread over "
-        f"{summary['workers']} workers. Every run is listed in build/search/points.csv.",
+        f"{summary['workers']} workers. Every run is listed in build/search/points.csv. A run with --reuse takes "
+        "the runs of the last points.csv and simulates only what they lack.",
         "",
         "Sampled points",
         "^^^^^^^^^^^^^^",
@@ -1051,10 +1062,16 @@ def records_text(summary):
 
     lines += ["Finalists", "^^^^^^^^^", "",
               "The best point by that ranking was run at all 16 codes at tt, ss and ff and at 1.26 V at both temperature ends of every corner at that "
-              "corner's trimmed code (9% trip). Its replica drop was then moved one step against the cascode row "
-              "at ff at that code, and the point was run again in full. The procedure codes are given for trips "
-              "at 7, 9 and 11% of VDD. Figures are at the 9% code, or at the best-PAE code where no code "
-              "qualifies.", ""]
+              "corner's trimmed code (9% trip). Its replica drop is moved one step and the point run again in "
+              f"full where the cascode row at ff at that code fails with the switch node 0.1 V under its row, or "
+              f"holds with more than 0.2 V under {CASCODE_AIM_V} V and the switch node 0.15 V under its row, or "
+              "where the switch-node row fails. The procedure codes are given for trips at 7, 9 and 11% of VDD. "
+              "Figures are at the 9% code, or at the best-PAE code where no code qualifies.", ""]
+    if len(summary["finals"]) == 1 and summary["finals"][0]["worst"] is not None:
+        ff = [row for row in summary["finals"][0]["stress"] if ok(row) and row["corner"] == "ff"]
+        lines += [f"The first finalist peaked at {max(row['vds_cascode_v'] for row in ff):.2f} V on the cascode "
+                  f"and {max(row['vds_switch_v'] for row in ff):.3f} V on the switch node at ff, so its drop "
+                  "was kept.", ""]
     for index, result in enumerate(summary["finals"], 1):
         point = result["point"]
         lines += [f"Finalist {index}: " + ", ".join(f"{label} {fmt.format(getattr(point, name))}"
@@ -1062,12 +1079,14 @@ def records_text(summary):
         lines += [_table(CORNER_HEADER, corner_rows(result)), ""]
         lines += [_table(STRESS_HEADER, stress_rows(result)), ""]
     if chosen is not None:
-        index = summary["finals"].index(chosen) + 1
-        lines += [f"Finalist {index} is chosen. The finalists rank first on the stress rows, then on a GATE duty "
+        name = ("The hard-switched point below" if chosen is summary["hard"]
+                else f"Finalist {summary['finals'].index(chosen) + 1}")
+        lines += [f"{name} is chosen. The candidates rank first on the stress rows, then on a GATE duty "
                   f"at the switch threshold inside {DUTY_RANGE[0]:.0%} to {DUTY_RANGE[1]:.0%} at every corner, "
                   "then on the number of corners where the trim works in full (window and code within one LSB of "
                   "the best-PAE code), then on the number of corners with a working window, then on the number of "
-                  "corners with a monotonic flag, then on PAE and output power at tt.", ""]
+                  "corners with a monotonic flag, then on PAE and output power at tt. The hard-switched point "
+                  "has no FLAG-low code, so it counts no corner on the trim, and is ranked at the reset code.", ""]
     stack = summary.get("stack")
     if stack:
         lines += [f"With the switch held on at tt, the chosen stack carries {stack['current_0.3_ma']:.1f} mA at "
@@ -1080,8 +1099,8 @@ def records_text(summary):
         lines += ["No sampled point held the stress screen, so no hard-switched point was run at every corner.", ""]
     else:
         point = hard["point"]
-        lines += [f"The sampled point with the most output power under the stress screen was run at its code "
-                  f"{hard['code']} at every corner and at 1.26 V at both temperature ends of every corner: "
+        lines += [f"The sampled point with the most output power under the stress screen has no FLAG-low code, "
+                  f"so the part keeps the reset code. It was run at code {hard['code']} at every corner and at 1.26 V at both temperature ends of every corner: "
                   + ", ".join(f"{label} {fmt.format(getattr(point, name))}" for name, label, fmt in VARIABLES)
                   + ".", ""]
         rows = []
