@@ -224,9 +224,24 @@ No point brought the drain under 10% of VDD at turn-on at tt at any code. Within
 
 The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched point on the plan's second rule, and PAE chooses the hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF) and the network a 9 nH feed with a tank of 6.37 nH and 1.06 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.4 V with more than 1.3 V to spare. On the whole circuit at the reset code it delivers 7.96 dBm at 32.9% PAE from 18.9 mW, with the drain at 125% and the switch node at 64% of VDD at turn-on, FLAG high, the switch node at 1.11 V, the cascode at 1.89 V and the off trim switches at 1.69 V, and the second harmonic at -24.4 dBc (whole bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt``). The landed stage gave -0.41 dBm and 6.2% PAE on the same bench.
 
+The trim bench at tt reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0, drain at 117 to 132% of VDD at turn-on), returns no code and keeps the reset code, with the figures above (trim bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml trim --corner tt``). At 1.26 V it gives 8.81 dBm and 35.0% PAE at -20 C and 8.08 dBm and 31.3% at 85 C, with the switch node at 1.13 V, the cascode at 2.11 V and the off trim switches at 1.87 V at worst, and the model agrees with the transistors on PAE within 0.25 to 0.70 points. The model's loss breakdown at the reset code puts 2.61 mW of the 14.25 mW feed power in the cascode, 2.31 mW in the switch and 3.26 mW in the discharge of the drain at turn-on.
+
 Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC (stack_qv bench, tt), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The one with the most output power reaches 30% PAE at tt and ff on the schematic, and 8.5 dBm only at ff.
 
 Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet and out of reach. No row is eased and no stress row is traded for power.
+
+Code row on the per-finger stage
+--------------------------------
+
+The procedure's code must lie within one LSB of the model's best-PAE code at every corner. The first attempt is recorded under the Datasheet, Model. The second and third attempts ran on the stack of the fourth stage search.
+
+The second attempt is the chosen hard-switched point. The procedure reads FLAG high at every probe and returns no code, so code_error_lsb prints no figure (trim bench, tt, extracted core). The model's sweep at 1.2 V gives PAE from 34.05% at code 0 down to 32.84% at code 15, with the drain at 110 to 128% of VDD at turn-on and no FLAG-low code, and its best-PAE code is 0 at every supply from 0.3 to 1.26 V (same run). More shunt only adds to the charge that the switch discharges at turn-on, so the best-PAE code sits at the bottom of the bank.
+
+The third attempt is the search's nearest-to-ZVS point, whose 16 codes were run on transistors at every corner (Recorded runs, Stage search, Finalist 1). Its best-PAE codes are 3 at tt, 15 at ss and 0 at ff, and no code reads under the trip at any corner for any trip from 7 to 11% of VDD, so the procedure returns no code there either (stage search, schematic).
+
+Cause: within the stress rows no point of the stack brings the drain under the trip at any code (entry Fourth stage search on the per-finger cascode), so the procedure has no window to return a code from, and the row cannot be met. Where the best-PAE code is known it lies at the bottom of the bank, where the plan's preferred window would start, so a stage with a window at the bottom of the bank would meet the row.
+
+Fix: none. The row stays unmet after three recorded attempts.
 
 Search bench without the ZVS divider
 ------------------------------------
@@ -280,7 +295,7 @@ Written as one instance of 144 fingers, the 864 um cascode shows 0.87 pF at its 
 
 Cause: the kit's standard sg13_hv_nmos card (rfmode=0) sets rgo to 35 ohm, and the PSP model adds NF times RGO per finger and divides by NF, so every instance carries 35 ohm of gate resistance whatever its ng. For 144 fingers in one instance that is 35 ohm against about 1.9 pF, a corner near 2.4 GHz, while 144 one-finger instances carry 0.24 ohm in all. The standard lv card has no such term, but its fringe capacitance (cfrw) scales as 1/ng, so 48 one-finger switch devices read 0.39 pF at the gate with the switch on, against 0.31 pF for one 48-finger instance and 0.32 pF extracted.
 
-Fix: the schematic writes the cascode as 144 one-finger instances with the drawn shared-diffusion area and perimeter, and keeps the switch as one 48-finger instance. The schematic and the extracted stack then agree within 8.7% at tt, 9.2% at ss and 8.3% at ff at 2.5 GHz, worst on the cascode gate, and within 2.2% on the charge below the knee (Recorded runs, Schematic stack against the extraction). The stack_match row of the pa_stage configuration holds the two to 10% at every corner.
+Fix: the schematic writes the cascode as 144 one-finger instances with the drawn shared-diffusion area and perimeter, and keeps the switch as one 48-finger instance. The schematic and the extracted stack then agree within 8.7% at tt, 9.2% at ss and 8.3% at ff at 2.5 GHz with the landed bias, and within 8.9% at worst with the bias of the fourth stage search, worst on the cascode gate each time, and within 2.2% on the charge below the knee (Recorded runs, Schematic stack against the extraction). The stack_match row of the pa_stage configuration holds the two to 10% at every corner.
 
 Divider bench does not converge at ss and -20 C
 -----------------------------------------------

@@ -774,6 +774,17 @@ def hard_switched(runner, point, code):
             "trims": {corner: {} for corner in CORNERS}}
 
 
+def hard_neighbours(point):
+    """One step of every variable, and two steps up in CASG and the fixed shunt past the sampled levels"""
+    trials = neighbours(point)
+    trials += [replace(point, drop_um=point.drop_um + DROP_STEP_UM * k) for k in (1, 2)]
+    trials.append(replace(point, fixed_ff=point.fixed_ff + 80.0))
+    unique = {}
+    for trial in trials:
+        unique.setdefault(trial.key(), trial)
+    return list(unique.values())
+
+
 def rank(result):
     """Stress rows, duty, then the corners where the trim works, then PAE and output power at tt
 
@@ -895,9 +906,21 @@ def main(argv=None):
         _, point, rows, _ = max(screened, key=lambda item: max(row["pout_dbm"] for row in item[2] if ok(row)))
         hard = hard_switched(runner, point, RESET_CODE)
 
+    # refine the hard-switched point on PAE at ss, its worst corner
+    refined = None
+    if hard is not None:
+        print("step 5: neighbours of the hard-switched point at ss, then the best at every corner", flush=True)
+        trials = hard_neighbours(hard["point"])
+        rows = runner.run("harden", [(trial, nominal("ss", RESET_CODE)) for trial in trials])
+        scored_trials = [(row["pae_pct"], trial) for trial, row in zip(trials, rows) if ok(row)]
+        base = hard["nominal"]["ss"]
+        if scored_trials and ok(base) and max(scored_trials)[0] > base["pae_pct"]:
+            refined = hard_switched(runner, max(scored_trials)[1], RESET_CODE)
+
     # A finalist without a working window at any corner ties with the
-    # hard-switched point on rule 2, so PAE decides between them.
-    chosen, rank_of = choose(finals + ([hard] if hard else [])) if finals or hard else (None, None)
+    # hard-switched points on rule 2, so PAE decides between them.
+    candidates = finals + [result for result in (hard, refined) if result is not None]
+    chosen, rank_of = choose(candidates) if candidates else (None, None)
     stack = stack_current(chosen["point"]) if chosen else None
 
     # report
@@ -905,7 +928,7 @@ def main(argv=None):
     summary = {"command": command, "points": len({tuple(row[k] for k in asdict(REFERENCE)) for row in log.rows}),
                "transients": len(log.rows), "minutes": (time.monotonic() - started) / 60,
                "ngspice_minutes": sum(row.get("seconds", 0.0) for row in log.rows) / 60, "workers": workers,
-               "scored": scored, "finals": finals, "chosen": chosen, "hard": hard, "best": best,
+               "scored": scored, "finals": finals, "chosen": chosen, "hard": hard, "refined": refined, "best": best,
                "drivers": drivers, "stack": stack}
     print_summary(summary, rank_of)
     if not args.no_records:
@@ -1007,7 +1030,7 @@ def print_summary(summary, rank):
         return
     print(f"chosen: {asdict(chosen['point'])}, rank {rank(chosen)}")
     print(f"stack with the switch on at tt: {summary['stack']}")
-    if chosen is not summary["hard"]:
+    if chosen in summary["finals"]:
         for row in corner_rows(chosen):
             print("  " + " | ".join(row))
     for row in stress_rows(chosen):
@@ -1080,13 +1103,15 @@ def records_text(summary):
         lines += [_table(STRESS_HEADER, stress_rows(result)), ""]
     if chosen is not None:
         name = ("The hard-switched point below" if chosen is summary["hard"]
+                else "The refined hard-switched point below" if chosen is summary["refined"]
                 else f"Finalist {summary['finals'].index(chosen) + 1}")
         lines += [f"{name} is chosen. The candidates rank first on the stress rows, then on a GATE duty "
                   f"at the switch threshold inside {DUTY_RANGE[0]:.0%} to {DUTY_RANGE[1]:.0%} at every corner, "
                   "then on the number of corners where the trim works in full (window and code within one LSB of "
                   "the best-PAE code), then on the number of corners with a working window, then on the number of "
-                  "corners with a monotonic flag, then on PAE and output power at tt. The hard-switched point "
-                  "has no FLAG-low code, so it counts no corner on the trim, and is ranked at the reset code.", ""]
+                  "corners with a monotonic flag, then on PAE and output power at tt. The hard-switched "
+                  "points have no FLAG-low code, so they count no corner on the trim, and are ranked at the reset "
+                  "code.", ""]
     stack = summary.get("stack")
     if stack:
         lines += [f"With the switch held on at tt, the chosen stack carries {stack['current_0.3_ma']:.1f} mA at "
@@ -1094,13 +1119,19 @@ def records_text(summary):
                   f"at 1.2 V, with CASG at {stack['casg_v']:.3f} V (DC sweep in build/search/stack_tt).", ""]
 
     hard = summary["hard"]
-    lines += ["Hard-switched point", "^^^^^^^^^^^^^^^^^^^", ""]
+    lines += ["Hard-switched points", "^^^^^^^^^^^^^^^^^^^^", ""]
     if hard is None:
         lines += ["No sampled point held the stress screen, so no hard-switched point was run at every corner.", ""]
-    else:
+    for hard, intro in ((summary["hard"], "The sampled point with the most output power under the stress screen "
+                         "has no FLAG-low code, so the part keeps the reset code."),
+                        (summary["refined"], "Its neighbours (one level of each variable, and the replica drop 4 "
+                         "and 8 um and the fixed shunt 80 fF past it) were run at ss at the reset code, where PAE is "
+                         "lowest, and the best of them on PAE there was run like it.")):
+        if hard is None:
+            continue
         point = hard["point"]
-        lines += [f"The sampled point with the most output power under the stress screen has no FLAG-low code, "
-                  f"so the part keeps the reset code. It was run at code {hard['code']} at every corner and at 1.26 V at both temperature ends of every corner: "
+        lines += [f"{intro} It was run at code {hard['code']} at every corner and at 1.26 V at both temperature "
+                  "ends of every corner: "
                   + ", ".join(f"{label} {fmt.format(getattr(point, name))}" for name, label, fmt in VARIABLES)
                   + ".", ""]
         rows = []
