@@ -675,6 +675,7 @@ REFERENCE = Point(switch_um=192.0, cascode_um=864.0, drop_um=28.0, feed_um=137.0
                   load_ohms=25.0, excess_ohms=160.0, tank_q=1.2, feed_nh=4.0, fixed_ff=120.0, lsb_ff=9.8)
 SCREEN = ("ff", -20.0, 0)
 RESET_CODE = 8
+HARDEN_ROUNDS = 2
 
 
 def stress_jobs(point, codes):
@@ -779,6 +780,7 @@ def hard_neighbours(point):
     trials = neighbours(point)
     trials += [replace(point, drop_um=point.drop_um + DROP_STEP_UM * k) for k in (1, 2)]
     trials.append(replace(point, fixed_ff=point.fixed_ff + 80.0))
+    trials.append(replace(point, tank_q=max(0.4, point.tank_q - 0.4)))
     unique = {}
     for trial in trials:
         unique.setdefault(trial.key(), trial)
@@ -908,14 +910,18 @@ def main(argv=None):
 
     # refine the hard-switched point on PAE at ss, its worst corner
     refined = None
-    if hard is not None:
-        print("step 5: neighbours of the hard-switched point at ss, then the best at every corner", flush=True)
-        trials = hard_neighbours(hard["point"])
+    current = hard
+    for round_number in range(1, HARDEN_ROUNDS + 1):
+        if current is None or not ok(current["nominal"]["ss"]):
+            break
+        print(f"step 5, round {round_number}: neighbours of the hard-switched point at ss, then the best at every "
+              "corner", flush=True)
+        trials = hard_neighbours(current["point"])
         rows = runner.run("harden", [(trial, nominal("ss", RESET_CODE)) for trial in trials])
         scored_trials = [(row["pae_pct"], trial) for trial, row in zip(trials, rows) if ok(row)]
-        base = hard["nominal"]["ss"]
-        if scored_trials and ok(base) and max(scored_trials)[0] > base["pae_pct"]:
-            refined = hard_switched(runner, max(scored_trials)[1], RESET_CODE)
+        if not scored_trials or max(scored_trials)[0] <= current["nominal"]["ss"]["pae_pct"]:
+            break
+        current = refined = hard_switched(runner, max(scored_trials)[1], RESET_CODE)
 
     # A finalist without a working window at any corner ties with the
     # hard-switched points on rule 2, so PAE decides between them.
@@ -1124,9 +1130,10 @@ def records_text(summary):
         lines += ["No sampled point held the stress screen, so no hard-switched point was run at every corner.", ""]
     for hard, intro in ((summary["hard"], "The sampled point with the most output power under the stress screen "
                          "has no FLAG-low code, so the part keeps the reset code."),
-                        (summary["refined"], "Its neighbours (one level of each variable, and the replica drop 4 "
-                         "and 8 um and the fixed shunt 80 fF past it) were run at ss at the reset code, where PAE is "
-                         "lowest, and the best of them on PAE there was run like it.")):
+                        (summary["refined"], "Its neighbours (one level of each variable, the replica drop 4 and "
+                         "8 um and the fixed shunt 80 fF past it, and the tank's loaded Q 0.4 lower) were run at ss at "
+                         f"the reset code, where PAE is lowest, in up to {HARDEN_ROUNDS} rounds, each from the best "
+                         "point on PAE there so far, and the last best was run like it.")):
         if hard is None:
             continue
         point = hard["point"]

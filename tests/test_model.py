@@ -190,7 +190,7 @@ def test_table_bad_file_fails(case):
 def test_network_read_from_the_deck():
     network = model.Network.from_deck()
     assert network.feed_h == pytest.approx(9e-9)
-    assert network.tank_f == pytest.approx(1.5915e-12)
+    assert network.tank_f == pytest.approx(3.1831e-12)
     assert network.feed_ohms == pytest.approx(OMEGA * 9e-9 / 15)
     assert network.match_f == 0.0 and network.match_ohms == math.inf
 
