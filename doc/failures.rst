@@ -197,7 +197,7 @@ Fix: none found. No row is eased, and no stress row was traded for power. The ro
 Fourth stage search on the per-finger cascode
 ---------------------------------------------
 
-The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search``, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). It ran 27 points and 164 transients on the schematic. Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest.
+The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search COUNT=20 WORKERS=4``, ranked again with ``--reuse`` after each added step, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest. The hard-switched point with the most output power was then refined on PAE at ss in two rounds of its neighbours. The search ran 50 points and 201 transients on the schematic.
 
 The landed stage read as the review said before the search. On the whole circuit at the reset code the drain rises to 0.93 V while GATE is still high, the switch node peaks at only 0.56 V and the drain at 3.28 V, with CASG at 1.24 V (whole bench, tt, extracted core, before this change). On the per-finger schematic the same point puts the cascode at 3.69 V at ff, 1.26 V and -20 C at code 0, over the 3.6 V row, with the switch node at 0.90 V (stage search, reference point). Raising CASG moves the split the right way at that network, but the drain's peak stays near 4.9 V at ff, so the cascode stays at 3.8 to 3.9 V for CASG 1.33 to 1.60 V.
 
@@ -216,26 +216,65 @@ No point brought the drain under 10% of VDD at turn-on at tt at any code. Within
      - 26.3% at best, 2.16 dBm and 15.4% PAE
      - 25.9% at best, 4.63 dBm and 19.7% PAE
      - switch node 0.970 V, cascode 3.57 V, trim 3.51 V
-   * - Most output power, hard-switched: drop 50 um (CASG 1.49 V), 50 ohm, 40 ohm excess, tank Q 1.2, 9 nH feed, 200 fF fixed shunt, reset code 8
-     - 8.08 dBm, 33.5% PAE, drain 120% and switch node 67% of VDD at turn-on
+   * - Most output power in the sampled points, hard-switched: drop 50 um (CASG 1.49 V), 50 ohm, 40 ohm excess, tank Q 1.2, 9 nH feed, 200 fF fixed shunt, reset code 8
+     - 8.08 dBm, 33.5% PAE
      - 6.59 dBm, 29.7% PAE
      - 9.15 dBm, 35.6% PAE
      - switch node 1.128 V, cascode 2.23 V, trim 2.24 V
+   * - The same with the tank at loaded Q 0.4, after two rounds of refinement (chosen)
+     - 8.55 dBm, 36.8% PAE, drain 109% and switch node 67% of VDD at turn-on
+     - 7.00 dBm, 32.5% PAE
+     - 9.64 dBm, 39.2% PAE
+     - switch node 1.128 V, cascode 2.01 V, trim 2.01 V
 
-The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched point on the plan's second rule, and PAE chooses the hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF) and the network a 9 nH feed with a tank of 6.37 nH and 1.06 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.4 V with more than 1.3 V to spare. On the whole circuit at the reset code it delivers 7.96 dBm at 32.9% PAE from 18.9 mW, with the drain at 125% and the switch node at 64% of VDD at turn-on, FLAG high, the switch node at 1.11 V, the cascode at 1.89 V and the off trim switches at 1.69 V, and the second harmonic at -24.4 dBc (whole bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt``). The landed stage gave -0.41 dBm and 6.2% PAE on the same bench.
+The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched points on the plan's second rule, and PAE chooses the refined hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF), and the network a 9 nH feed with a tank of 3.82 nH and 3.18 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.2 V with more than 1.5 V to spare.
 
-The trim bench at tt reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0, drain at 117 to 132% of VDD at turn-on), returns no code and keeps the reset code, with the figures above (trim bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml trim --corner tt``). At 1.26 V it gives 8.81 dBm and 35.0% PAE at -20 C and 8.08 dBm and 31.3% at 85 C, with the switch node at 1.13 V, the cascode at 2.11 V and the off trim switches at 1.87 V at worst, and the model agrees with the transistors on PAE within 0.25 to 0.70 points. The model's loss breakdown at the reset code puts 2.61 mW of the 14.25 mW feed power in the cascode, 2.31 mW in the switch and 3.26 mW in the discharge of the drain at turn-on.
+On the whole circuit at the reset code the chosen point gives the figures below (whole bench, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt,ss,ff``). The landed stage gave -0.41 dBm and 6.2% PAE at tt on the same bench. FLAG reads high at every corner.
 
-Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC (stack_qv bench, tt), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The one with the most output power reaches 30% PAE at tt and ff on the schematic, and 8.5 dBm only at ff.
+.. list-table::
+   :header-rows: 1
 
-Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet and out of reach. No row is eased and no stress row is traded for power.
+   * - Corner
+     - Output power
+     - PAE
+     - Total supply
+     - Drain, switch node at turn-on
+     - Switch node, cascode, trim peaks
+     - Second harmonic
+   * - tt
+     - 8.44 dBm
+     - 36.3%
+     - 19.2 mW
+     - 114%, 63% of VDD
+     - 1.11, 1.70, 1.52 V
+     - -20.5 dBc
+   * - ss
+     - 6.62 dBm
+     - 31.3%
+     - 14.6 mW
+     - 108%, 63% of VDD
+     - 1.11, 1.42, 1.28 V
+     - -22.2 dBc
+   * - ff
+     - 9.58 dBm
+     - 38.7%
+     - 23.3 mW
+     - 114%, 64% of VDD
+     - 1.14, 1.93, 1.70 V
+     - -17.7 dBc
+
+The trim bench at tt was run on this stage at 1.26 V and -20 C (``signoff sim signoff/ravtrim.toml trim --corner tt``, extracted core). The procedure reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0, drain at 99 to 121% of VDD at turn-on), returns no code and keeps the reset code, where the stage gives 9.31 dBm at 38.6% PAE with the switch node at 1.13 V, the cascode at 1.91 V and the off trim switches at 1.69 V. The model's loss breakdown at code 0 at tt puts 2.53 mW of the 14.66 mW feed power in the cascode, against 5.9 mW of 10.1 mW on the landed stage, 2.34 mW in the switch and 2.45 mW in the discharge of the drain at turn-on (model bench, tt, extracted core).
+
+Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC (stack_qv bench, tt), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The hard-switched stage, with CASG high enough that the cascode no longer limits the on-phase current, reaches 30% PAE at every corner but 8.5 dBm only at ff and 10 dBm nowhere.
+
+Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet. No row is eased and no stress row is traded for power.
 
 Code row on the per-finger stage
 --------------------------------
 
 The procedure's code must lie within one LSB of the model's best-PAE code at every corner. The first attempt is recorded under the Datasheet, Model. The second and third attempts ran on the stack of the fourth stage search.
 
-The second attempt is the chosen hard-switched point. The procedure reads FLAG high at every probe and returns no code, so code_error_lsb prints no figure (trim bench, tt, extracted core). The model's sweep at 1.2 V gives PAE from 34.05% at code 0 down to 32.84% at code 15, with the drain at 110 to 128% of VDD at turn-on and no FLAG-low code, and its best-PAE code is 0 at every supply from 0.3 to 1.26 V (same run). More shunt only adds to the charge that the switch discharges at turn-on, so the best-PAE code sits at the bottom of the bank.
+The second attempt is the hard-switched stage that the search chose. With the tank at loaded Q 1.2, the procedure read FLAG high at every probe (codes 8, 5, 11, 2, 14 and 0) and returned no code, so code_error_lsb printed no figure (trim bench, tt, extracted core). With the chosen tank at loaded Q 0.4, the model's sweep at 1.2 V gives PAE from 37.23% at code 0 down to 36.58% at code 15, with the drain at 99 to 117% of VDD at turn-on and no FLAG-low code, and its best-PAE code is 0 at every supply from 0.3 to 1.26 V (model bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml model --corner tt``). At the reset code it reads 36.97% against 36.26% on the whole bench. More shunt only adds to the charge that the switch discharges at turn-on, so the best-PAE code sits at the bottom of the bank.
 
 The third attempt is the search's nearest-to-ZVS point, whose 16 codes were run on transistors at every corner (Recorded runs, Stage search, Finalist 1). Its best-PAE codes are 3 at tt, 15 at ss and 0 at ff, and no code reads under the trip at any corner for any trip from 7 to 11% of VDD, so the procedure returns no code there either (stage search, schematic).
 
