@@ -1,7 +1,7 @@
 * cascode gate bias
 .subckt cascode_bias VBIAS CASG VSS
 
-* feed from the bias rail, about 30 uA at tt
+* feed from the bias rail, about 26 uA at tt
 XRT VBIAS CASG VSS rppd w=0.5u l=137u b=0
 
 * diode replica of the off cascode
