@@ -197,9 +197,9 @@ Fix: none found. No row is eased, and no stress row was traded for power. The ro
 Fourth stage search on the per-finger cascode
 ---------------------------------------------
 
-The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search COUNT=20 WORKERS=4``, ranked again with ``--reuse`` after each added step, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest. The hard-switched point with the most output power was then refined on PAE at ss in two rounds of its neighbours. The search ran 50 points and 201 transients on the schematic.
+The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search COUNT=20 WORKERS=4``, ranked again with ``--reuse`` after each added step, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest. The hard-switched point with the most output power was then refined on PAE at ss in two rounds of its neighbours, which took the tank's loaded Q down to 0.4. The search ran 50 points and 201 transients on the schematic.
 
-The landed stage read as the review said before the search. On the whole circuit at the reset code the drain rises to 0.93 V while GATE is still high, the switch node peaks at only 0.56 V and the drain at 3.28 V, with CASG at 1.24 V (whole bench, tt, extracted core, before this change). On the per-finger schematic the same point puts the cascode at 3.69 V at ff, 1.26 V and -20 C at code 0, over the 3.6 V row, with the switch node at 0.90 V (stage search, reference point). Raising CASG moves the split the right way at that network, but the drain's peak stays near 4.9 V at ff, so the cascode stays at 3.8 to 3.9 V for CASG 1.33 to 1.60 V.
+The landed stage read as the review said before the search. On the whole circuit at the reset code the drain rises to 0.93 V while GATE is still high, the switch node peaks at only 0.56 V and the drain at 3.28 V, with CASG at 1.24 V (whole bench, tt, extracted core, before this change). On the per-finger schematic the same point puts the cascode at 3.69 V at ff, 1.26 V and -20 C at code 0, over the 3.6 V row, with the switch node at 0.90 V (stage search, reference point). Raising CASG moves the split the right way at that network, but the drain's peak stays near 4.9 V at ff: with the same network and the tank at loaded Q 2.0, a 50 um drop (CASG 1.49 V) lifts the switch node to 1.13 V and still leaves the cascode at 3.90 V (stage search, sampled point).
 
 No point brought the drain under 10% of VDD at turn-on at tt at any code. Within the stress rows the search found two kinds of point.
 
@@ -265,7 +265,7 @@ On the whole circuit at the reset code the chosen point gives the figures below 
 
 The trim bench at tt was run on this stage at 1.26 V and -20 C (``signoff sim signoff/ravtrim.toml trim --corner tt``, extracted core). The procedure reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0, drain at 99 to 121% of VDD at turn-on), returns no code and keeps the reset code, where the stage gives 9.31 dBm at 38.6% PAE with the switch node at 1.13 V, the cascode at 1.91 V and the off trim switches at 1.69 V. The model's loss breakdown at code 0 at tt puts 2.53 mW of the 14.66 mW feed power in the cascode, 2.34 mW in the switch and 2.45 mW in the discharge of the drain at turn-on (model bench, tt, extracted core).
 
-Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC (stack_qv bench, tt), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The hard-switched stage, with CASG high enough that the cascode no longer limits the on-phase current, reaches 30% PAE at every corner but 8.5 dBm only at ff and 10 dBm nowhere.
+Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC with the landed bias and 2.2 pC with the new bias and shunt (stack_qv bench, tt, extracted core), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The hard-switched stage, with CASG high enough that the cascode no longer limits the on-phase current, reaches 30% PAE at every corner but 8.5 dBm only at ff and 10 dBm nowhere.
 
 Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet. No row is eased and no stress row is traded for power.
 
