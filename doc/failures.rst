@@ -48,6 +48,8 @@ Cause: the search clamped the drain load to at least 51 ohm for its step-up matc
 
 Fix: the network was rebuilt from the point that was really simulated (51 ohm, a 0.45 nH and 0.18 pF section). The whole circuit then gives 9.23 dBm and 26% PAE at the reset code (whole bench, tt).
 
+This rebuild of the network from a search of the stack was the second of the three recorded attempts on pout_tt, pout, pae, von, function_tt and function, and it left them unmet.
+
 Negative tank capacitor in the network search
 ---------------------------------------------
 
@@ -192,6 +194,94 @@ Cause: three properties of the specified stack bind together.
 
 Fix: none found. No row is eased, and no stress row was traded for power. The rows stay in signoff/pending as unmet with the figures above, and they are out of reach for the specified stack under the rule for three recorded attempts.
 
+Fourth stage search on the per-finger cascode
+---------------------------------------------
+
+The third attempt searched a schematic whose cascode carried 35 ohm of gate resistance (entry Kit's hv card gives every instance 35 ohm of gate resistance). The search was run once more with the cascode written finger by finger (``make search COUNT=20 WORKERS=4``, ranked again with ``--reuse`` after each added step, under Recorded runs, Stage search). It kept the drawn switch (192 um), cascode (864 um), driver and bank, and moved the replica drop from 32 to 50 um (CASG 1.29 to 1.49 V at tt), the drain load (25 to 100 ohm), the excess reactance (0 to 160 ohm), the tank's loaded Q (0.8 to 2.0), the feed inductor (2.5 to 9 nH) and the fixed shunt (0 to 200 fF). Every point was first screened at code 0 at ff, 1.26 V and -20 C, where the cascode and the off trim switches peak highest. The hard-switched point with the most output power was then refined on PAE at ss in two rounds of its neighbours, which took the tank's loaded Q down to 0.4. The search ran 50 points and 201 transients on the schematic.
+
+The landed stage read as the review said before the search. On the whole circuit at the reset code the drain rises to 0.93 V while GATE is still high, the switch node peaks at only 0.56 V and the drain at 3.28 V, with CASG at 1.24 V (whole bench, tt, extracted core, before this change). On the per-finger schematic the same point puts the cascode at 3.69 V at ff, 1.26 V and -20 C at code 0, over the 3.6 V row, with the switch node at 0.90 V (stage search, reference point). Raising CASG moves the split the right way at that network, but the drain's peak stays near 4.9 V at ff: with the same network and the tank at loaded Q 2.0, a 50 um drop (CASG 1.49 V) lifts the switch node to 1.13 V and still leaves the cascode at 3.90 V (stage search, sampled point).
+
+No point brought the drain under 10% of VDD at turn-on at tt at any code. Within the stress rows the search found two kinds of point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (stage search, schematic)
+     - tt
+     - ss
+     - ff
+     - Stress peaks, worst of six
+   * - Nearest to ZVS: drop 32 um (CASG 1.29 V), 70 ohm, 160 ohm excess, tank Q 2.0, 6 nH feed, no fixed shunt
+     - drain at turn-on 24.4% of VDD at best (code 0), 3.70 dBm and 18.0% PAE at its best-PAE code
+     - 26.3% at best, 2.16 dBm and 15.4% PAE
+     - 25.9% at best, 4.63 dBm and 19.7% PAE
+     - switch node 0.970 V, cascode 3.57 V, trim 3.51 V
+   * - Most output power in the sampled points, hard-switched: drop 50 um (CASG 1.49 V), 50 ohm, 40 ohm excess, tank Q 1.2, 9 nH feed, 200 fF fixed shunt, reset code 8
+     - 8.08 dBm, 33.5% PAE
+     - 6.59 dBm, 29.7% PAE
+     - 9.15 dBm, 35.6% PAE
+     - switch node 1.128 V, cascode 2.23 V, trim 2.24 V
+   * - The same with the tank at loaded Q 0.4, after two rounds of refinement (chosen)
+     - 8.55 dBm, 36.8% PAE, drain 109% and switch node 67% of VDD at turn-on
+     - 7.00 dBm, 32.5% PAE
+     - 9.64 dBm, 39.2% PAE
+     - switch node 1.128 V, cascode 2.01 V, trim 2.01 V
+
+The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched points on the plan's second rule, and PAE chooses the refined hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF), and the network a 9 nH feed with a tank of 3.82 nH and 3.18 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.2 V with more than 1.5 V to spare.
+
+On the whole circuit at the reset code the chosen point gives the figures below (whole bench, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt,ss,ff``). The landed stage gave -0.41 dBm and 6.2% PAE at tt on the same bench. FLAG reads high at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output power
+     - PAE
+     - Total supply
+     - Drain, switch node at turn-on
+     - Switch node, cascode, trim peaks
+     - Second harmonic
+   * - tt
+     - 8.44 dBm
+     - 36.3%
+     - 19.2 mW
+     - 114%, 63% of VDD
+     - 1.11, 1.70, 1.52 V
+     - -20.5 dBc
+   * - ss
+     - 6.62 dBm
+     - 31.3%
+     - 14.6 mW
+     - 108%, 63% of VDD
+     - 1.11, 1.42, 1.28 V
+     - -22.2 dBc
+   * - ff
+     - 9.58 dBm
+     - 38.7%
+     - 23.3 mW
+     - 114%, 64% of VDD
+     - 1.14, 1.93, 1.70 V
+     - -17.7 dBc
+
+The trim bench at tt was run on this stage at 1.26 V and -20 C (``signoff sim signoff/ravtrim.toml trim --corner tt``, extracted core). The procedure reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0, drain at 99 to 121% of VDD at turn-on), returns no code and keeps the reset code, where the stage gives 9.31 dBm at 38.6% PAE with the switch node at 1.13 V, the cascode at 1.91 V and the off trim switches at 1.69 V. The model's loss breakdown at code 0 at tt puts 2.53 mW of the 14.66 mW feed power in the cascode, 2.34 mW in the switch and 2.45 mW in the discharge of the drain at turn-on (model bench, tt, extracted core).
+
+Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC with the landed bias and 2.2 pC with the new bias and shunt (stack_qv bench, tt, extracted core), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The hard-switched stage, with CASG high enough that the cascode no longer limits the on-phase current, reaches 30% PAE at every corner but 8.5 dBm only at ff and 10 dBm nowhere.
+
+Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet. No row is eased and no stress row is traded for power.
+
+Code row on the per-finger stage
+--------------------------------
+
+The procedure's code must lie within one LSB of the model's best-PAE code at every corner. The first attempt is recorded under the Datasheet, Model. The second and third attempts ran on the stack of the fourth stage search.
+
+The second attempt is the hard-switched stage that the search chose. With the tank at loaded Q 1.2, the procedure read FLAG high at every probe (codes 8, 5, 11, 2, 14 and 0) and returned no code, so code_error_lsb printed no figure (trim bench, tt, extracted core). With the chosen tank at loaded Q 0.4, the model's sweep at 1.2 V gives PAE from 37.23% at code 0 down to 36.58% at code 15, with the drain at 99 to 117% of VDD at turn-on and no FLAG-low code, and its best-PAE code is 0 at every supply from 0.3 to 1.26 V (model bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml model --corner tt``). At the reset code it reads 36.97% against 36.26% on the whole bench. More shunt only adds to the charge that the switch discharges at turn-on, so the best-PAE code sits at the bottom of the bank.
+
+The third attempt is the search's nearest-to-ZVS point, whose 16 codes were run on transistors at every corner (Recorded runs, Stage search, Finalist 1). Its best-PAE codes are 3 at tt, 15 at ss and 0 at ff, and no code reads under the trip at any corner for any trip from 7 to 11% of VDD, so the procedure returns no code there either (stage search, schematic).
+
+Cause: within the stress rows no point of the stack brings the drain under the trip at any code (entry Fourth stage search on the per-finger cascode), so the procedure has no window to return a code from, and the row cannot be met. Where the best-PAE code is known it lies at the bottom of the bank, where the plan's preferred window would start, so a stage with a window at the bottom of the bank would meet the row.
+
+Fix: none. The row stays unmet after three recorded attempts.
+
 Search bench without the ZVS divider
 ------------------------------------
 
@@ -236,6 +326,15 @@ With the drawn stack extracted, the whole circuit at tt read the drain at 12.8% 
 Cause: the stack with the switch off and the drain at 0.1 V reads 2.89 pF at the carrier extracted, against 1.25 pF on the schematic (small-signal bench at 2.5 GHz, tt). The extraction lists the cascode as 144 one-finger devices, and the schematic as one device of 144 fingers. At 100 MHz the kit's model gives both about 2.4 pF, but at 2.5 GHz it gives the 144-finger device only 0.92 pF, while the one-finger devices keep 2.35 pF. The cause inside the model was not traced. Every schematic run and the stage search therefore saw well under half of the cascode's channel charge below the knee at the carrier. Above the knee the drawn straps add about 65 fF at the drain (71 fF from DRAIN to the switch node, 33 fF to CASG and 30 fF to VSS, extracted).
 
 Fix: the fixed shunt was set again on the whole circuit with the core extracted, over 0 to 0.22 pF (Recorded runs, Shunt scan on the extracted core). At 0.12 pF the drain at turn-on bottoms out at 9.4% of VDD at code 0 and FLAG reads low at codes 0 to 3. No shunt brings it lower, because the extra charge below the knee cannot be removed before turn-on at this drive. The stage search was not run again on the extracted stack.
+
+Kit's hv card gives every instance 35 ohm of gate resistance
+-------------------------------------------------------------
+
+Written as one instance of 144 fingers, the 864 um cascode shows 0.87 pF at its gate at 2.5 GHz against 1.74 pF at 100 MHz, with the switch off and the drain at 0.1 V, and the stack shows 1.15 pF at the drain against 2.50 pF (stack_cgg deck, tt, schematic). The extracted stack, whose cascode is 144 one-finger devices, keeps 1.75 pF at the gate and 2.61 pF at the drain at the carrier (stack_match bench, tt, extracted). This is the cause that the entry Extracted cascode holds more charge than the schematic device left untraced.
+
+Cause: the kit's standard sg13_hv_nmos card (rfmode=0) sets rgo to 35 ohm, and the PSP model adds NF times RGO per finger and divides by NF, so every instance carries 35 ohm of gate resistance whatever its ng. For 144 fingers in one instance that is 35 ohm against about 1.9 pF, a corner near 2.4 GHz, while 144 one-finger instances carry 0.24 ohm in all. The standard lv card has no such term, but its fringe capacitance (cfrw) scales as 1/ng, so 48 one-finger switch devices read 0.39 pF at the gate with the switch on, against 0.31 pF for one 48-finger instance and 0.32 pF extracted.
+
+Fix: the schematic writes the cascode as 144 one-finger instances with the drawn shared-diffusion area and perimeter, and keeps the switch as one 48-finger instance. The schematic and the extracted stack then agree within 8.7% at tt, 9.2% at ss and 8.3% at ff at 2.5 GHz with the landed bias, and within 8.9% at worst with the bias of the fourth stage search, worst on the cascode gate each time, and within 2.2% on the charge below the knee (Recorded runs, Schematic stack against the extraction). The stack_match row of the pa_stage configuration holds the two to 10% at every corner.
 
 Divider bench does not converge at ss and -20 C
 -----------------------------------------------
