@@ -263,7 +263,7 @@ On the whole circuit at the reset code the chosen point gives the figures below 
      - 1.14, 1.93, 1.70 V
      - -17.7 dBc
 
-The trim bench at tt (``signoff sim signoff/ravtrim.toml trim --corner tt``, extracted core) reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0), at 1.2 V and 27 C and at 1.26 V and -20 C, with the drain at 99 to 121% of VDD at turn-on. The procedure returns no code and keeps the reset code, where the stage gives 8.44 dBm at 36.3% PAE from 19.2 mW at 27 C, and 9.31 dBm at 38.6% PAE with the switch node at 1.13 V, the cascode at 1.91 V and the off trim switches at 1.69 V at -20 C. The model agrees with the transistors on PAE within 0.71 points at 27 C and 0.43 points at -20 C. The point at 1.26 V and 85 C had not finished when this was written. The model's loss breakdown at code 0 at tt puts 2.53 mW of the 14.66 mW feed power in the cascode, 2.34 mW in the switch and 2.45 mW in the discharge of the drain at turn-on (model bench, tt, extracted core).
+The trim bench at tt (``signoff sim signoff/ravtrim.toml trim --corner tt``, extracted core) reads FLAG high at all six probes (codes 8, 5, 11, 2, 14 and 0), at 1.2 V and 27 C and at 1.26 V and -20 C, with the drain at 99 to 121% of VDD at turn-on. The procedure returns no code and keeps the reset code, where the stage gives 8.44 dBm at 36.3% PAE from 19.2 mW at 27 C, and 9.31 dBm at 38.6% PAE with the switch node at 1.13 V, the cascode at 1.91 V and the off trim switches at 1.69 V at -20 C. The model agrees with the transistors on PAE within 0.71 points at 27 C and 0.43 points at -20 C. The point at 1.26 V and 85 C of that run is not recorded here. The model's loss breakdown at code 0 at tt puts 2.53 mW of the 14.66 mW feed power in the cascode, 2.34 mW in the switch and 2.45 mW in the discharge of the drain at turn-on (model bench, tt, extracted core).
 
 Cause: the charge budget of the stack at the carrier. Below the knee the per-finger stack holds about 1.7 pC with the landed bias and 2.2 pC with the new bias and shunt (stack_qv bench, tt, extracted core), and a network that removes that charge before turn-on must swing the drain near 4.9 V at ff and 1.26 V, which puts the cascode over 3.6 V whatever CASG the switch-node row allows. Networks with a smaller swing keep the stress rows with room to spare, but they leave the drain at 24% of VDD or more at turn-on and have no FLAG-low code. The hard-switched stage, with CASG high enough that the cascode no longer limits the on-phase current, reaches 30% PAE at every corner but 8.5 dBm only at ff and 10 dBm nowhere.
 
