@@ -1,7 +1,9 @@
 """Class-E stage sizing from the kit tables, shunt first"""
 
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,21 +14,63 @@ OMEGA = 2 * math.pi * CARRIER
 VDD = 1.2
 QUALITY = 15.0
 
-# stage as drawn in circuits/pa_stage.spice
-SWITCH_WIDTH_UM = 384.0
-CASCODE_WIDTH_UM = 576.0
-CASCODE_GATE_V = 1.87
-FIXED_SHUNT_F = 0.46e-12
+ROOT = Path(__file__).resolve().parent.parent
+STAGE = ROOT / "circuits" / "pa_stage.spice"
+NETWORK = ROOT / "benches" / "network.sp"
 
-# network as set in benches/network.sp
-DRAIN_LOAD_OHMS = 51.0
-FEED_H = 2.44e-9
+# cascode gate at tt, from the bias's operating point (stage search, chosen point)
+CASCODE_GATE_V = 1.49
+
+# cap_cmim density, for the fixed shunt's value
+CMIM_F_PER_UM2 = 1.5e-15
+LOAD_OHMS = 50.0
 
 # other loads on the drain at code 8
 BANK_CODE8_F = 0.27e-12
 BANK_CODE0_F = 0.06e-12
-DIVIDER_F = 0.025e-12
+DIVIDER_F = 0.032e-12
 WIRING_F = 0.032e-12
+
+
+def _value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def stage_as_drawn(path=STAGE):
+    """Switch and cascode widths in um and the fixed shunt in F, read from the stage's netlist"""
+    widths = {"sg13_lv_nmos": 0.0, "sg13_hv_nmos": 0.0}
+    shunt = 0.0
+    for line in Path(path).read_text().split("\n"):
+        tokens = line.split()
+        if not tokens or not tokens[0][:1].upper() == "X":
+            continue
+        sizes = dict(re.findall(r"\b(w|l)=(\S+)", line))
+        models = [model for model in widths if model in tokens]
+        if models:
+            widths[models[0]] += _value(sizes["w"]) * 1e6
+        elif "cap_cmim" in tokens:
+            shunt += _value(sizes["w"]) * _value(sizes["l"]) * 1e12 * CMIM_F_PER_UM2
+    if not widths["sg13_lv_nmos"] or not widths["sg13_hv_nmos"]:
+        raise ValueError(f"{path}: no switch or no cascode found")
+    return widths["sg13_lv_nmos"], widths["sg13_hv_nmos"], shunt
+
+
+def network_as_set(path=NETWORK):
+    """Feed inductance and drain load of the external network"""
+    text = Path(path).read_text()
+    params = dict(re.findall(r"\b(lfeed|cmatch)=(\S+)", text))
+    if "lfeed" not in params or "cmatch" not in params:
+        raise ValueError(f"{path}: lfeed or cmatch is missing")
+    feed = _value(params["lfeed"])
+    match = _value(params["cmatch"])
+
+    # An L-section with its shunt capacitor at the load steps the load down by 1 + Q^2
+    quality = OMEGA * match * LOAD_OHMS
+    return feed, LOAD_OHMS / (1 + quality**2)
 
 
 class SizingStop(RuntimeError):
@@ -48,6 +92,10 @@ def stack_equivalent(rows, peak):
 
 
 def main():
+    SWITCH_WIDTH_UM, CASCODE_WIDTH_UM, FIXED_SHUNT_F = stage_as_drawn()
+    FEED_H, DRAIN_LOAD_OHMS = network_as_set()
+    print(f"stage as drawn: switch {SWITCH_WIDTH_UM:.0f} um, cascode {CASCODE_WIDTH_UM:.0f} um, fixed shunt "
+          f"{FIXED_SHUNT_F * 1e12:.3f} pF; network: {FEED_H * 1e9:.2f} nH feed, {DRAIN_LOAD_OHMS:.1f} ohm drain load")
     resistance = tables.read("ron_tt")
     charge = tables.read("stack_qv_tt")
 

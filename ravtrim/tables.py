@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "tables"
+# cascode gate at tt, from the bias at the stage search's chosen point
+CASCODE_GATE_V = 1.49
 MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 CORNERS = {
@@ -166,7 +168,7 @@ def main():
         write(f"ron_{corner}", on_resistance(corner))
         write(f"gmid_{corner}", gm_over_id(corner))
         write(f"inverter_{corner}", inverter_delay(corner))
-        write(f"stack_qv_{corner}", stack_charge(corner, casg=1.85))
+        write(f"stack_qv_{corner}", stack_charge(corner, casg=CASCODE_GATE_V))
 
 
 if __name__ == "__main__":
