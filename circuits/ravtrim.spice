@@ -27,8 +27,10 @@ Xshift3 CODE3 tg3 VDD VBIAS VSS level_shift
 Xbank DRAIN tg0 tg1 tg2 tg3 VDD VSS trim_bank
 
 * ZVS sense
-Xdivider DRAIN div VSS zvs_divider
-Xreference VDD ref VSS zvs_ref
-Xsampler div ref sample vin_last STROBE holdp holdn VDD VSS zvs_sampler
+Xdivider DRAIN div VDD VSS zvs_divider
+Xreference SENSE_EN VDD ref VSS zvs_ref
+Xbuffer_div div bufp SENSE_EN VDD VSS zvs_buffer
+Xbuffer_ref ref bufn SENSE_EN VDD VSS zvs_buffer
+Xsampler bufp bufn sample vin_last STROBE SENSE_EN holdp holdn VDD VSS zvs_sampler
 Xcomparator holdp holdn STROBE FLAG VDD VSS strongarm
 .ends

@@ -14,8 +14,10 @@ XMCN clk clkb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * charge never kicks HOLDP and HOLDN. A gate-switched tail rose from ground at each
 * strobe and dragged both inputs up by half a volt. The 0.5 um length limits the
 * current to a few hundred microamperes, so da and db ramp over about 200 ps and
-* the pair's difference builds up before the latch inputs turn on.
-XMT1 tail VSS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+* the pair's difference builds up before the latch inputs turn on. The hold nodes
+* now sit near 0.3 V behind the sampler's followers, which leaves the pair less
+* headroom, so the tail is 6 um wide to keep the ss decision under 1 ns.
+XMT1 tail VSS VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2
 
 * Integrate HOLDP against HOLDN
 * 6 um2 a device gives 1.3 mV sigma of threshold difference, and its gate is most of

@@ -1,35 +1,61 @@
 * ZVS turn-on sampler, DIV and REF paths
-.subckt zvs_sampler DIV REF SAMPLE VIN_LAST STROBE HOLDP HOLDN VDD VSS
+.subckt zvs_sampler BUFP BUFN SAMPLE VIN_LAST STROBE SENSE_EN HOLDP HOLDN VDD VSS
 
-* Sample the DIV path
-* S1 tracks DIV while SAMPLE is high and opens on its fall. Its 90 ohm with the
-* 75 fF C1 settles in about 7 ps near turn-on, which is what tracking the end of the
-* hump needs. Above about 0.6 V on DIV it cuts off and C1 waits at that level for
-* the fall, so the divider's bottom capacitor is set with C1 in place.
-* C1 is at least C2 with the comparator's input pair (about 60 fF in saturation)
-* and the wiring, so each copy moves HOLDP at least halfway to the new sample.
-* The S1 dummy is one finger of the six of S1, because the slow SAMPLE edge sends
-* most of S1's channel charge to DIV. The S2 dummy is half of S2, since C1 and C2
-* take equal shares of its charge. C2 is kept small, because the pair's gate holds
-* the level through a decision.
-XS1P c1p SAMPLE DIV VSS sg13_lv_nmos w=7.8u l=0.13u ng=6
-XD1P c1p sampleb c1p VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
-XC1P c1p VSS cap_cmim w=7u l=7u
-XS2P HOLDP s2g c1p VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XD2P HOLDP s2gb HOLDP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC2P HOLDP VSS cap_cmim w=2.5u l=2.5u
+* Track the buffered DIV on C1
+* S1 tracks while SAMPLE is high and opens on its fall. The buffer holds its source
+* side near 0.2 V, so S1 turns off close to SAMPLE's midpoint. About 90 ohm with
+* the buffer's 40 ohm and the 18 fF C1 keep the lag at the end of the hump small.
+* The dummy takes the half of S1's channel charge that lands on C1.
+XS1P c1p SAMPLE BUFP VSS sg13_lv_nmos w=15.6u l=0.13u ng=4
+XD1P c1p sampleb c1p VSS sg13_lv_nmos w=7.8u l=0.13u ng=2
+XC1P c1p VSS cap_cmim w=3u l=3u
 
-* Sample the REF path, a copy of the DIV path
-XS1N c1n SAMPLE REF VSS sg13_lv_nmos w=7.8u l=0.13u ng=6
-XD1N c1n sampleb c1n VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
-XC1N c1n VSS cap_cmim w=7u l=7u
-XS2N HOLDN s2g c1n VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XD2N HOLDN s2gb HOLDN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC2N HOLDN VSS cap_cmim w=2.5u l=2.5u
+* Copy C1 through two followers
+* A PMOS follower in its own well lifts C1 by about 0.55 V without body effect, and
+* an NMOS follower brings it back down near C1's level, where the comparator's PMOS
+* pair decides fast. A single follower of either kind leaves C2 either above the
+* pair's range or below ground.
+XFP1 VSS c1p f1p f1p sg13_lv_pmos w=16u l=0.13u ng=4
+XBP1 f1p pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XFN1 VDD f1p f2p VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XBN1 f2p nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
 
-* Drive the S1 dummies, minimum inverter for two one-finger gates
-XMSBP sampleb SAMPLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSBN sampleb SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Copy onto C2 through S2
+XS2P HOLDP s2g f2p VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XD2P HOLDP s2gb HOLDP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XC2P HOLDP VSS cap_cmim w=4u l=4u
+
+* REF path, a copy of the DIV path
+XS1N c1n SAMPLE BUFN VSS sg13_lv_nmos w=15.6u l=0.13u ng=4
+XD1N c1n sampleb c1n VSS sg13_lv_nmos w=7.8u l=0.13u ng=2
+XC1N c1n VSS cap_cmim w=3u l=3u
+XFP2 VSS c1n f1n f1n sg13_lv_pmos w=16u l=0.13u ng=4
+XBP2 f1n pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XFN2 VDD f1n f2n VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XBN2 f2n nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XS2N HOLDN s2g f2n VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XD2N HOLDN s2gb HOLDN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XC2N HOLDN VSS cap_cmim w=4u l=4u
+
+* Bias the followers from SENSE_EN
+* About 100 uA a follower at tt. With SENSE_EN low the reference resistor sits at
+* ground, XNOFF grounds nbias and XPOFF lifts pbias, so nothing conducts.
+XEI1P enb SENSE_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XEI1N enb SENSE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEI2P en enb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEI2N en enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRB en nbias VSS rppd w=0.5u l=12u b=0
+XMNR nbias nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XNOFF nbias enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPM pbias nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XMPR pbias pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XPOFF pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCNB nbias VSS cap_cmim w=10u l=10u
+XCPB pbias VDD cap_cmim w=10u l=10u
+
+* Drive the S1 dummies
+XMSBP sampleb SAMPLE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMSBN sampleb SAMPLE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Delay the fall of the strobe
 * strx is STROBE or STROBE five stages late. It holds S2 open for about 0.5 ns after
@@ -54,8 +80,7 @@ XMX2N nx sb5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * VIN_LAST rises one driver_last delay before GATE falls, and SAMPLE follows GATE, so
 * S2 is off before S1 starts to track. S2 comes back on only after SAMPLE has fallen.
 * Neither input tracks CLK, whose lead on GATE exceeds half a period at ss. The
-* VIN_LAST pull-down is the widest, so that no stack node slows the turn-off, and
-* the 4 um PMOS stack brings S2 on within about 60 ps of SAMPLE's fall.
+* VIN_LAST pull-down is the widest, so that no stack node slows the turn-off.
 XMN1P n1 strx VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN2P n2 VIN_LAST n1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN3P s2g SAMPLE n2 VDD sg13_lv_pmos w=4u l=0.13u ng=2
@@ -63,11 +88,13 @@ XMN1N s2g strx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMN2N s2g VIN_LAST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMN3N s2g SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Drive the S2 dummies, minimum inverter for two half-micron gates
+* Drive the S2 dummies
 XMGBP s2gb s2g VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMGBN s2gb s2g VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Add wire loads
+XWC1 c1p VSS cparasitic c=2f
+XWC2 c1n VSS cparasitic c=2f
 XWH1 HOLDP VSS cparasitic c=2f
 XWH2 HOLDN VSS cparasitic c=2f
 XWS SAMPLE VSS cparasitic c=3f
