@@ -1,19 +1,22 @@
-ZVS comparator offset, StrongARM with its sampler and reference
+ZVS comparator offset, StrongARM with its sampler, buffers and reference
 
 * Time the carrier, SAMPLE falling at t0 + k*tper and VIN_LAST one driver_last
 * delay ahead of it
 .param tper=400p t0=1n lead=30p
 .param tsam={t0-12.5p} tlast={t0-lead-12.5p}
 
-* Supply
+* Supply and enable
 VDD vdd 0 {vdd}
+VEN en 0 {vdd}
 
 * Ramp DRAIN slowly, so that DIV sweeps 30 mV either side of REF in 90 ns
 VDRN drv 0 pwl(0 {vdd/10-0.12} 5n {vdd/10-0.12} 95n {vdd/10+0.12})
 RDRN drv drain 5
-XDIV drain div 0 zvs_divider
-XREF vdd ref 0 zvs_ref
-XSAM div ref sample vin_last strobe holdp holdn vdd 0 zvs_sampler
+XDIV drain div vdd 0 zvs_divider
+XREF en vdd ref 0 zvs_ref
+XBUFP div bufp en vdd 0 zvs_buffer
+XBUFN ref bufn en vdd 0 zvs_buffer
+XSAM bufp bufn sample vin_last strobe en holdp holdn vdd 0 zvs_sampler
 XSA holdp holdn strobe flag vdd 0 strongarm
 CFL flag 0 10f
 
@@ -31,18 +34,9 @@ RSTB strobe0 strobe 50
 .ic v(holdp)=0 v(holdn)=0
 
 .control
-save div ref flag
+set num_threads=1
+save div ref flag strobe
 tran 1p 98n
-
-* Average DIV and REF over the strobe period before the deciding strobe
-* FLAG rises under 1 ns after the strobe that decides, so the window ends 0.5 ns
-* before the rise and reaches back one strobe period.
-meas tran t_toggle when v(flag)=0.6 rise=last
-let t_end = t_toggle - 0.5n
-let t_start = t_end - 3.2n
-meas tran div_level avg v(div) from=$&t_start to=$&t_end
-meas tran ref_level avg v(ref) from=$&t_start to=$&t_end
-let offset_mv = 1000*(div_level - ref_level)
-print offset_mv
+wrdata offset.txt v(div) v(ref) v(strobe) v(flag)
 .endc
 .end

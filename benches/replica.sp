@@ -16,12 +16,14 @@ RFEED feed drain 60
 RCAS casgs casg 1k
 XCAS casg 0 cap_cmim w=80u l=80u
 
-* load SAMPLE and VIN_LAST with the sampler, its divider, reference and comparator
+* load SAMPLE and VIN_LAST with the sampler, its buffers, divider, reference and comparator
 VSTB stbs 0 pulse(0 {vdd} 1.13n 30p 30p 1.57n 3.2n)
 RSTB stbs stb 50
-XDIV drain div 0 zvs_divider
-XREF vdd ref 0 zvs_ref
-XSAM div ref sample vin_last stb holdp holdn vdd 0 zvs_sampler
+XDIV drain div vdd 0 zvs_divider
+XREF vdd vdd ref 0 zvs_ref
+XBUFP div bufp vdd vdd 0 zvs_buffer
+XBUFN ref bufn vdd vdd 0 zvs_buffer
+XSAM bufp bufn sample vin_last stb vdd holdp holdn vdd 0 zvs_sampler
 XCMP holdp holdn stb flag vdd 0 strongarm
 CFLAG flag 0 10f
 

@@ -5,12 +5,12 @@ StrongARM decisions held through a parked strobe
 * strobe comes from the transient alone.
 VDD vdd 0 pwl(0 0 0.2n 0 0.7n {vdd})
 
-* Hold 1 mV either way about a 35 mV common mode
+* Hold 1 mV either way about a 0.3 V common mode, where the sampler holds them
 * HOLDP is -1 mV for a first decision that resets the latch, +1 mV for the second,
 * and -1 mV again for the third, stepped while STROBE is parked. The 25 fF
-* capacitors stand in for C2 and the 10 kohm for the copies that refill it.
-VINP inp0 0 pwl(0 0.034 6n 0.034 6.1n 0.036 11n 0.036 11.1n 0.034)
-VINN inn0 0 0.035
+* capacitors stand in for C2 and the 10 kohm for the followers that refill it.
+VINP inp0 0 pwl(0 0.299 6n 0.299 6.1n 0.301 11n 0.301 11.1n 0.299)
+VINN inn0 0 0.3
 RINP inp0 holdp 10k
 RINN inn0 holdn 10k
 XCHP holdp 0 cap_cmim w=4u l=4u
