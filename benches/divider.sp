@@ -37,7 +37,7 @@ XREFE en vdd refe 0 zvs_ref
 XBUFE dive bufe en vdd 0 zvs_buffer
 XBUFRE refe bufre en vdd 0 zvs_buffer
 XSAME bufe bufre same laste stbe en hpe hne vdd 0 zvs_sampler
-XSAE hpe hne stbe flage vdd 0 strongarm
+XSAE hpe hne stbe en flage vdd 0 strongarm
 CFLE flage 0 10f
 
 * Clock the sampler from bench sources

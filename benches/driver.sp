@@ -16,15 +16,17 @@ RFEED feed drain 60
 RCAS casgs casg 1k
 XCAS casg 0 cap_cmim w=80u l=80u
 
-* load SAMPLE and VIN_LAST with the sampler, its divider, reference and comparator
+* load SAMPLE and VIN_LAST with the sampler, its buffers, divider, reference and comparator
 * The sense takes a supply of its own, so the driver's power excludes it.
 VDDS vdds 0 {vdd}
 VSTB stbs 0 pulse(0 {vdd} 1.13n 30p 30p 1.57n 3.2n)
 RSTB stbs stb 50
-XDIV drain div 0 zvs_divider
-XREF vdds ref 0 zvs_ref
-XSAM div ref sample vin_last stb holdp holdn vdds 0 zvs_sampler
-XCMP holdp holdn stb flag vdds 0 strongarm
+XDIV drain div vdds 0 zvs_divider
+XREF vdds vdds ref 0 zvs_ref
+XBUFP div bufp vdds vdds 0 zvs_buffer
+XBUFN ref bufn vdds vdds 0 zvs_buffer
+XSAM bufp bufn sample vin_last stb vdds holdp holdn vdds 0 zvs_sampler
+XCMP holdp holdn stb vdds flag vdds 0 strongarm
 CFLAG flag 0 10f
 
 * copy the switch for its threshold, keeping it equal to XSW in pa_stage

@@ -40,7 +40,7 @@ X15 d15 on on on on vdd 0 trim_bank
 
 * divider on its own
 VDIV ddiv 0 dc {vdd} ac 1
-XDIV ddiv div 0 zvs_divider
+XDIV ddiv div vdd 0 zvs_divider
 
 .control
 * read at the carrier, where the plate resistors no longer tie the plates

@@ -17,7 +17,7 @@ XREF en vdd ref 0 zvs_ref
 XBUFP div bufp en vdd 0 zvs_buffer
 XBUFN ref bufn en vdd 0 zvs_buffer
 XSAM bufp bufn sample vin_last strobe en holdp holdn vdd 0 zvs_sampler
-XSA holdp holdn strobe flag vdd 0 strongarm
+XSA holdp holdn strobe en flag vdd 0 strongarm
 CFL flag 0 10f
 
 * Clock the sampler and the StrongARM

@@ -24,7 +24,7 @@ XREF vdd vdd ref 0 zvs_ref
 XBUFP div bufp vdd vdd 0 zvs_buffer
 XBUFN ref bufn vdd vdd 0 zvs_buffer
 XSAM bufp bufn sample vin_last stb vdd holdp holdn vdd 0 zvs_sampler
-XCMP holdp holdn stb flag vdd 0 strongarm
+XCMP holdp holdn stb vdd flag vdd 0 strongarm
 CFLAG flag 0 10f
 
 * copy the switch for its threshold, keeping it equal to XSW in pa_stage

@@ -21,7 +21,7 @@ VSTB stb0 0 pwl(0 0 5n 0 5.03n {vdd} 6.6n {vdd} 6.63n 0 8.2n 0 8.23n {vdd} 9.8n 
 + 9.83n 0 19.8n 0 19.83n {vdd} 21.4n {vdd} 21.43n 0 31.6n 0)
 RSTB stb0 stb 50
 
-XSA holdp holdn stb flag vdd 0 strongarm
+XSA holdp holdn stb vdd flag vdd 0 strongarm
 CFL flag 0 10f
 
 .options method=gear reltol=1e-4 rshunt=1e12

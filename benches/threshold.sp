@@ -47,7 +47,7 @@ XREF en vdd ref 0 zvs_ref
 XBUFP div bufp en vdd 0 zvs_buffer
 XBUFN ref bufn en vdd 0 zvs_buffer
 XSAM bufp bufn sample vin_last strobe en holdp holdn vdd 0 zvs_sampler
-XCMP holdp holdn strobe flag vdd 0 strongarm
+XCMP holdp holdn strobe en flag vdd 0 strongarm
 CFLAG flag 0 10f
 
 * Copy the switch device for its threshold

@@ -32,5 +32,5 @@ Xreference SENSE_EN VDD ref VSS zvs_ref
 Xbuffer_div div bufp SENSE_EN VDD VSS zvs_buffer
 Xbuffer_ref ref bufn SENSE_EN VDD VSS zvs_buffer
 Xsampler bufp bufn sample vin_last STROBE SENSE_EN holdp holdn VDD VSS zvs_sampler
-Xcomparator holdp holdn STROBE FLAG VDD VSS strongarm
+Xcomparator holdp holdn STROBE SENSE_EN FLAG VDD VSS strongarm
 .ends

@@ -1,5 +1,5 @@
 * Double-tail comparator with NOR latch
-.subckt strongarm HOLDP HOLDN STROBE FLAG VDD VSS
+.subckt strongarm HOLDP HOLDN STROBE SENSE_EN FLAG VDD VSS
 
 * Buffer the strobe
 * clkb is low and clk high while STROBE is high. The first stage is one inverter
@@ -16,8 +16,11 @@ XMCN clk clkb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * current to a few hundred microamperes, so da and db ramp over about 200 ps and
 * the pair's difference builds up before the latch inputs turn on. The hold nodes
 * now sit near 0.3 V behind the sampler's followers, which leaves the pair less
-* headroom, so the tail is 6 um wide to keep the ss decision under 1 ns.
-XMT1 tail VSS VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2
+* headroom, so the tail is 6 um wide to keep the ss decision under 1 ns. Its gate
+* follows SENSE_EN inverted, so the tail draws nothing in transmission.
+XMEP enb SENSE_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMEN enb SENSE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMT1 tail enb VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2
 
 * Integrate HOLDP against HOLDN
 * 6 um2 a device gives 1.3 mV sigma of threshold difference, and its gate is most of
