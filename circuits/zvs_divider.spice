@@ -20,7 +20,7 @@ XC1B top2 top1 cap_cmim w=8.0u l=8.0u
 XC1C DIV top2 cap_cmim w=8.0u l=8.0u
 
 * Set the bottom capacitance with the buffer's gate in place
-XC2 DIV VSS cap_cmim w=5.6u l=5.6u
+XC2 DIV VSS cap_cmim w=5.8u l=5.8u
 
 * Add wire loads
 XWD DRAIN VSS cparasitic c=3f

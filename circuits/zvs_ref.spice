@@ -36,7 +36,7 @@ XR2 REF VDD VSS rppd w=0.5u l=24u b=0
 XC1A top1 tap cap_cmim w=8.0u l=8.0u
 XC1B top2 top1 cap_cmim w=8.0u l=8.0u
 XC1C REF top2 cap_cmim w=8.0u l=8.0u
-XC2 REF VSS cap_cmim w=5.6u l=5.6u
+XC2 REF VSS cap_cmim w=5.8u l=5.8u
 
 * Add wire load
 XWR REF VSS cparasitic c=2f
