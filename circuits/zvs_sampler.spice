@@ -80,10 +80,12 @@ XMX2N nx sb5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * VIN_LAST rises one driver_last delay before GATE falls, and SAMPLE follows GATE, so
 * S2 is off before S1 starts to track. S2 comes back on only after SAMPLE has fallen.
 * Neither input tracks CLK, whose lead on GATE exceeds half a period at ss. The
-* VIN_LAST pull-down is the widest, so that no stack node slows the turn-off.
-XMN1P n1 strx VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN2P n2 VIN_LAST n1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN3P s2g SAMPLE n2 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* VIN_LAST pull-down is the widest, so that no stack node slows the turn-off. S2's
+* source sits near 0.25 V behind the followers, so s2g must rise well above mid-rail
+* within the on phase; 4 um stack devices left it under 0.1 V at ss.
+XMN1P n1 strx VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMN2P n2 VIN_LAST n1 VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMN3P s2g SAMPLE n2 VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XMN1N s2g strx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMN2N s2g VIN_LAST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMN3N s2g SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
