@@ -99,13 +99,15 @@ if first_high = 2
   let first_high = 3
 end
 
-* Cross the same 2 % again in steps of 0.4 %, starting one step under it
-let fine_start = 0.02*vsup*(first_high - 1) - 0.004*vsup
+* Cross the same 2 % again in steps of 0.4 %, starting two steps under it
+* The first two strobes of a run fill the hold nodes and are not judged, so the
+* first judged strobe sits one step under the coarse low level.
+let fine_start = 0.02*vsup*(first_high - 1) - 0.008*vsup
 let fine_step = 0.004*vsup
 alterparam vlo = $&fine_start
 alterparam vstep = $&fine_step
 reset
-tran 1p 25.7n
+tran 1p 28.3n
 wrdata fine.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
 .endc
 .end

@@ -274,3 +274,39 @@ The model's first block run on the schematic stack printed a negative drain capa
 Cause: the capacitance run held the switch node at 0.5 V at every drain level, so below 0.5 V the cascode carried DC current in reverse. The schematic device reads the phase of that conduction at 100 MHz as a negative capacitance. The extracted stack, whose fingers are separate devices, did not show it.
 
 Fix: the switch node is held at the drain's level up to 0.5 V (and the drain at the switch node's level in the switch-node run), so no DC current flows in the cascode while the capacitance is read. Both the schematic and the extracted stack then read 1.0 to 1.1 pF at the drain below the knee.
+
+Buffered sense: follower levels against the comparator's input range
+--------------------------------------------------------------------
+
+The plan places one lv follower between each divider and S1, and one follower between C1 and C2. Worked through at ss, no pair of single followers fits the 1.14 V supply.
+
+Cause: a PMOS follower lifts DIV (about 30 mV at turn-on) to 0.6 to 0.7 V, where an NMOS S1 with its gate at 1.14 V has under 0.2 V of overdrive and opens well ahead of SAMPLE's midpoint. An NMOS follower needs its input near 0.9 V to leave its sink any headroom, and a second NMOS follower from C1 would then put C2 below ground. A PMOS follower from C1 puts C2 near 0.9 V, and the comparator's PMOS pair decides 1 mV in 1.06 ns at a 0.5 V common mode and 1.36 ns at 0.6 V at ss (strongarm_hold bench with the hold common mode moved, ss, schematic), against 1 ns.
+
+Fix: the divider's bottom unit returns to VDD, so DIV rests at 0.75 VDD plus a quarter of the drain, and an NMOS follower sets the buffered DIV near 0.2 V, where S1 conducts well and opens near SAMPLE's midpoint. REF is built the same way from its VDD/10 tap. C1 is copied through a PMOS follower and then an NMOS follower, which bring C2 back near 0.3 V, and the comparator's tail is widened from 4 to 6 um for that common mode. The cost is gain: about 0.43 from DIV to the held difference (sampler bench, tt, schematic), so the comparator's offset counts about 2.3 times at DIV.
+
+Buffered sense: held error on a class-E drain
+---------------------------------------------
+
+This is the second attempt on sampler_hold, divider_sampled and divider_ratio, after the unbuffered sampler of the entries above. On the sampler bench, with the real driver chain, extracted driver_last and replica and a class-E drain at VDD/10 at turn-on, the held difference referred to the drain through the path gain is 4.8% of VDD off at tt, 23.6% at ss and 9.5% at ff, against 2% (sampler bench, schematic sense). With bench clocks the same error is 14.6%, 2.3% and 14.8% (divider bench, schematic). HOLDP settles within 0.02 mV by the first strobe after 15 ns at every corner once S2's gate stack was widened (next entry).
+
+Cause: DIV itself is wrong at turn-on before any switch acts. At turn-on DIV sits 11.4% of VDD (tt), 14.4% (ss) and 7.6% (ff) under REF, referred to the drain (sampler bench). The follower's gate is part of the divider's bottom capacitance, and it is not a fixed load: the follower runs into triode at the top of the hump, where DIV reaches about 2 V, and its sink leaves saturation at the bottom, so the gate capacitance that the divider sees changes over the hump and from corner to corner. The small-signal ratio into the gate is 0.274 at the carrier against 0.25 at DC at tt, 0.282 at ss and 0.266 at ff (divider bench). Each 1% of ratio error moves the held level by about 0.9% of VDD, because the hump's mean stands about 1.1 V above the turn-on level. On top of that the follower pulls down only through its sink, and the hump ends with a fast fall, so the DIV buffer lags the REF buffer at the sampling instant by an amount that grows at ss. The divider's bottom capacitor is set on the held error at tt, so tt is nearly balanced while ss and ff are not.
+
+Fix: open. A follower whose gate loads the divider by well under 1 fF of variation, or a buffer with a linear input range of the whole 1.1 V hump, is needed. Neither fits an lv follower on the 1.14 V supply. Two lines that were tried on block benches did worse: an NMOS follower with a 160 um sink (gain 0.55 to 0.65 at the carrier, sink in triode) and a PMOS follower ahead of the NMOS one (the PMOS current source at 1.0 V left too little headroom, DC gain 0.19 to 0.38).
+
+S2 never copied at ss behind the followers
+------------------------------------------
+
+At ss the held difference crept by 1 to 2 mV a strobe over the whole run and HOLDP missed its final value by 1.34 mV after 15 ns (sampler bench, ss).
+
+Cause: S2's source now sits at the follower output, near 0.25 V, and the NOR's 4 um PMOS stack brought S2's gate only to a fraction of the supply within the on phase at ss, so S2 barely conducted.
+
+Fix: 12 um devices in the NOR's PMOS stack. HOLDP then comes within 0.02 mV of its final value at ss (sampler bench, ss).
+
+Replica skew against a 2 ps row
+-------------------------------
+
+The replica was retuned to the extracted driver_last with the two 15.6 um S1 gates, and its rows tightened from 5 to 2 ps. The first output stage (5 um PMOS, 10 um NMOS) brought SAMPLE to only 81 to 84% of VDD at ss (replica bench, ss), with the skew at -6.4 ps.
+
+Cause: the output stage was sized for the 7.8 um S1 of the unbuffered sampler, and the stage before it let SAMPLE rise late in the short off phase at ss.
+
+Fix: a 14 um PMOS and 15 um NMOS output stage, a 6 um RGATE pull-down and a 4.4 um RIN pull-up. SAMPLE then reaches at least 106% of VDD (overshoot) at every corner. The predriver copy's NMOS moves the ss end about 1.8 ps a micron and the ff end about 1.0 ps, so it cannot centre both. At 13.2 um the skew spans 0.6 ps (ss, -20 C) to 4.4 ps (ff, 85 C), with tt at 2.7 and 4.1 ps (replica bench, extracted driver_last). The committed 14.8 um is chosen to split that spread.

@@ -12,7 +12,7 @@ SWITCH_WIDTH_UM = 192.0
 SWITCH_LENGTH_UM = 0.13
 THRESHOLD_CURRENT = 100e-9 * SWITCH_WIDTH_UM / SWITCH_LENGTH_UM
 VECTORS = ["v(drain)", "v(gate)", "v(strobe)", "v(flag)", "v(holdp)", "v(holdn)"]
-FIRST_STROBE = 1
+FIRST_STROBE = 2
 
 
 def switch_threshold(path):
