@@ -18,19 +18,19 @@ The plan was broken by working concrete cases through it before any circuit exis
      - blocker
      - timing_replica makes SAMPLE, the complement of GATE, falling within 5 ps of GATE crossing the switch threshold, and S1 opens on it.
      - benches/replica.sp at tt, ss, ff and both temperature ends; sampler_timing bench (skew and 4 x HOLDP against the drain at turn-on).
-     - The replica_skew row holds at every corner and temperature end, within -3.7 to 2.5 ps (replica bench). In the whole circuit at the reset code S1 opens 0.6 ps after turn-on on average and 0.7 ps at worst (sampler_timing bench, tt). 4 x HOLDP still differs from the drain at turn-on by up to 21% of VDD there, because the hold is still settling at 24 ns (row 30 below). Listed as sampler_hold and divider_ratio.
+     - The replica was retuned to the extracted driver_last with the buffered sampler's 15.6 um S1, and the replica_skew rows were tightened to 2 ps. The skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss at 85 C (replica bench, extracted driver_last). The held difference referred to the drain is 2.2%, 23.6% and 7.0% of VDD off at tt, ss and ff (sampler bench, schematic sense). Listed as replica_skew and sampler_hold.
    * - 2
      - S2 opened a gate delay after S1 closed, so HOLD saw DIV rising at about 26 mV/ps in half the strobe phases.
      - major
      - S2's gate was first NOR(PHB, SAMPLE, STROBE). It is now NOR(VIN_LAST, SAMPLE, delayed STROBE), so S2 turns off on VIN_LAST's rise, ahead of S1 closing, and on after SAMPLE's fall (row 26 below).
      - strobe_phase bench: the strobe stepped eight times across one carrier period; FLAG must not change. The sampler bench prints the gap between S2 turning off and S1 tracking.
-     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt). The gap between S2 turning off and S1 tracking is 87, 127 and 62 ps at tt, ss and ff (sampler bench).
+     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt, on the unbuffered sampler, not rerun). The gap between S2 turning off and S1 tracking is 33, 48 and 25 ps at tt, ss and ff on the buffered sampler (sampler bench).
    * - 3
      - Charge injection of S1 (40 to 150 mV) and comparator kickback exceed the 30 mV reference, and a 1 pF HOLD fed by 30 fF copies was 60 to 125 mV off after 24 ns, so FLAG read high at codes 0 and 15.
      - blocker
      - Pseudo-differential sampler with an identical REF path and half-size dummies; C2 about equal to C1.
      - sampler_timing bench (HOLDP against DIV at each strobe after 15 ns); threshold bench (a slow drain ramp with the driver and strobe running).
-     - On the slow ramp the threshold reads 10.7% of VDD at tt, 11.2% at ss and 10.8% at ff (threshold bench), so ss misses 11% by 0.2% of VDD. Over 30 samples at tt the mean is 10.5% and the sigma 0.72% of VDD (threshold bench, before the last driver retune). On the real drain waveform of the whole circuit FLAG trips between 6.8 and 7.3% of VDD at tt (sweep bench). threshold, sampler_hold and divider_ratio are listed in signoff/pending.
+     - The threshold bench now steps the turn-on level of a class-E drain from strobe to strobe and reads FLAG 1.2 ns after each strobe. On the buffered sense FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is already high at 3.6% (threshold bench, schematic sense). The 30-sample mean and sigma were not run on it. threshold, threshold_mean, threshold_sigma, sampler_hold and divider_ratio are listed as pending.
    * - 4
      - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the plan's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
      - blocker
@@ -148,7 +148,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - blocker
      - S2's control comes from VIN_LAST and SAMPLE, which track GATE.
      - The sampler bench on the real driver chain, driver_last and replica at tt, ss and ff; the threshold bench at every corner.
-     - FLAG decides at every corner. The threshold reads 10.7, 11.2 and 10.8% of VDD at tt, ss and ff (threshold bench), and ss is listed as unmet.
+     - S2's gate still comes from VIN_LAST, SAMPLE and the delayed strobe. Behind the buffered sampler's followers S2's source sits near 0.25 V, and the 4 um NOR stack left S2 nearly off at ss, so its PMOS stack is now 12 um. HOLDP then settles within 0.02 mV after 15 ns at every corner (sampler_settle row). FLAG decides at every corner, but the threshold misses (row 3).
    * - 21
      - The comparator's offset was about 9 mV sigma with every device's mismatch on, and 4 of 30 samples fell outside the offset bench's ramp.
      - blocker
@@ -160,19 +160,19 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - major
      - S1 and C1 as small as settling allows, and the compensation set on the sampled turn-on error at every corner.
      - The divider bench printing the sampled turn-on error at tt, ss and ff; the threshold rows.
-     - Not mended. C1 had to grow to 75 fF for row 30, so the carrier ratio is now 30 to 33% under DC, and with ideal clocks the held difference is 25 to 30% of VDD off at every corner (divider bench). The divider adds 42.7 fF at the drain at ss against 40 fF. Listed as divider_ratio, divider_sampled and divider_load.
+     - Not mended. DIV and REF now each drive only an NMOS follower, and the divider's top is 33 fF, so it adds 29.3, 31.7 and 26.9 fF at the drain at tt, ss and ff (divider_load row, met). The follower's gate is not a fixed load over the hump, so the ratio into it is 0.274, 0.282 and 0.266 at the carrier against 0.25 at DC, and with bench clocks the held difference is 11.7%, 2.0% and 14.0% of VDD off at tt, ss and ff (divider bench, schematic). Listed as divider_ratio and divider_sampled.
    * - 23
      - SAMPLE rose over about 140 ps and peaked at 0.93 V of 1.14 V at ss, because the replica's 1.8 um output PMOS drove about 55 fF of S1 gates.
      - major
      - The replica's output stage is sized for its load.
      - The replica bench at every corner and temperature end, with the real sampler as load.
-     - SAMPLE reaches at least 100.6% of VDD (replica_swing row), with a 5 um output PMOS and a 10 um output NMOS.
+     - With the 15.6 um S1 of the buffered sampler the 5 um output PMOS gave only 81% of VDD at ss. A 14 um PMOS and 15 um NMOS output stage brings SAMPLE to at least 106% of VDD at every corner and temperature end (replica bench, extracted driver_last).
    * - 24
      - At ss the comparator's operating point left its latch metastable and FLAG started at 0.89 V, so FLAG's power-up state depended on node hints.
      - major
      - FLAG powers up in a defined state, and idle and decision figures come from a transient.
      - The strongarm_hold bench ramps the supply from zero and measures both decisions at tt, ss and ff.
-     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient.
+     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient. With the hold nodes at the 0.3 V common mode of the buffered sampler and the 6 um tail, the decision for 1 mV takes 757 and 908 ps at ss (strongarm_hold bench, schematic).
    * - 25
      - On a fresh machine make test failed, because pytest and scipy were installed only by the CI script.
      - minor
@@ -202,10 +202,10 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - major
      - S2 turns off on VIN_LAST's rise, one driver_last delay ahead of S1 closing, and the gap is printed at every corner.
      - The sampler bench on the real driver and replica at tt, ss and ff.
-     - S2 turns off 87, 127 and 62 ps ahead of S1 tracking at tt, ss and ff (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (4.8, 15.7 and 11.2%), and sampler_hold is pending.
+     - S2 turns off 33, 48 and 25 ps ahead of S1 tracking at tt, ss and ff on the buffered sampler (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (2.2, 23.6 and 7.0%), and sampler_hold is pending.
    * - 30
      - A C1 of a few fF copied only 15 to 23% of its error onto HOLDP per strobe period, so HOLDP needed 17 to 37 ns to settle within 1 mV.
      - major
      - C1 at least C2 plus the comparator's input and the wiring; S1 no wider than the hump needs; the divider's compensation absorbs S1's switched load.
      - The sampler bench printing HOLDP against its final value after 15 ns; the divider bench.
-     - With C1 at 75 fF and C2 at 10 fF HOLDP comes within 0.37, 0.84 and 0.11 mV at tt, ss and ff on the sampler bench. On the whole circuit the held difference still moves by about 1% of VDD a strobe at 24 ns, because C1 now loads DIV (row 22).
+     - C1 is now 18 fF behind a buffer, and a PMOS then an NMOS follower copy it onto C2, so C1 need not exceed C2 and the comparator's kick stops at C2. HOLDP comes within 0.00, 0.02 and 0.00 mV of its final value at tt, ss and ff (sampler bench), and the held difference printed before each strobe stops moving after the second strobe. The whole bench has not been changed to print it.

@@ -287,9 +287,9 @@ Fix: the divider's bottom unit returns to VDD, so DIV rests at 0.75 VDD plus a q
 Buffered sense: held error on a class-E drain
 ---------------------------------------------
 
-This is the second attempt on sampler_hold, divider_sampled and divider_ratio, after the unbuffered sampler of the entries above. On the sampler bench, with the real driver chain, extracted driver_last and replica and a class-E drain at VDD/10 at turn-on, the held difference referred to the drain through the path gain is 4.8% of VDD off at tt, 23.6% at ss and 9.5% at ff, against 2% (sampler bench, schematic sense). With bench clocks the same error is 14.6%, 2.3% and 14.8% (divider bench, schematic). HOLDP settles within 0.02 mV by the first strobe after 15 ns at every corner once S2's gate stack was widened (next entry).
+This is the second attempt on sampler_hold, divider_sampled and divider_ratio, after the unbuffered sampler of the entries above. On the sampler bench, with the real driver chain, extracted driver_last and replica and a class-E drain at VDD/10 at turn-on, the held difference referred to the drain through the path gain is 2.2% of VDD off at tt, 23.6% at ss and 7.0% at ff, against 2% (sampler bench, schematic sense). With bench clocks the same error is 11.7%, 2.0% and 14.0% (divider bench, schematic). On the threshold bench, whose class-E drain steps its turn-on level by 0.4% of VDD from strobe to strobe, FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is already high at 3.6%, the bottom of the staircase (threshold bench, schematic sense on the extracted driver_last). HOLDP settles within 0.02 mV by the first strobe after 15 ns at every corner once S2's gate stack was widened (next entry), and the held difference before each strobe stops moving after the second strobe (sampler and threshold benches print it).
 
-Cause: DIV itself is wrong at turn-on before any switch acts. At turn-on DIV sits 11.4% of VDD (tt), 14.4% (ss) and 7.6% (ff) under REF, referred to the drain (sampler bench). The follower's gate is part of the divider's bottom capacitance, and it is not a fixed load: the follower runs into triode at the top of the hump, where DIV reaches about 2 V, and its sink leaves saturation at the bottom, so the gate capacitance that the divider sees changes over the hump and from corner to corner. The small-signal ratio into the gate is 0.274 at the carrier against 0.25 at DC at tt, 0.282 at ss and 0.266 at ff (divider bench). Each 1% of ratio error moves the held level by about 0.9% of VDD, because the hump's mean stands about 1.1 V above the turn-on level. On top of that the follower pulls down only through its sink, and the hump ends with a fast fall, so the DIV buffer lags the REF buffer at the sampling instant by an amount that grows at ss. The divider's bottom capacitor is set on the held error at tt, so tt is nearly balanced while ss and ff are not.
+Cause: DIV itself is wrong at turn-on before any switch acts. At turn-on DIV sits 11.5% of VDD (tt), 14.4% (ss) and 7.6% (ff) under REF, referred to the drain (sampler bench). The follower's gate is part of the divider's bottom capacitance, and it is not a fixed load: the follower runs into triode at the top of the hump, where DIV reaches about 2 V, and its sink leaves saturation at the bottom, so the gate capacitance that the divider sees changes over the hump and from corner to corner. The small-signal ratio into the gate is 0.274 at the carrier against 0.25 at DC at tt, 0.282 at ss and 0.266 at ff (divider bench). Each 1% of ratio error moves the held level by about 0.9% of VDD, because the hump's mean stands about 1.1 V above the turn-on level. On top of that the follower pulls down only through its sink, and the hump ends with a fast fall, so the DIV buffer lags the REF buffer at the sampling instant by an amount that grows at ss. The divider's bottom capacitor is set on the held error at tt, so tt is nearly balanced while ss and ff are not.
 
 Fix: open. A follower whose gate loads the divider by well under 1 fF of variation, or a buffer with a linear input range of the whole 1.1 V hump, is needed. Neither fits an lv follower on the 1.14 V supply. Two lines that were tried on block benches did worse: an NMOS follower with a 160 um sink (gain 0.55 to 0.65 at the carrier, sink in triode) and a PMOS follower ahead of the NMOS one (the PMOS current source at 1.0 V left too little headroom, DC gain 0.19 to 0.38).
 
@@ -309,4 +309,14 @@ The replica was retuned to the extracted driver_last with the two 15.6 um S1 gat
 
 Cause: the output stage was sized for the 7.8 um S1 of the unbuffered sampler, and the stage before it let SAMPLE rise late in the short off phase at ss.
 
-Fix: a 14 um PMOS and 15 um NMOS output stage, a 6 um RGATE pull-down and a 4.4 um RIN pull-up. SAMPLE then reaches at least 106% of VDD (overshoot) at every corner. The predriver copy's NMOS moves the ss end about 1.8 ps a micron and the ff end about 1.0 ps, so it cannot centre both. At 13.2 um the skew spans 0.6 ps (ss, -20 C) to 4.4 ps (ff, 85 C), with tt at 2.7 and 4.1 ps (replica bench, extracted driver_last). The committed 14.8 um is chosen to split that spread.
+Fix: a 14 um PMOS and 15 um NMOS output stage, a 6 um RGATE pull-down and a 4.4 um RIN pull-up. SAMPLE then reaches at least 106% of VDD (overshoot) at every corner. The predriver copy's NMOS moves the ss end about 1.8 ps a micron and the ff end about 1.0 ps, so it cannot centre both. At 13.2 um the skew spans 0.6 ps (ss, -20 C) to 4.4 ps (ff, 85 C), with tt at 2.7 and 4.1 ps (replica bench, extracted driver_last). At the committed 14.8 um, with S2's wider gate stack on SAMPLE, it spans -1.61 ps (ss, -20 C) to 3.18 ps (ff, 85 C), with tt at 1.24 and 2.51 ps, so replica_skew misses at tt and ff at 85 C. The fix is open: a second knob that moves the ff end more than the ss end is needed.
+
+Sense power at ff
+-----------------
+
+The sense with its buffers draws 7.68 mW at tt and 5.16 mW at ss in trim mode, but 11.2 mW at ff, against 8 mW (sense_power bench, schematic). In transmission the bias rail with the idle sense takes 0.35, 0.29 and 0.40 mW, within 0.5 mW. About 0.25 mW of that idle figure is the sampler's S1 dummy inverter and S2 gate, which still toggle with SAMPLE and VIN_LAST.
+
+Cause: each buffer's sink is mirrored from an rppd fed from the enable, so its current rises with VDD, with the low sheet resistance of the bcs corner and with the lower threshold at ff.
+
+Fix: open. A reference current that holds over the corners, or a smaller sink at the cost of the buffer's output resistance, is needed. The idle figure can also drop by holding S2's gate low while SENSE_EN is low.
+
