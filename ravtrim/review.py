@@ -129,37 +129,6 @@ def sweep():
     print(f"best_pae_pct = {best.pae_pct:.6g}")
 
 
-def threshold_level(folder, vdd, threshold):
-    """Drain level at turn-on where FLAG turns high on the ramp, and the width of the band, in % of VDD"""
-    table = measure.read_wrdata(Path(folder) / "levels.txt", ["v(drain)", "v(xdut.gate)", "v(strobe)", "v(flag)"])
-    time = table["time"]
-    turn_on = _crossings(time, table["v(xdut.gate)"], threshold, rising=True)
-    strobes = _crossings(time, table["v(strobe)"], vdd / 2, rising=True)
-    decisions = []
-    for moment in strobes[strobes > 3e-9]:
-        before = turn_on[turn_on < moment]
-        if before.size == 0:
-            continue
-        level = np.interp(before[-1] - 2e-12, time, table["v(drain)"])
-        flag = np.interp(moment + 1.2e-9, time, table["v(flag)"]) > vdd / 2
-        decisions.append((level, flag))
-    if len(decisions) < 4:
-        raise measure.MeasureError("too few strobes on the ramp")
-    lows = [level for level, flag in decisions if not flag]
-    highs = [level for level, flag in decisions if flag]
-    if not lows or not highs:
-        state = "high" if highs else "low"
-        raise measure.MeasureError(f"FLAG is {state} over the whole ramp, so the threshold is outside it")
-    # Near the threshold the held sample lags the ramp by part of a step, so the
-    # decisions can flip within a band; the threshold is the middle of that band.
-    lowest_high, highest_low = min(highs), max(lows)
-    if lowest_high < decisions[0][0] or highest_low > decisions[-1][0]:
-        raise measure.MeasureError("the transition band reaches an end of the ramp")
-    middle = 0.5 * (lowest_high + highest_low)
-    band = max(0.0, highest_low - lowest_high)
-    return 100 * middle / vdd, 100 * band / vdd
-
-
 def main():
     step = sys.argv[1] if len(sys.argv) > 1 else ""
     if step == "sampler":
@@ -168,12 +137,6 @@ def main():
         threshold = whole.switch_threshold(folder / "threshold.txt")
         for name, value in sampler_timing(folder, vdd, threshold).items():
             print(f"{name} = {value:.6g}")
-    elif step == "threshold":
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = whole._supply_level(folder, "vdd")
-        level, band = threshold_level(folder, vdd, whole.switch_threshold(folder / "threshold.txt"))
-        print(f"threshold_pct = {level:.6g}")
-        print(f"threshold_band_pct = {band:.6g}")
     elif step == "strobe_phase":
         strobe_phase()
     elif step == "parked":
@@ -181,7 +144,7 @@ def main():
     elif step == "sweep":
         sweep()
     else:
-        raise SystemExit("usage: python3 -m ravtrim.review sampler|threshold|strobe_phase|parked|sweep")
+        raise SystemExit("usage: python3 -m ravtrim.review sampler|strobe_phase|parked|sweep")
 
 
 if __name__ == "__main__":

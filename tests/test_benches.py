@@ -48,55 +48,6 @@ def test_crossings_rising_and_falling():
     assert falling == pytest.approx([0.75e-9, 2.75e-9], abs=2e-12)
 
 
-def ramp_run(folder, vdd, threshold_fraction):
-    # build a ramp run whose FLAG turns high where the sampled level passes the threshold
-    time = np.arange(0, 58e-9, 2e-12)
-    period = 400e-12
-    gate = np.where(((time - 0.5e-9) % period) < 200e-12, vdd, 0.0) * (time > 0.5e-9)
-    strobe = np.where(((time - 1.0e-9) % 3.2e-9) < 1.6e-9, vdd, 0.0) * (time > 1.0e-9)
-    level = np.interp(time, [0, 3e-9, 57e-9], [0.05 * vdd, 0.05 * vdd, 0.17 * vdd])
-    drain = np.where(gate > 0, 0.0, level)
-    flag = np.zeros_like(time)
-    state = 0.0
-    for index in range(1, time.size):
-        if strobe[index - 1] < vdd / 2 <= strobe[index]:
-            sampled = level[index]
-            state = vdd if sampled > threshold_fraction * vdd else 0.0
-        flag[index] = state
-    write_columns(folder / "levels.txt", [time, drain, gate, strobe, flag])
-
-
-def test_threshold_level_known_answer(tmp_path):
-    print("a flag that turns high at 10.0% of VDD reads 10.0 +- 0.3%")
-    ramp_run(tmp_path, 1.2, 0.100)
-    level, band = review.threshold_level(tmp_path, 1.2, 0.6)
-    assert level == pytest.approx(10.0, abs=0.3)
-    assert band == pytest.approx(0.0, abs=1e-9)
-
-
-def test_threshold_level_tells_two_thresholds_apart(tmp_path):
-    print("thresholds at 9.0% and 11.5% read apart by 2.5 +- 0.5%")
-    ramp_run(tmp_path, 1.2, 0.090)
-    low, _ = review.threshold_level(tmp_path, 1.2, 0.6)
-    ramp_run(tmp_path, 1.2, 0.115)
-    high, _ = review.threshold_level(tmp_path, 1.2, 0.6)
-    assert high - low == pytest.approx(2.5, abs=0.5)
-
-
-def test_threshold_level_outside_the_ramp_fails(tmp_path):
-    print("a threshold above the ramp leaves FLAG low throughout and must fail")
-    ramp_run(tmp_path, 1.2, 0.25)
-    with pytest.raises(measure.MeasureError):
-        review.threshold_level(tmp_path, 1.2, 0.6)
-
-
-def test_threshold_level_garbled_file(tmp_path):
-    print("a garbled level file must fail")
-    (tmp_path / "levels.txt").write_text("0 0.1 0 x\n")
-    with pytest.raises(measure.MeasureError):
-        review.threshold_level(tmp_path, 1.2, 0.6)
-
-
 def test_deck_sets_code_and_includes():
     print("the whole deck carries the code, the header and the cells")
     deck = whole.deck_for(5, 1.25, header="/run/header.spice", netlist="/run/cells.spice")
