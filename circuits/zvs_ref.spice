@@ -3,7 +3,8 @@
 
 * Tap VDD/10
 * Twelve units from VDD over three in parallel give exactly VDD/10 at the tap with
-* the reference string below loading it, whatever the sheet and contact spread.
+* the four-unit string to VDD loading it, whatever the sheet and contact spread, so
+* REF rests VDD/40 above the divider's rest level.
 * The tap returns to VSS through XSW only while SENSE_EN is high. With SENSE_EN low
 * the tap floats up to VDD and no string draws current.
 XRT1 VDD t1 VSS rppd w=0.5u l=24u b=0

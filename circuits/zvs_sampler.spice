@@ -3,9 +3,9 @@
 
 * Track the buffered DIV on C1
 * S1 tracks while SAMPLE is high and opens on its fall. The buffer holds its source
-* side near 0.2 V, so S1 turns off close to SAMPLE's midpoint. About 90 ohm with
-* the buffer's 40 ohm and the 18 fF C1 keep the lag at the end of the hump small.
-* The dummy takes the half of S1's channel charge that lands on C1.
+* side near 0.2 V, so S1 turns off close to SAMPLE's midpoint, and its width with
+* the 18 fF C1 keeps the lag at the end of the hump to a few picoseconds. The
+* dummy takes the half of S1's channel charge that lands on C1.
 XS1P c1p SAMPLE BUFP VSS sg13_lv_nmos w=15.6u l=0.13u ng=4
 XD1P c1p sampleb c1p VSS sg13_lv_nmos w=7.8u l=0.13u ng=2
 XC1P c1p VSS cap_cmim w=3u l=3u
