@@ -382,3 +382,50 @@ The trim bench trims in trim mode at 27 C on runs of 15.1 ns, which hold four st
 Cause: the held difference HOLDP - HOLDN starts near 210 mV and is still falling when the last strobe is decided. At tt it moves by about 7 mV at DIV (about 2.5% of VDD at the drain) between the last two strobes (1.4 mV before the decided strobe at code 2, 0.2 mV at code 1 and -0.9 mV at code 0), and at ff it still stands at 3.6 mV at code 0. This is the drift of the hold nodes (Design review, finding 36), which a longer run does not cure either, because the hold still moves by about 3 mV a strobe at 24 ns.
 
 Fix: open. The sense is rebuilt with a follower between the two hold capacitors, so that the held difference settles within a strobe or two. The trim bench prints the largest step of the held difference between the last two strobes of its trim-mode runs (hold_step_mv) and each run's held differences, so the run length can be checked against the rebuilt sense. The run length is set by one constant (the settling time in ravtrim.whole).
+Buffered sense: follower levels against the comparator's input range
+--------------------------------------------------------------------
+
+The plan places one lv follower between each divider and S1, and one follower between C1 and C2. Worked through at ss, no pair of single followers fits the 1.14 V supply.
+
+Cause: a PMOS follower lifts DIV (about 30 mV at turn-on) to 0.6 to 0.7 V, where an NMOS S1 with its gate at 1.14 V has under 0.2 V of overdrive and opens well ahead of SAMPLE's midpoint. An NMOS follower needs its input near 0.9 V to leave its sink any headroom, and a second NMOS follower from C1 would then put C2 below ground. A PMOS follower from C1 puts C2 near 0.9 V, and the comparator's PMOS pair decides 1 mV in 1.06 ns at a 0.5 V common mode and 1.36 ns at 0.6 V at ss (strongarm_hold bench with the hold common mode moved, ss, schematic), against 1 ns.
+
+Fix: the divider's bottom unit returns to VDD, so DIV rests at 0.75 VDD plus a quarter of the drain, and an NMOS follower sets the buffered DIV near 0.2 V, where S1 conducts well and opens near SAMPLE's midpoint. REF is built the same way from its VDD/10 tap. C1 is copied through a PMOS follower and then an NMOS follower, which bring C2 back near 0.3 V, and the comparator's tail is widened from 4 to 6 um for that common mode. The cost is gain: about 0.43 from DIV to the held difference (sampler bench, tt, schematic), so the comparator's offset counts about 2.3 times at DIV.
+
+Buffered sense: held error on a class-E drain
+---------------------------------------------
+
+This is the second attempt on sampler_hold, divider_sampled and divider_ratio, after the unbuffered sampler of the entries above. On the sampler bench, with the real driver chain, extracted driver_last and replica and a class-E drain at VDD/10 at turn-on, the held difference referred to the drain through the path gain is 2.2% of VDD off at tt, 23.6% at ss and 7.0% at ff, against 2% (sampler bench, schematic sense). With bench clocks the same error is 11.7%, 2.0% and 14.0% (divider bench, schematic). On the threshold bench, whose class-E drain steps its turn-on level by 0.4% of VDD from strobe to strobe, FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is already high at 3.6%, the bottom of the staircase (threshold bench, schematic sense on the extracted driver_last). HOLDP settles within 0.02 mV by the first strobe after 15 ns at every corner once S2's gate stack was widened (next entry), and the held difference before each strobe stops moving after the second strobe (sampler and threshold benches print it).
+
+Cause: DIV itself is wrong at turn-on before any switch acts. At turn-on DIV sits 11.5% of VDD (tt), 14.4% (ss) and 7.6% (ff) under REF, referred to the drain (sampler bench). The follower's gate is part of the divider's bottom capacitance, and it is not a fixed load: the follower runs into triode at the top of the hump, where DIV reaches about 2 V, and its sink leaves saturation at the bottom, so the gate capacitance that the divider sees changes over the hump and from corner to corner. The small-signal ratio into the gate is 0.274 at the carrier against 0.25 at DC at tt, 0.282 at ss and 0.266 at ff (divider bench). Each 1% of ratio error moves the held level by about 0.9% of VDD, because the hump's mean stands about 1.1 V above the turn-on level. On top of that the follower pulls down only through its sink, and the hump ends with a fast fall, so the DIV buffer lags the REF buffer at the sampling instant by an amount that grows at ss. The divider's bottom capacitor is set on the held error at tt, so tt is nearly balanced while ss and ff are not.
+
+Six mismatch samples of the threshold bench at tt trip between 7.8 and 14.6% of VDD, a mean of 10.6% and a sigma of 2.4% against 1% (threshold bench, schematic sense, samples 10001 to 10004, 70001 and 70002). The gain of about 0.45 from DIV to the hold nodes multiplies the comparator's offset at DIV, and the two buffers and four followers add their own. The 30-sample run was not made.
+
+Fix: open. A follower whose gate loads the divider by well under 1 fF of variation, or a buffer with a linear input range of the whole 1.1 V hump, is needed. Neither fits an lv follower on the 1.14 V supply. Two lines that were tried on block benches did worse: an NMOS follower with a 160 um sink (gain 0.55 to 0.65 at the carrier, sink in triode) and a PMOS follower ahead of the NMOS one (the PMOS current source at 1.0 V left too little headroom, DC gain 0.19 to 0.38).
+
+S2 never copied at ss behind the followers
+------------------------------------------
+
+At ss the held difference crept by 1 to 2 mV a strobe over the whole run and HOLDP missed its final value by 1.34 mV after 15 ns (sampler bench, ss).
+
+Cause: S2's source now sits at the follower output, near 0.25 V, and the NOR's 4 um PMOS stack brought S2's gate only to a fraction of the supply within the on phase at ss, so S2 barely conducted.
+
+Fix: 12 um devices in the NOR's PMOS stack. HOLDP then comes within 0.02 mV of its final value at ss (sampler bench, ss).
+
+Replica skew against a 2 ps row
+-------------------------------
+
+The replica was retuned to the extracted driver_last with the two 15.6 um S1 gates, and its rows tightened from 5 to 2 ps. The first output stage (5 um PMOS, 10 um NMOS) brought SAMPLE to only 81 to 84% of VDD at ss (replica bench, ss), with the skew at -6.4 ps.
+
+Cause: the output stage was sized for the 7.8 um S1 of the unbuffered sampler, and the stage before it let SAMPLE rise late in the short off phase at ss.
+
+Fix: a 14 um PMOS and 15 um NMOS output stage, a 6 um RGATE pull-down and a 4.4 um RIN pull-up. SAMPLE then reaches at least 106% of VDD (overshoot) at every corner. The predriver copy's NMOS moves the ss end about 1.8 ps a micron and the ff end about 1.0 ps, so it cannot centre both. At 13.2 um the skew spans 0.6 ps (ss, -20 C) to 4.4 ps (ff, 85 C), with tt at 2.7 and 4.1 ps (replica bench, extracted driver_last). At the committed 14.8 um, with S2's wider gate stack on SAMPLE, it spans -1.61 ps (ss, -20 C) to 3.18 ps (ff, 85 C), with tt at 1.24 and 2.51 ps, so replica_skew misses at tt and ff at 85 C. The fix is open: a second knob that moves the ff end more than the ss end is needed.
+
+Sense power at ff
+-----------------
+
+The sense with its buffers draws 7.68 mW at tt and 5.16 mW at ss in trim mode, but 11.2 mW at ff, against 8 mW (sense_power bench, schematic). In transmission the bias rail with the idle sense takes 0.35, 0.29 and 0.40 mW, within 0.5 mW. About 0.25 mW of that idle figure is the sampler's S1 dummy inverter and S2 gate, which still toggle with SAMPLE and VIN_LAST.
+
+Cause: each buffer's sink is mirrored from an rppd fed from the enable, so its current rises with VDD, with the low sheet resistance of the bcs corner and with the lower threshold at ff.
+
+Fix: open. A reference current that holds over the corners, or a smaller sink at the cost of the buffer's output resistance, is needed. The idle figure can also drop by holding S2's gate low while SENSE_EN is low.
+
