@@ -77,7 +77,9 @@ alterparam t0 = $&start
 reset
 
 * Climb from 4 to 22 % of VDD in steps of 2 %
-tran 1p 38.5n
+* The staircases take 2 ps steps, which keeps the 30 mismatch samples inside
+* the run budget; the step control still follows the driver's edges.
+tran 2p 38.5n 0 2p
 wrdata coarse.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
 meas tran vsup find v(vdd) at=1n
 let first_high = 0
@@ -107,7 +109,7 @@ let fine_step = 0.004*vsup
 alterparam vlo = $&fine_start
 alterparam vstep = $&fine_step
 reset
-tran 1p 28.3n
+tran 2p 28.3n 0 2p
 wrdata fine.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
 .endc
 .end

@@ -227,7 +227,7 @@ No point brought the drain under 10% of VDD at turn-on at tt at any code. Within
      - 9.64 dBm, 39.2% PAE
      - switch node 1.128 V, cascode 2.01 V, trim 2.01 V
 
-The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched points on the plan's second rule, and PAE chooses the refined hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF), and the network a 9 nH feed with a tank of 3.82 nH and 3.18 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.2 V with more than 1.5 V to spare.
+The nearest-to-ZVS point has no FLAG-low code at any corner for any trip from 7 to 11% of VDD, so it ties with the hard-switched points on the second rule of the operating point, and PAE chooses the refined hard-switched point. The circuits are set to it: the replica drop is 50 um, the fixed shunt 11.49 um (about 0.2 pF), and the network a 9 nH feed with a tank of 3.82 nH and 3.18 pF straight into 50 ohm. Its switch node sits at 1.09 to 1.13 V at the drain's peak at every corner and temperature end, near the 1.1 V that the bias is meant to hold, and the cascode takes the rest of a drain swing of about 3.2 V with more than 1.5 V to spare.
 
 On the whole circuit at the reset code the chosen point gives the figures below (whole bench, extracted core, ``signoff sim signoff/ravtrim.toml whole --corner tt,ss,ff``). The landed stage gave -0.41 dBm and 6.2% PAE at tt on the same bench. FLAG reads high at every corner.
 
@@ -278,7 +278,7 @@ The second attempt is the hard-switched stage that the search chose. With the ta
 
 The third attempt is the search's nearest-to-ZVS point, whose 16 codes were run on transistors at every corner (Recorded runs, Stage search, Finalist 1). Its best-PAE codes are 3 at tt, 15 at ss and 0 at ff, and no code reads under the trip at any corner for any trip from 7 to 11% of VDD, so the procedure returns no code there either (stage search, schematic).
 
-Cause: within the stress rows no point of the stack brings the drain under the trip at any code (entry Fourth stage search on the per-finger cascode), so the procedure has no window to return a code from, and the row cannot be met. Where the best-PAE code is known it lies at the bottom of the bank, where the plan's preferred window would start, so a stage with a window at the bottom of the bank would meet the row.
+Cause: within the stress rows no point of the stack brings the drain under the trip at any code (entry Fourth stage search on the per-finger cascode), so the procedure has no window to return a code from, and the row cannot be met. Where the best-PAE code is known it lies at the bottom of the bank, where the preferred window of the operating-point rule would start, so a stage with a window at the bottom of the bank would meet the row.
 
 Fix: none. The row stays unmet after three recorded attempts.
 
@@ -385,7 +385,7 @@ Fix: open. The sense is rebuilt with a follower between the two hold capacitors,
 Buffered sense: follower levels against the comparator's input range
 --------------------------------------------------------------------
 
-The plan places one lv follower between each divider and S1, and one follower between C1 and C2. Worked through at ss, no pair of single followers fits the 1.14 V supply.
+The design places one lv follower between each divider and S1, and one follower between C1 and C2. Worked through at ss, no pair of single followers fits the 1.14 V supply.
 
 Cause: a PMOS follower lifts DIV (about 30 mV at turn-on) to 0.6 to 0.7 V, where an NMOS S1 with its gate at 1.14 V has under 0.2 V of overdrive and opens well ahead of SAMPLE's midpoint. An NMOS follower needs its input near 0.9 V to leave its sink any headroom, and a second NMOS follower from C1 would then put C2 below ground. A PMOS follower from C1 puts C2 near 0.9 V, and the comparator's PMOS pair decides 1 mV in 1.06 ns at a 0.5 V common mode and 1.36 ns at 0.6 V at ss (strongarm_hold bench with the hold common mode moved, ss, schematic), against 1 ns.
 
