@@ -59,7 +59,7 @@ TRIM_OUT := build/trim
 trim: $(STAMP) layout
 	@mkdir -p build
 	@echo "trim bench at $(CORNER): results in $(TRIM_OUT), progress from $(TRIM_OUT)/spec/trim/$(CORNER)/command.log"
-	@$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER) --out $(TRIM_OUT) > build/trim.log 2>&1 & pid=$$!; \
+	@$(SIGNOFF) sim signoff/ravtrim.toml trim --corner $(CORNER) -j 3 --out $(TRIM_OUT) > build/trim.log 2>&1 & pid=$$!; \
 	  tail -F --pid=$$pid -n +1 $(TRIM_OUT)/spec/trim/$(CORNER)/command.log 2>/dev/null; \
 	  wait $$pid; status=$$?; cat build/trim.log; exit $$status
 

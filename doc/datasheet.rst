@@ -3,7 +3,7 @@ Datasheet
 
 ravtrim is a hard macro for IHP SG13G2 that switches a 2.5 GHz cascode class-E stage from a 1.2 V supply into a 50 ohm load. An sg13_lv switch sits under an sg13_hv cascode, whose gate is biased from the 3.3 V rail through a diode-connected replica. The DC-feed inductor, the series tank and the match are placed outside the macro. A four-bit cap_cmim bank trims the shunt capacitance at the drain, and an on-chip sense compares the drain voltage at switch turn-on with a tenth of VDD and raises FLAG when zero-voltage switching (ZVS) is lost. The trim procedure is Python product code. It steps the code, reads FLAG and the supply current, and returns the code that you store. The macro is the 12 mW slice of a binary-weighted quantized digital amplifier.
 
-The core (pa_stage, trim_bank and driver_last) is drawn, passes DRC and LVS, and runs from its extraction in the macro's rows. The driver chain, timing replica, level shifters, cascode bias and ZVS sense are schematics. The macro meets every device stress row, but it does not reach the output power, PAE and drain-at-turn-on rows of the specification. These rows are listed under Rows out of reach with their figures.
+The core (pa_stage, trim_bank and driver_last) is drawn, passes DRC and LVS, and runs from its extraction in the macro's rows. The driver chain, timing replica, level shifters, cascode bias and ZVS sense are schematics. The stage is set at the best hard-switched point that holds every device stress row at every corner, because no point of the stack within those rows reaches ZVS. It meets the PAE row at the reset code, but it does not reach the output power, drain-at-turn-on and function rows of the specification, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. These rows are listed under Rows out of reach with their figures, and every figure of the sign-off run is listed under Sign-off figures.
 
 Ports
 -----
@@ -24,6 +24,10 @@ Ports
      - input
      - VDD, 0 to VDD
      - Sense strobe at one eighth of the carrier (312.5 MHz) with 50% duty. Hold it low during transmission.
+   * - SENSE_EN
+     - input
+     - VDD, 0 to VDD
+     - High in trim mode, where it biases the sense's buffers, followers and comparator tail. Hold it low during transmission, when the sense draws no static current.
    * - CODE0 to CODE3
      - input
      - VDD, 0 to VDD
@@ -49,12 +53,14 @@ Ports
      - 0 V
      - One ground for every block.
 
+The macro has two modes. In trim mode SENSE_EN is high and STROBE runs, and the tester reads FLAG and the supply current at each code. In transmission SENSE_EN and STROBE are low. Output power and PAE are figures of transmission.
+
 Clock stops and BPSK phase reversals must be made with CLK low. A reversal holds CLK low for one extra half period. No high phase of CLK may be longer than half a period, and no low phase shorter than half a period. A longer high phase builds current in the feed inductor, and the next drain peak can then push the cascode past 3.6 V.
 
 External network
 ^^^^^^^^^^^^^^^^
 
-The network is lumped and has no process corner. Every inductor and capacitor carries a Q of 15 at 2.5 GHz as a series resistance of X/15, which also applies at DC. The values below are those of the testbenches, set from the stage search's chosen point (Recorded runs, Stage search): a 25 ohm drain load, 160 ohm of excess reactance, a tank at loaded Q 1.2 and a 4 nH feed.
+The network is lumped and has no process corner. Every inductor and capacitor carries a Q of 15 at 2.5 GHz as a series resistance of X/15, which also applies at DC. The values below are those of the testbenches, set from the fourth stage search's chosen point (Recorded runs, Stage search): the 50 ohm load at the drain with no match, 40 ohm of excess reactance, a tank at loaded Q 0.4 and a 9 nH feed.
 
 .. list-table::
    :header-rows: 1
@@ -67,24 +73,19 @@ The network is lumped and has no process corner. Every inductor and capacitor ca
      - Series loss
    * - Feed inductor
      - feed supply to DRAIN
-     - 4.0 nH
-     - 62.8 ohm
-     - 4.19 ohm
+     - 9.0 nH
+     - 141.4 ohm
+     - 9.42 ohm
    * - Tank inductor
      - DRAIN to tank capacitor
-     - 13.687 nH
-     - 215.0 ohm
-     - 14.33 ohm
+     - 3.8197 nH
+     - 60.0 ohm
+     - 4.00 ohm
    * - Tank capacitor
      - tank inductor to load
-     - 2.1221 pF
-     - 30.0 ohm
-     - 2.00 ohm
-   * - Match capacitor
-     - load to ground
-     - 1.2732 pF
-     - 50.0 ohm
-     - 3.33 ohm
+     - 3.1831 pF
+     - 20.0 ohm
+     - 1.33 ohm
    * - Load
      - load to ground
      - 50 ohm
@@ -96,7 +97,7 @@ The network is lumped and has no process corner. Every inductor and capacitor ca
      -
      -
 
-The tank inductor also holds the series arm of the L-section that steps 50 ohm down to the 25 ohm drain load, so only the match's shunt capacitor stands apart. From a 25 ohm source the feed loses 41.5%, the tank 23.1% and the match 2.2% of the input power at 2.5 GHz, and 33.2% reaches the load (network bench, Recorded runs, Review benches at tt). The large excess reactance circulates current through every lossy element.
+From a 50 ohm source the feed loses 3.8% and the tank 9.3% of the input power at 2.5 GHz, and 86.9% reaches the load (network bench, Recorded runs, Review benches, schematic network).
 
 Operating conditions
 --------------------
