@@ -18,19 +18,19 @@ The design was broken by working concrete cases through it before any circuit ex
      - blocker
      - timing_replica makes SAMPLE, the complement of GATE, falling within 5 ps of GATE crossing the switch threshold, and S1 opens on it.
      - benches/replica.sp at tt, ss, ff and both temperature ends; sampler_timing bench (skew and 4 x HOLDP against the drain at turn-on).
-     - The replica was retuned to the extracted driver_last with the buffered sampler's 15.6 um S1, and the replica_skew rows were tightened to 2 ps. The skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss at 85 C (replica bench, extracted driver_last). The held difference referred to the drain is 2.2%, 23.6% and 7.0% of VDD off at tt, ss and ff (sampler bench, schematic sense). Listed as replica_skew and sampler_hold.
+     - The replica was retuned to the extracted driver_last with the buffered sampler's 15.6 um S1, and the replica_skew rows were tightened to 2 ps. The skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss at 85 C (replica bench, extracted driver_last). The held difference referred to the drain is 2.2%, 23.6% and 7.0% of VDD off at tt, ss and ff (sampler bench, schematic sense). Listed as replica_skew and sampler_hold. (commit b0044c0)
    * - 2
      - S2 opened a gate delay after S1 closed, so HOLD saw DIV rising at about 26 mV/ps in half the strobe phases.
      - major
      - S2's gate was first NOR(PHB, SAMPLE, STROBE). It is now NOR(VIN_LAST, SAMPLE, delayed STROBE), so S2 turns off on VIN_LAST's rise, ahead of S1 closing, and on after SAMPLE's fall (row 26 below).
      - strobe_phase bench: the strobe stepped eight times across one carrier period; FLAG must not change. The sampler bench prints the gap between S2 turning off and S1 tracking.
-     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt, on the unbuffered sampler, not rerun). The gap between S2 turning off and S1 tracking is 33, 48 and 25 ps at tt, ss and ff on the buffered sampler (sampler bench).
+     - At code 1, the code that the procedure returns at tt, FLAG reads low at all eight strobe phases (strobe_phase bench, tt, on the unbuffered sampler, not rerun). The gap between S2 turning off and S1 tracking is 33, 48 and 25 ps at tt, ss and ff on the buffered sampler (sampler bench). (commit b0044c0)
    * - 3
      - Charge injection of S1 (40 to 150 mV) and comparator kickback exceed the 30 mV reference, and a 1 pF HOLD fed by 30 fF copies was 60 to 125 mV off after 24 ns, so FLAG read high at codes 0 and 15.
      - blocker
      - Pseudo-differential sampler with an identical REF path and half-size dummies; C2 about equal to C1.
      - sampler_timing bench (HOLDP against DIV at each strobe after 15 ns); threshold bench (a slow drain ramp with the driver and strobe running).
-     - The threshold bench now steps the turn-on level of a class-E drain from strobe to strobe and reads FLAG 1.2 ns after each strobe. On the buffered sense FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is already high at 3.6% (threshold bench, schematic sense). The 30-sample mean and sigma were not run on it. threshold, threshold_mean, threshold_sigma, sampler_hold and divider_ratio are listed as pending.
+     - The threshold bench now steps the turn-on level of a class-E drain from strobe to strobe and reads FLAG 1.2 ns after each strobe. On the buffered sense FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is already high at 3.6% (threshold bench, schematic sense). The 30-sample mean and sigma were not run on it. threshold, threshold_mean, threshold_sigma, sampler_hold and divider_ratio are listed as pending. (commit b0044c0)
    * - 4
      - With Q = 15 on every element, a series tank at loaded Q 2.5 burns a third of its input, and the first budget's 8 ohm stack gave 9.5 dBm at 28% PAE at tt.
      - blocker
@@ -148,7 +148,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - blocker
      - S2's control comes from VIN_LAST and SAMPLE, which track GATE.
      - The sampler bench on the real driver chain, driver_last and replica at tt, ss and ff; the threshold bench at every corner.
-     - S2's gate still comes from VIN_LAST, SAMPLE and the delayed strobe. Behind the buffered sampler's followers S2's source sits near 0.25 V, and the 4 um NOR stack left S2 nearly off at ss, so its PMOS stack is now 12 um. HOLDP then settles within 0.02 mV after 15 ns at every corner (sampler_settle row). FLAG decides at every corner, but the threshold misses (row 3).
+     - S2's gate still comes from VIN_LAST, SAMPLE and the delayed strobe. Behind the buffered sampler's followers S2's source sits near 0.25 V, and the 4 um NOR stack left S2 nearly off at ss, so its PMOS stack is now 12 um. HOLDP then settles within 0.02 mV after 15 ns at every corner (sampler_settle row). FLAG decides at every corner, but the threshold misses (row 3). (commit b0044c0)
    * - 21
      - The comparator's offset was about 9 mV sigma with every device's mismatch on, and 4 of 30 samples fell outside the offset bench's ramp.
      - blocker
@@ -160,19 +160,19 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - major
      - S1 and C1 as small as settling allows, and the compensation set on the sampled turn-on error at every corner.
      - The divider bench printing the sampled turn-on error at tt, ss and ff; the threshold rows.
-     - Not mended. DIV and REF now each drive only an NMOS follower, and the divider's top is 33 fF, so it adds 29.3, 31.7 and 26.9 fF at the drain at tt, ss and ff (divider_load row, met). The follower's gate is not a fixed load over the hump, so the ratio into it is 0.274, 0.282 and 0.266 at the carrier against 0.25 at DC, and with bench clocks the held difference is 11.7%, 2.0% and 14.0% of VDD off at tt, ss and ff (divider bench, schematic). Listed as divider_ratio and divider_sampled.
+     - Not mended. DIV and REF now each drive only an NMOS follower, and the divider's top is 33 fF, so it adds 29.3, 31.7 and 26.9 fF at the drain at tt, ss and ff (divider_load row, met). The follower's gate is not a fixed load over the hump, so the ratio into it is 0.274, 0.282 and 0.266 at the carrier against 0.25 at DC, and with bench clocks the held difference is 11.7%, 2.0% and 14.0% of VDD off at tt, ss and ff (divider bench, schematic). Listed as divider_ratio and divider_sampled. (commit b0044c0)
    * - 23
      - SAMPLE rose over about 140 ps and peaked at 0.93 V of 1.14 V at ss, because the replica's 1.8 um output PMOS drove about 55 fF of S1 gates.
      - major
      - The replica's output stage is sized for its load.
      - The replica bench at every corner and temperature end, with the real sampler as load.
-     - With the 15.6 um S1 of the buffered sampler the 5 um output PMOS gave only 81% of VDD at ss. A 14 um PMOS and 15 um NMOS output stage brings SAMPLE to at least 106% of VDD at every corner and temperature end (replica bench, extracted driver_last).
+     - With the 15.6 um S1 of the buffered sampler the 5 um output PMOS gave only 81% of VDD at ss. A 14 um PMOS and 15 um NMOS output stage brings SAMPLE to at least 106% of VDD at every corner and temperature end (replica bench, extracted driver_last). (commit b0044c0)
    * - 24
      - At ss the comparator's operating point left its latch metastable and FLAG started at 0.89 V, so FLAG's power-up state depended on node hints.
      - major
      - FLAG powers up in a defined state, and idle and decision figures come from a transient.
      - The strongarm_hold bench ramps the supply from zero and measures both decisions at tt, ss and ff.
-     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient. With the hold nodes at the 0.3 V common mode of the buffered sampler and the 6 um tail, the decision for 1 mV takes 757 and 908 ps at ss (strongarm_hold bench, schematic).
+     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient. With the hold nodes at the 0.3 V common mode of the buffered sampler and the 6 um tail, the decision for 1 mV takes 757 and 908 ps at ss (strongarm_hold bench, schematic). (commit b0044c0)
    * - 25
      - On a fresh machine make test failed, because pytest and scipy were installed only by the CI script.
      - minor
@@ -202,10 +202,93 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - major
      - S2 turns off on VIN_LAST's rise, one driver_last delay ahead of S1 closing, and the gap is printed at every corner.
      - The sampler bench on the real driver and replica at tt, ss and ff.
-     - S2 turns off 33, 48 and 25 ps ahead of S1 tracking at tt, ss and ff on the buffered sampler (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (2.2, 23.6 and 7.0%), and sampler_hold is pending.
+     - S2 turns off 33, 48 and 25 ps ahead of S1 tracking at tt, ss and ff on the buffered sampler (sampler_s2_gap row). The held difference still misses 2% of VDD at every corner (2.2, 23.6 and 7.0%), and sampler_hold is pending. (commit b0044c0)
    * - 30
      - A C1 of a few fF copied only 15 to 23% of its error onto HOLDP per strobe period, so HOLDP needed 17 to 37 ns to settle within 1 mV.
      - major
      - C1 at least C2 plus the comparator's input and the wiring; S1 no wider than the hump needs; the divider's compensation absorbs S1's switched load.
      - The sampler bench printing HOLDP against its final value after 15 ns; the divider bench.
-     - C1 is now 18 fF behind a buffer, and a PMOS then an NMOS follower copy it onto C2, so C1 need not exceed C2 and the comparator's kick stops at C2. HOLDP comes within 0.00, 0.02 and 0.00 mV of its final value at tt, ss and ff (sampler bench), and the held difference printed before each strobe stops moving after the second strobe. The whole bench has not been changed to print it.
+     - C1 is now 18 fF behind a buffer, and a PMOS then an NMOS follower copy it onto C2, so C1 need not exceed C2 and the comparator's kick stops at C2. HOLDP comes within 0.00, 0.02 and 0.00 mV of its final value at tt, ss and ff (sampler bench), and the held difference printed before each strobe stops moving after the second strobe. The whole bench has not been changed to print it. (commit b0044c0)
+
+
+Review of the drawn core, the model and the sense
+-------------------------------------------------
+
+The landed design was read again with its benches rerun: the stage's case for the rows out of reach was checked by hand and on the kit's models, the sense chain on its own benches at tt and ss, and ``make trim`` on a fresh clone. Each row gives the failing case found then, the change made to the design, and the test or run that covers it. Results marked "this commit" come from the sign-off run of this commit (Datasheet, Sign-off figures) or from the runs named in the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 22 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 31
+     - The kit's standard sg13_hv_nmos card puts a fixed 35 ohm of gate resistance on each instance whatever its finger count, so the cascode written as one ng=144 instance showed 0.87 pF of gate capacitance at 2.5 GHz against 1.74 pF at 100 MHz, and about half the stack's channel charge. Every earlier schematic run and stage search saw that half.
+     - blocker
+     - The cascode is written as 144 one-finger instances with the drawn shared-diffusion junctions, as the extraction lists it. The lv switch stays one ng=48 instance, which matches its extraction within 1%, because the lv card has no gate resistance term and its fringe term makes one-finger copies read 23% high.
+     - The stack_match row of the pa_stage configuration (gate and drain capacitance at 2.5 GHz, schematic against extraction, at most 10%); the stack_qv review bench; Design failures, Kit's hv card gives every instance 35 ohm of gate resistance.
+     - The schematic stack is within 8.1 to 8.9% of the extraction at tt, ss and ff, worst on the cascode gate, and its charge to 1 V is within 2.2% (stack_match row and stack_qv bench, this commit).
+   * - 32
+     - What the records read as DIBL, the switch node climbing to about 0.1 V under CASG, was gate bounce through that resistor. On the per-finger netlist at ff, 1.26 V and -20 C the cascode row, not the switch-node row, sets CASG.
+     - major
+     - CASG is chosen against the cascode row at ff and the switch node is aimed near 1.1 V, between the drain's peak less 3.6 V and 1.32 V, so that the two devices share the stress.
+     - The stage search's stress columns at every corner and both temperature ends; vds_cascode and vds_switch on the trim bench.
+     - At CASG 1.49 V (tt) the switch node peaks at 1.09 to 1.13 V and the cascode at 2.01 V at worst over every corner and temperature end (stage search, schematic). The stress rows on the extracted core are in the sign-off run (this commit).
+   * - 33
+     - Charge budget: a class-E network moves about 0.9 to 1.4 pC in its off phase at 10 dBm, while the stack holds 1.2 to 1.7 pC below the knee plus about 1 pC above it, so ZVS at 10 dBm misses by about a factor of 2 whatever CASG.
+     - blocker
+     - Output power, PAE and the whole circuit's power at the reset code are out of reach for this stack and stay printed as unmet with their best figures. ZVS itself is searched again on the per-finger schematic.
+     - make search on the per-finger schematic, recorded as the fourth attempt (Design failures, Fourth stage search on the per-finger cascode).
+     - No point within the stress rows reaches ZVS. The nearest leaves the drain at 24.4% of VDD at turn-on at 3.70 dBm and 18.0% PAE. The chosen hard-switched point gives 8.55 dBm at 36.8% PAE at tt (stage search, schematic) and 8.44 dBm at 36.3% on the extracted core (whole bench, tt).
+   * - 34
+     - The divider drove S1's switched, nonlinear load, so its carrier ratio moved between 0.17 and 0.29 while its resistors held the mean of DIV at a quarter of the drain's mean. On a class-E drain the held error was 25% of VDD, and on a flat drain 0%.
+     - blocker
+     - DIV and REF each drive only the gate of an lv follower (zvs_buffer), biased from SENSE_EN, and the divider is compensated into that gate.
+     - The divider bench printing the ratio and the sampled turn-on error on a class-E drain at tt, ss and ff; the threshold rows.
+     - Not mended. The follower's gate is not a fixed load over the 1.1 V hump, so the ratio into it is 0.274, 0.282 and 0.266 at the carrier against 0.25 at DC, and the held difference is 11.7, 2.0 and 14.0% of VDD off at tt, ss and ff (divider bench, schematic sense, commit b0044c0). Listed as divider_ratio and divider_sampled.
+   * - 35
+     - S1 and C1 lagged the end of the hump, worth 11.5% of VDD at tt and 31.7% at ss with the 7.8 um S1 and 75 fF C1; 5 ps of SAMPLE skew alone is worth 1.5% of VDD.
+     - blocker
+     - S1 of 15.6 um and C1 of 18 fF behind the buffer; SAMPLE within 2 ps of GATE crossing the switch threshold, with the replica retuned to the extracted driver_last.
+     - The sampler bench with the real driver and replica at tt, ss and ff; the replica_skew rows at 2 ps.
+     - The held difference referred to the drain is 2.2, 23.6 and 7.0% of VDD off at tt, ss and ff (sampler bench), and the skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss 2 ps at 85 C (replica bench, extracted driver_last, commit b0044c0). Listed as sampler_hold and replica_skew.
+   * - 36
+     - REF was not a replica of the DIV path: S1's gate charge kicked the 9.2 kohm REF node, so HOLDN stood 12.9 mV high at tt and 12.3 mV low at ss.
+     - blocker
+     - REF comes from a divider of the same units fed at its top from a decoupled VDD/10 tap, through the same buffer and sampler as DIV.
+     - The sampler bench printing HOLDN against VDD/40 at tt, ss and ff.
+     - The REF path is a copy of the DIV path behind its own buffer, so S1 no longer kicks the divider. Its held level is printed by the sampler bench in the sign-off run (this commit).
+   * - 37
+     - The benches did not measure what their rows say: the threshold bench's slow ramp has its mean at the turn-on level, so rows 34 and 35 vanish there, holds were read during a copy, and FLAG was read at the end of the run, 0.6 ns after the last strobe, while a decision takes up to 0.9 ns.
+     - blocker
+     - The threshold is measured on a class-E drain whose turn-on level steps from strobe to strobe; holds are read after S2 opens; FLAG is read by one reader, at a fixed delay of 1.2 ns after each strobe, in every bench.
+     - The threshold rows at tt, ss and ff and over 30 samples; tests/test_flag_reader.py with early and late edges, a missing strobe and an undecided FLAG.
+     - The reader's tests pass. On the class-E drain FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is high from 3.6% up (threshold bench, schematic sense, commit b0044c0). Listed as threshold, threshold_mean and threshold_sigma.
+   * - 38
+     - The divider added 42.7 fF at the drain at ss against 40 fF.
+     - minor
+     - Top capacitance of about 32 fF.
+     - divider_load at every corner.
+     - 29.3, 31.7 and 26.9 fF at tt, ss and ff (divider_load row, met, commit b0044c0).
+   * - 39
+     - The hold nodes did not hold: their common mode rose about 0.5 V at each strobe, and the held difference still drifted at 24 ns.
+     - major
+     - A follower copies C1 onto C2, so the comparator's kick stops at C2, and the hold starts from a defined level.
+     - The whole and trim benches printing the held difference before each strobe and its drift over the last four; the sampler_settle row.
+     - HOLDP settles within 0.02 mV of its final value after 15 ns at every corner (sampler_settle row, commit b0044c0). The whole bench's drift figure on the extracted core is in the sign-off run (this commit).
+   * - 40
+     - make trim failed on a fresh clone (no layout built), ran about 28 minutes with no progress, ran three points where the README said typical, and exited non-zero because rows miss.
+     - major
+     - make trim builds the layout that it needs, follows the bench's own log while it runs, and the README gives its run time, its points, where its results are and why it exits non-zero.
+     - make trim on a fresh clone with an empty HOME.
+     - See the README, Commands (this commit).
+   * - 41
+     - The trimmed code depended on temperature (code 0 at 27 C, 6 at -20 C, none at 85 C), while a part is trimmed once, at test.
+     - major
+     - The procedure runs at 27 C in trim mode, and the stored code is held in transmission at 1.26 V at -20 and 85 C at each corner, with a retrim rule in the datasheet.
+     - The trim bench at the stress points printing the drain at turn-on at the stored code (von_held row) and the stress peaks.
+     - FLAG reads high at every probe at 27 C on this stage, so no code is stored and the part keeps code 8. The held figures are in the sign-off run (this commit); the retrim rule is in the Datasheet, Trim procedure.

@@ -322,16 +322,19 @@ def plot_code(corners, trims, sweeps, models, run, sweep_folder):
         sweep, trim = sweeps[corner], trims[corner]
         model_pae, model_pout = models[corner].points()
         modelled = {"pae_pct": model_pae, "pout_dbm": model_pout}
-        low = sweep.flag == 0
         codes = np.array(CODES)
+        low = sweep.flag == 0 if sweep is not None else np.zeros(codes.size, dtype=bool)
         for key, _, axis, strip in panels:
-            measured = getattr(sweep, key)
 
             # draw transistors, model and the procedure's code
-            axis.plot(codes, measured, "-", color=colour, linewidth=1.2)
-            axis.plot(codes[low], measured[low], "o", color=colour, markersize=4.5)
-            axis.plot(codes[~low], measured[~low], "o", markerfacecolor="white", markeredgecolor=colour,
-                      markersize=4.5)
+            if sweep is not None:
+                measured = getattr(sweep, key)
+                axis.plot(codes, measured, "-", color=colour, linewidth=1.2)
+                axis.plot(codes[low], measured[low], "o", color=colour, markersize=4.5)
+                axis.plot(codes[~low], measured[~low], "o", markerfacecolor="white", markeredgecolor=colour,
+                          markersize=4.5)
+            else:
+                axis.plot(trim.final_code, getattr(trim, key), "s", color=colour, markersize=6)
             axis.plot(codes, modelled[key], "--", color=colour, linewidth=1.2)
             if trim.code >= 0:
                 axis.plot(trim.code, getattr(trim, key), "*", color=colour, markeredgecolor="black",
@@ -340,7 +343,9 @@ def plot_code(corners, trims, sweeps, models, run, sweep_folder):
             # mark the FLAG-low window in the strip
             strip.broken_barh([(code - 0.45, 0.9) for code in codes[low]], (row - 0.35, 0.7), color=colour,
                               alpha=0.6)
-            if not low.any():
+            if sweep is None:
+                strip.text(7.5, row, "no transistor sweep", ha="center", va="center", fontsize=7, color=colour)
+            elif not low.any():
                 strip.text(7.5, row, "no FLAG-low code", ha="center", va="center", fontsize=7, color=colour)
             if trim.code >= 0:
                 strip.plot(trim.code, row, "*", color=colour, markeredgecolor="black", markeredgewidth=0.6,
@@ -370,6 +375,8 @@ def plot_code(corners, trims, sweeps, models, run, sweep_folder):
                        label="transistors, FLAG low"),
                 Line2D([], [], color="black", linestyle="-", marker="o", markerfacecolor="white", markersize=4.5,
                        label="transistors, FLAG high"),
+                Line2D([], [], color="black", linestyle="", marker="s", markersize=6,
+                       label="transistors, final run in transmission"),
                 Line2D([], [], color="black", linestyle="--", label="model"),
                 Patch(color="gray", alpha=0.6, label="FLAG low (strip)"),
                 Line2D([], [], color="gray", linestyle="", marker="*", markeredgecolor="black", markersize=10,
@@ -377,8 +384,10 @@ def plot_code(corners, trims, sweeps, models, run, sweep_folder):
     panels[1][2].legend(handles=handles, fontsize=7, loc="best", framealpha=0.85)
 
     figure.suptitle(f"PAE and output power against trim code ({', '.join(corners)})", fontsize=11)
-    footnote(figure, f"transistors: code sweep {sweep_folder}, trim bench {run}; "
-                     f"model: ravtrim.model at each corner's supply")
+    swept = [corner for corner in corners if sweeps[corner] is not None]
+    source = f"code sweep {sweep_folder} ({', '.join(swept)}), " if swept else "no code sweep, "
+    footnote(figure, f"transistors, extracted core: {source}trim bench {run}; "
+                     f"model: ravtrim.model at each corner's supply, from the trim bench's block runs")
     return figure
 
 
@@ -451,13 +460,18 @@ def plot_waveforms(corner, trim, model):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/ravtrim", help="trim-bench run folder")
+    parser.add_argument("--run", default="build/trim", help="trim-bench run folder, as make trim leaves it")
     parser.add_argument("--sweep", default="build/sweep/extracted", help="transistor code-sweep folder")
-    parser.add_argument("--corners", default="tt,ss,ff",
-                        help="corners of the code plot; the supply and waveform plots use the first")
+    parser.add_argument("--corners", default="",
+                        help="corners of the code plot, by default every corner that the run holds; "
+                             "the supply and waveform plots use the first")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    if not args.corners:
+        corners = [corner for corner in ("tt", "ss", "ff")
+                   if (Path(args.run) / "spec" / "trim" / corner / "command.log").exists()]
+        print(f"corners in {args.run}: {', '.join(corners) or 'none'}")
     if not corners or len(set(corners)) != len(corners):
         parser.error(f"--corners {args.corners!r} is empty or repeats a corner")
 
@@ -467,6 +481,11 @@ def main(argv=None):
         for corner in corners:
             trims[corner] = read_trim(args.run, corner)
             models[corner] = Model(trims[corner].folder / "model" / "model.json", corner)
+            if not (Path(args.sweep) / "spec" / "sweep" / corner / "command.log").exists():
+                print(f"note: no code sweep at {corner} in {args.sweep}; the code plot shows the trim run's "
+                      f"final point and the model there")
+                sweeps[corner] = None
+                continue
             sweeps[corner] = read_sweep(args.sweep, corner)
             if sweeps[corner].procedure_code != trims[corner].code:
                 print(f"note: at {corner} the procedure gives code {sweeps[corner].procedure_code} on the sweep "
