@@ -291,7 +291,7 @@ This is the second attempt on sampler_hold, divider_sampled and divider_ratio, a
 
 Cause: DIV itself is wrong at turn-on before any switch acts. At turn-on DIV sits 11.5% of VDD (tt), 14.4% (ss) and 7.6% (ff) under REF, referred to the drain (sampler bench). The follower's gate is part of the divider's bottom capacitance, and it is not a fixed load: the follower runs into triode at the top of the hump, where DIV reaches about 2 V, and its sink leaves saturation at the bottom, so the gate capacitance that the divider sees changes over the hump and from corner to corner. The small-signal ratio into the gate is 0.274 at the carrier against 0.25 at DC at tt, 0.282 at ss and 0.266 at ff (divider bench). Each 1% of ratio error moves the held level by about 0.9% of VDD, because the hump's mean stands about 1.1 V above the turn-on level. On top of that the follower pulls down only through its sink, and the hump ends with a fast fall, so the DIV buffer lags the REF buffer at the sampling instant by an amount that grows at ss. The divider's bottom capacitor is set on the held error at tt, so tt is nearly balanced while ss and ff are not.
 
-Six mismatch samples of the threshold bench at tt trip between 7.8 and 14.6% of VDD, a mean of 10.6% and a sigma of 2.4% against 1% (threshold bench, schematic sense, samples 10001 to 10004, 70001 and 70002). The gain of about 0.45 from DIV to the hold nodes multiplies the comparator's offset at DIV, and the two buffers and four followers add their own. The 30-sample run was not made.
+Seven mismatch samples of the threshold bench at tt trip between 4.2 and 14.6% of VDD, a mean of 9.7% and a sigma of 3.3% against 1% (threshold bench, schematic sense, samples 10001 to 10004 and 70001 to 70003). The gain of about 0.45 from DIV to the hold nodes multiplies the comparator's offset at DIV, and the two buffers and four followers add their own. The 30-sample run was not made.
 
 Fix: open. A follower whose gate loads the divider by well under 1 fF of variation, or a buffer with a linear input range of the whole 1.1 V hump, is needed. Neither fits an lv follower on the 1.14 V supply. Two lines that were tried on block benches did worse: an NMOS follower with a 160 um sink (gain 0.55 to 0.65 at the carrier, sink in triode) and a PMOS follower ahead of the NMOS one (the PMOS current source at 1.0 V left too little headroom, DC gain 0.19 to 0.38).
 
