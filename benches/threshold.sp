@@ -77,8 +77,9 @@ alterparam t0 = $&start
 reset
 
 * Climb from 4 to 22 % of VDD in steps of 2 %
-* The staircases take 2 ps steps, which keeps the 30 mismatch samples inside
-* the run budget; the step control still follows the driver's edges.
+* The staircases take 2 ps steps, which halves the cost of the 30 mismatch
+* samples. At tt they read 12.62% of VDD against 12.20% with 1 ps steps, one
+* step of the fine staircase.
 tran 2p 38.5n 0 2p
 wrdata coarse.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
 meas tran vsup find v(vdd) at=1n

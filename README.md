@@ -1,14 +1,14 @@
 # ravtrim-classe
 
-ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E power stage from a 1.2 V supply into 50 ohm through an external DC-feed inductor, series tank and match. An sg13_lv switch sits under an sg13_hv cascode whose gate is biased from the 3.3 V rail. A four-bit cap_cmim bank trims the shunt capacitance at the drain, and an on-chip sense compares the drain voltage at switch turn-on with a tenth of VDD and raises FLAG when zero-voltage switching (ZVS) is lost. The trim procedure, Python product code, steps the code, reads FLAG and the supply current, and returns the code to store. The macro is the 12 mW slice of a binary-weighted quantized digital amplifier.
+ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E power stage from a 1.2 V supply into 50 ohm through an external DC-feed inductor and series tank. An sg13_lv switch sits under an sg13_hv cascode whose gate is biased from the 3.3 V rail. A four-bit cap_cmim bank trims the shunt capacitance at the drain, and an on-chip sense compares the drain voltage at switch turn-on with a tenth of VDD and raises FLAG when zero-voltage switching (ZVS) is lost. The trim procedure, Python product code, steps the code, reads FLAG and the supply current, and returns the code to store. The macro is the 12 mW slice of a binary-weighted quantized digital amplifier.
 
 ```
  CLK ─50Ω─► driver_chain ─VIN_LAST─► driver_last ─GATE─► pa_stage ─DRAIN─┬─► network.sp ─► 50 Ω
                  │  PH        │                         ▲ CASG            ├─ trim_bank ◄─ level_shift ×4 ◄─ CODE[3:0]
-                 ├─► timing_replica ─SAMPLE─┐      cascode_bias ◄─ VBIAS  └─ zvs_divider ─ DIV
-                 │            VIN_LAST ─────├─► zvs_sampler ◄─ DIV, REF (zvs_ref, VDD/40)
-                 │                          │      │ HOLDP, HOLDN
-                                       STROBE ───► strongarm (double tail, NOR latch) ─► FLAG
+                 ├─► timing_replica ─SAMPLE─┐      cascode_bias ◄─ VBIAS  └─ zvs_divider ─ DIV ─► zvs_buffer ─┐
+                 │            VIN_LAST ─────├─► zvs_sampler ◄────────────────────────────────────────────────┤
+                 │                          │      │ HOLDP, HOLDN       zvs_ref (VDD/40) ─ REF ─► zvs_buffer ─┘
+                              STROBE, SENSE_EN ───► strongarm (double tail, NOR latch) ─► FLAG
 ```
 
 ## Status
@@ -50,11 +50,13 @@ Run the trim procedure at typical on the transistors and print the code it retur
 
     make trim
 
+`make trim` builds the drawn core's layout when it is missing, then runs the trim bench at tt through `signoff sim` at three points: the corner itself (1.2 V, 27 C) and the two stress points (1.26 V at -20 C and at 85 C), three transients side by side. At each point the procedure trims in trim mode at 27 C, at most 8 short transients, and then runs the stored code once in transmission; the corner itself also runs the model. While it runs it prints the progress of the corner's own point from the bench's log. It takes TRIMTIME on this machine's 8 cores. The results are in build/trim (spec/table.md and spec/values.csv, and each point's log and runs under spec/trim/), and build/trim.log holds what `signoff sim` printed. It exits non-zero while any row that it prints misses its limit, which is the case today: the output power, drain-at-turn-on and code rows are unmet on this stage (signoff/pending).
+
 Run the tests (Python unit tests, then `signoff run` whole on every configuration in signoff/):
 
     make test
 
-Other targets: `make search` (the stage search, recorded in doc/records.rst), `make sweep` (every code at three corners and five supplies on the schematic, then at each corner's supply on the extracted core, each beside the model's sweep, recorded in doc/records.rst), `make plots` (the datasheet's plots from a trim run and the extracted sweep), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
+Other targets: `make search` (the stage search, recorded in doc/records.rst), `make sweep` (every code at three corners and five supplies on the schematic, then at each corner's supply on the extracted core, each beside the model's sweep, recorded in doc/records.rst), `make plots` (the datasheet's plots from what `make trim` leaves in build/trim, and the extracted sweep where `make sweep` has run), `make record` (the sign-off figures into the Datasheet and the bench times into doc/records.rst, from the runs of `make test`), `make review` (the design-review benches once at typical), `make tables` and `make sizing`.
 
 ## Sign-off
 
