@@ -237,7 +237,7 @@ What the stored code guarantees
 
 The stored code read FLAG low, with FLAG low at the next code up, at 27 C. The macro is specified in transmission at that code, at each corner's own supply and temperature and at 1.26 V at -20 C and 85 C, on these rows: the drain at turn-on (rows von and von_held) and the peak VDS of the switch, the cascode and every off trim switch (rows vds_switch, vds_cascode and vds_trim). Output power and PAE are figures of transmission at the stored code.
 
-The table gives the code that the procedure stored at 27 C at each corner and the drain at turn-on in transmission at that code. Every figure is from the trim bench (``signoff sim signoff/ravtrim.toml trim --corner C``) on the extracted core, with the sense as it now stands. On that sense no corner returns a code (Design failures, Trim-mode runs decide before the hold settles), so every part keeps the reset code 8.
+The table gives the code that the procedure stored at 27 C at each corner and the figures in transmission at that code. Every figure is from the trim bench in the sign-off run of this commit (Sign-off figures) on the extracted core. On this stage FLAG reads high at every probe at every corner, because the stage is hard-switched (Design failures, Fourth stage search on the per-finger cascode), so no code is stored and every part keeps the reset code 8.
 
 .. list-table::
    :header-rows: 1
@@ -248,27 +248,27 @@ The table gives the code that the procedure stored at 27 C at each corner and th
      - Drain at turn-on at the corner's own point
      - Drain at turn-on at 1.26 V and -20 C
      - Drain at turn-on at 1.26 V and 85 C
-     - Peak VDS at 1.26 V, switch, cascode and off trim switch
+     - Worst peak VDS at 1.26 V, switch, cascode and off trim switch
    * - tt
      - none (reset code 8 kept)
-     - 13.5% (1.2 V, 27 C), unmet
-     - 9.0%, met
-     - 19.3%, unmet
-     - 0.92, 3.12 and 2.39 V, met
+     - 111.9% (1.2 V, 27 C), unmet
+     - 111.1%, unmet
+     - 111.3%, unmet
+     - 1.13, 1.92 and 1.69 V, met
    * - ss
      - none (reset code 8 kept)
-     - 24.3% (1.14 V, 85 C), unmet
-     - 13.9%, unmet
-     - 24.5%, unmet
-     - 0.95, 2.84 and 2.19 V, met
+     - 106.2% (1.14 V, 85 C), unmet
+     - 107.0%, unmet
+     - 107.3%, unmet
+     - 1.13, 1.87 and 1.64 V, met
    * - ff
      - none (reset code 8 kept)
-     - 6.7% (1.26 V, -20 C), met
-     - 6.7%, met
-     - 15.0%, unmet
-     - 0.91, 3.38 and 2.57 V, met
+     - 112.0% (1.26 V, -20 C), unmet
+     - 112.0%, unmet
+     - 111.9%, unmet
+     - 1.14, 1.94 and 1.71 V, met
 
-The code that the part keeps therefore does not hold the drain under a tenth of VDD at 85 C at any corner. The stress rows hold at every corner at both temperature ends. The drain at turn-on rises with temperature by about 0.1% of VDD per kelvin at code 8 (9.0% to 19.3% from -20 C to 85 C at tt, 6.7% to 15.0% at ff), while one code step moves it by about 0.2% of VDD at tt and 0.5% at ff at 27 C (trim-mode runs of the trim bench). At tt the whole bank spans only 3.2% of VDD (12.2% at code 0 to 15.4% at code 14), so no single code holds both temperature ends there, whatever the sense reads.
+The stored code therefore guarantees the stress rows at every corner and both temperature ends, and the output power and PAE of the Sign-off figures, but not the drain at turn-on, at any temperature. The drain at turn-on hardly moves with temperature on this hard-switched stage (106 to 112% of VDD). On the earlier stage, which reached ZVS at some codes, it rose by about 0.1% of VDD per kelvin while one code step moved it by only 0.2% of VDD at tt, so no single code held both temperature ends (trim bench, commit 38a63fc). The retrim rule below is written for a stage with a FLAG-low window.
 
 Retrim rule
 ^^^^^^^^^^^
@@ -349,385 +349,1190 @@ The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` 
 Specification rows
 ------------------
 
-The table holds every row of the specification and the project's rows on the driver, replica and sense. The figures come from the sign-off run of the committed design (``signoff run signoff/ravtrim.toml``), in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. "Extracted core" marks a figure from a bench that holds any of the drawn blocks. Where a cell cites Recorded runs, the figure comes from that section and not from the sign-off run. A sign-off run that ends open lists every failing row as open, so a row not marked unmet passed the sign-off run even where its figure is not recorded here. Stretch rows are printed and gate nothing. The rows code and model_pae are explained under Model.
+The figures come from the sign-off run of this commit (``signoff run signoff/ravtrim.toml``, as in CI), in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
 
-Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench runs the procedure at each point and measures at the code that it returns. Where no code qualifies, the figures come from the reset code.
+Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Both are figures of transmission. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench trims at 27 C in trim mode and then runs the stored code in transmission at the point that it judges. Where no code qualifies, the part keeps the reset code 8 and the figures come from that code.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 14 15 15 15 12 16
+   :widths: 20 16 16 16 16 16
 
    * - Row
      - Limit
      - tt
      - ss
      - ff
-     - Source
-     - Run
-   * - pout_tt
-     - at least 10 dBm, tt only
-     - -0.67 dBm at code 0, unmet
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - trim bench, sign-off run
-   * - pout
-     - at least 8.5 dBm
-     - -0.67 dBm at code 0, unmet
-     - -2.99 dBm at the reset code, unmet
-     - 1.24 dBm at code 1, unmet
-     - extracted core
-     - trim bench, sign-off run
-   * - pae
+     - Status
+   * - pout_tt, pout: output power after trim
+     - at least 10 dBm (tt), 8.5 dBm (every corner)
+     - 8.43 dBm
+     - 6.57 dBm
+     - 9.57 dBm
+     - unmet at tt and ss, out of reach
+   * - pae: PAE with the driver after trim
      - at least 30%
-     - 5.4%, unmet
-     - 3.9%, unmet
-     - 8.2%, unmet
-     - extracted core
-     - trim bench, sign-off run
-   * - ptot
-     - at most 45 mW, tt only
-     - 15.5 mW, met
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - trim bench, sign-off run
-   * - von
+     - 35.6%
+     - 30.4%
+     - 38.2%
+     - met
+   * - ptot: total supply power
+     - at most 45 mW (tt)
+     - 19.5 mW
+     -
+     -
+     - met
+   * - von: drain at turn-on after trim
      - at most 10% of VDD
-     - 12.2% at code 0, unmet
-     - 24.3% at the reset code (no code qualifies), unmet
-     - 0.8% at code 1, met
-     - extracted core
-     - trim bench, sign-off run
-   * - von_untrimmed
-     - printed (stretch)
-     - 13.5%
-     - 24.3%
-     - not recorded here
-     - extracted core
-     - trim bench, sign-off run
-   * - vds_switch
-     - at most 1.32 V at 1.26 V, -20 and 85 C
-     - at most 0.95 V, met
-     - at most 0.95 V, met
-     - at most 0.95 V, met
-     - extracted core
-     - trim bench, sign-off run (0.95 V is the worst corner)
-   * - vds_cascode
-     - at most 3.6 V at 1.26 V, -20 and 85 C
-     - at most 3.52 V, met
-     - at most 3.52 V, met
-     - 3.52 V at -20 C, met
-     - extracted core
-     - trim bench, sign-off run (ff at -20 C is the worst corner)
-   * - vds_trim
-     - at most 3.6 V at 1.26 V, -20 and 85 C
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - trim bench, sign-off run
-   * - code
+     - 111.9%
+     - 106.2%
+     - 112.0%
+     - unmet, out of reach
+   * - vds_switch at 1.26 V, -20 and 85 C
+     - at most 1.32 V
+     - 1.13 V
+     - 1.13 V
+     - 1.14 V
+     - met
+   * - vds_cascode at 1.26 V, -20 and 85 C
+     - at most 3.6 V
+     - 1.92 V
+     - 1.87 V
+     - 1.94 V
+     - met
+   * - vds_trim at 1.26 V, -20 and 85 C
+     - at most 3.6 V
+     - 1.69 V
+     - 1.64 V
+     - 1.71 V
+     - met
+   * - code: procedure against the model's best-PAE code
      - at most 1 LSB
-     - 15 (unmet)
-     - no code, not printed (unmet)
-     - 14 (unmet)
-     - model and extracted core
-     - trim bench, one run a corner
-   * - model_pae
+     - no code returned
+     - no code returned
+     - no code returned
+     - not measured, pending
+   * - model_pae: model against the transistors
      - at most 3 points
-     - 1.23
-     - 1.31
-     - 0.88
-     - model and extracted core
-     - trim bench, one run a corner
-   * - function_tt
-     - at least 10 dBm at the reset code, tt only
-     - -0.41 dBm, unmet
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - whole bench, sign-off run
-   * - function
-     - FLAG at code 15 less FLAG at code 0, at least 1
-     - 1, met
-     - 0 (FLAG high at codes 0 and 15), unmet
-     - 1, met
-     - extracted core
-     - bracket bench, sign-off run
-   * - offset
-     - at most 3 mV sigma, 30 samples
-     - 1.68 mV, met
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - offset bench, Recorded runs, Review benches at tt (tt), sign-off run (ss, ff)
-   * - startup
-     - at most 5 us
-     - 1.70 us, met
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic (tt), extracted core (ss, ff)
-     - startup bench, Recorded runs, Review benches at tt (tt), sign-off run (ss, ff)
-   * - pae_tt_stretch
-     - at least 40%, tt only (stretch)
-     - 5.4%, unmet
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - trim bench, sign-off run
-   * - h2
-     - at most -30 dBc (stretch)
-     - not recorded here
-     - not recorded here
-     - not recorded here
-     - extracted core
-     - trim bench, sign-off run
-   * - replica_skew
-     - at most 5 ps magnitude, -20 and 85 C
-     - not recorded here (0.36 to 5.61 ps over all six points)
-     - 5.61 ps at -20 C, unmet
-     - not recorded here (0.36 to 5.61 ps over all six points)
-     - extracted core (replica schematic)
-     - replica bench, sign-off run
-   * - replica_skew_mismatch
-     - at most 5 ps magnitude, 30 samples, tt only
-     - not recorded here (met)
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - replica bench, sign-off run
-   * - gate_rise_tt
-     - at most 40 ps, tt only
-     - not recorded here (met)
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - driver bench, sign-off run
-   * - gate_fall_tt
-     - at most 40 ps, tt only
-     - not recorded here (met)
-     - not a corner of this row
-     - not a corner of this row
-     - extracted core
-     - driver bench, sign-off run
-   * - gate_rise
-     - at most 60 ps
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - driver bench, sign-off run
-   * - gate_fall
-     - at most 60 ps
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - driver bench, sign-off run
-   * - gate_duty
-     - 46 to 54%
-     - 50.7%, met
-     - 49.3%, met
-     - 50.4%, met
-     - schematic
-     - driver bench, Recorded runs, Stage search
-   * - gate_parked
-     - at most 10 mV
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - driver bench, sign-off run
-   * - level_shift_powerup
+     - 0.69
+     - 1.29
+     - 0.31
+     - met
+   * - function_tt: whole circuit at the reset code
+     - at least 10 dBm
+     - 8.43 dBm
+     -
+     -
+     - unmet, out of reach
+   * - function: FLAG at code 15 less FLAG at code 0
      - at least 1
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - level_shift bench, sign-off run
-   * - threshold
-     - 9 to 11% of VDD
-     - 10.7%, met
-     - 11.2%, unmet in this run
-     - 10.8%, met
-     - schematic
-     - threshold bench, Recorded runs, Review benches at tt
-   * - threshold_mean
-     - 9 to 11% of VDD, 30 samples, tt only
-     - 10.5%, met
-     - not a corner of this row
-     - not a corner of this row
-     - schematic
-     - threshold bench, Recorded runs, Review benches at tt
-   * - threshold_sigma
-     - at most 1% of VDD, 30 samples, tt only
-     - 0.72%, met
-     - not a corner of this row
-     - not a corner of this row
-     - schematic
-     - threshold bench, Recorded runs, Review benches at tt
-   * - sampler_s2_gap
-     - at least 10 ps
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - sampler bench, sign-off run
-   * - sampler_hold
-     - at most 2% of VDD
-     - not recorded here (at least 6.3%), unmet
-     - 21.1%, unmet
-     - not recorded here (at least 6.3%), unmet
-     - extracted core
-     - sampler bench, sign-off run
-   * - sampler_settle
-     - at most 1 mV
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - sampler bench, sign-off run
-   * - replica_swing
-     - at least 95% of VDD, -20 and 85 C
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - extracted core
-     - replica bench, sign-off run
-   * - decision_high
-     - at most 1000 ps
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - strongarm_hold bench, sign-off run
-   * - decision_low
-     - at most 1000 ps
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - strongarm_hold bench, sign-off run
-   * - flag_powerup
-     - at least 1
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - strongarm_hold bench, sign-off run
-   * - flag_held
-     - at least 1
-     - not recorded here (met)
-     - not recorded here (met)
-     - not recorded here (met)
-     - schematic
-     - strongarm_hold bench, sign-off run
-   * - divider_load
-     - at most 40 fF
-     - not recorded here (met)
-     - 42.7 fF, unmet
-     - not recorded here (met)
-     - schematic
-     - divider bench, sign-off run
-   * - divider_sampled
-     - at most 2% of VDD
-     - not recorded here (25 to 30% over the three corners), unmet
-     - not recorded here (25 to 30% over the three corners), unmet
-     - not recorded here (25 to 30% over the three corners), unmet
-     - schematic
-     - divider bench, sign-off run
+     - 0
+     - 0
+     - 0
+     - unmet, out of reach
+   * - pae_tt_stretch (stretch)
+     - at least 40%
+     - 35.6%
+     -
+     -
+     - unmet, gates nothing
+   * - h2: second harmonic (stretch)
+     - at most -30 dBc
+     - -20.5 dBc
+     - -21.6 dBc
+     - -17.6 dBc
+     - unmet, gates nothing
 
-The threshold figures come from a recorded run on the schematics, in which ss misses the 11% bar by 0.2% of VDD. The sign-off run does not list the threshold row as open, and its own figures are not recorded here. The 30-sample threshold and offset figures were made on the sense's final circuits before the predriver and replica were retuned to the chosen stage.
-
-Each drawn block also has a row of its own, run on its extraction with resistance by the block's own sign-off configuration (Recorded runs, Drawn core).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 22 14 14 14 18
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Source
-   * - stack_ron (pa_stage)
-     - at most 12 ohm
-     - 8.75 ohm, met
-     - 11.70 ohm, met
-     - 6.94 ohm, met
-     - extracted pa_stage
-   * - bank_step (trim_bank)
-     - at most 0.5 LSB
-     - 0.23 LSB of 8.08 fF, met
-     - 0.22 LSB of 8.78 fF, met
-     - 0.25 LSB of 7.29 fF, met
-     - extracted trim_bank
-   * - driver_last_edge (driver_last)
-     - at most 60 ps
-     - 27.5 ps, met
-     - 34.6 ps, met
-     - 22.2 ps, met
-     - extracted driver_last
-
-The extraction takes the wiring resistance from the kit's typical sheet, contact and via resistances, so the ss and ff rows see the typical wiring.
+The drain at turn-on before trim (von_untrimmed, printed) is 112.0% of VDD at tt, 106.3% at ss and 112.3% at ff. The offset, threshold and startup rows, the project's rows on the driver, replica and sense, and the held drain at turn-on over temperature (von_held) are listed under Sign-off figures. FLAG's trip on the real waveform is measured by the threshold bench on a class-E drain whose turn-on level steps from strobe to strobe: it turns high at 12.6% of VDD at tt and 18.6% at ff, and at ss it is already high at 3.6%, the bottom of the staircase, so the threshold rows are unmet (threshold bench, sign-off run, schematic sense). Over 28 of 30 mismatch samples at tt the trip has a mean of 12.5% and a sigma of 3.9% of VDD, and two samples are high from 3.6%. Each drawn block also has rows of its own, run on its extraction by the block's own sign-off configuration (Recorded runs, Drawn core).
 
 Sign-off figures
 ----------------
 
 .. signoff rows start
+
+This table is generated by ``python3 -m ravtrim.signoff_record`` from the sign-off runs (``signoff run signoff/CONFIG.toml``) of the commit named below; do not edit it by hand. Every figure that the runs print is listed at each corner and point, with the netlist that it came from. Rows of 30 mismatch samples list each sample, and the statistic that the row holds is judged by the sign-off run. The source is the netlist label that the sign-off run gives each figure. In the macro's configuration it reads schematic for every row, also on the benches that hold the drawn core, which run pa_stage, trim_bank and driver_last from their extraction; the labels extracted come from the drawn blocks' own configurations. A row with a figure missing at a point (the threshold rows) lists only the points that printed one, and its verdict below says why.
+
+Configuration ravtrim, commit 8565283:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Where
+     - Value
+     - Source
+   * - pout_tt
+     - at least 10 dBm
+     - tt
+     - 8.427 dBm
+     - schematic
+   * - pout
+     - at least 8.5 dBm
+     - tt
+     - 8.427 dBm
+     - schematic
+   * - pout
+     - at least 8.5 dBm
+     - ss
+     - 6.567 dBm
+     - schematic
+   * - pout
+     - at least 8.5 dBm
+     - ff
+     - 9.572 dBm
+     - schematic
+   * - pae
+     - at least 30 %
+     - tt
+     - 35.59 %
+     - schematic
+   * - pae
+     - at least 30 %
+     - ss
+     - 30.39 %
+     - schematic
+   * - pae
+     - at least 30 %
+     - ff
+     - 38.21 %
+     - schematic
+   * - ptot
+     - at most 45 mW
+     - tt
+     - 19.49 mW
+     - schematic
+   * - von
+     - at most 10 %
+     - tt
+     - 111.9 %
+     - schematic
+   * - von
+     - at most 10 %
+     - ss
+     - 106.2 %
+     - schematic
+   * - von
+     - at most 10 %
+     - ff
+     - 112 %
+     - schematic
+   * - von_untrimmed
+     - stretch %
+     - tt
+     - 112 %
+     - schematic
+   * - von_untrimmed
+     - stretch %
+     - ss
+     - 106.3 %
+     - schematic
+   * - von_untrimmed
+     - stretch %
+     - ff
+     - 112.3 %
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - tt temp=-20 vdd=1.26
+     - 1.125 V
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - tt temp=85 vdd=1.26
+     - 1.101 V
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - ss temp=-20 vdd=1.26
+     - 1.133 V
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - ss temp=85 vdd=1.26
+     - 1.113 V
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - ff temp=-20 vdd=1.26
+     - 1.141 V
+     - schematic
+   * - vds_switch
+     - at most 1.32 V
+     - ff temp=85 vdd=1.26
+     - 1.117 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - tt temp=-20 vdd=1.26
+     - 1.917 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - tt temp=85 vdd=1.26
+     - 1.761 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - ss temp=-20 vdd=1.26
+     - 1.869 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - ss temp=85 vdd=1.26
+     - 1.707 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - ff temp=-20 vdd=1.26
+     - 1.937 V
+     - schematic
+   * - vds_cascode
+     - at most 3.6 V
+     - ff temp=85 vdd=1.26
+     - 1.781 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - tt temp=-20 vdd=1.26
+     - 1.695 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - tt temp=85 vdd=1.26
+     - 1.531 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - ss temp=-20 vdd=1.26
+     - 1.642 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - ss temp=85 vdd=1.26
+     - 1.473 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - ff temp=-20 vdd=1.26
+     - 1.707 V
+     - schematic
+   * - vds_trim
+     - at most 3.6 V
+     - ff temp=85 vdd=1.26
+     - 1.546 V
+     - schematic
+   * - model_pae
+     - at most 3 points
+     - tt
+     - 0.6889 points
+     - schematic
+   * - model_pae
+     - at most 3 points
+     - ss
+     - 1.29 points
+     - schematic
+   * - model_pae
+     - at most 3 points
+     - ff
+     - 0.3064 points
+     - schematic
+   * - function_tt
+     - at least 10 dBm
+     - tt
+     - 8.425 dBm
+     - schematic
+   * - function
+     - at least 1
+     - tt
+     - 0
+     - schematic
+   * - function
+     - at least 1
+     - ss
+     - 0
+     - schematic
+   * - function
+     - at least 1
+     - ff
+     - 0
+     - schematic
+   * - offset
+     - at most 3 mV
+     - tt, sigma of 30 samples
+     - 11.65 mV
+     - schematic
+   * - startup
+     - at most 5 us
+     - tt
+     - 2.269 us
+     - schematic
+   * - startup
+     - at most 5 us
+     - ss
+     - 2.821 us
+     - schematic
+   * - startup
+     - at most 5 us
+     - ff
+     - 1.806 us
+     - schematic
+   * - pae_tt_stretch
+     - at least 40, stretch %
+     - tt
+     - 35.59 %
+     - schematic
+   * - h2
+     - at most -30, stretch dBc
+     - tt
+     - -20.5 dBc
+     - schematic
+   * - h2
+     - at most -30, stretch dBc
+     - ss
+     - -21.63 dBc
+     - schematic
+   * - h2
+     - at most -30, stretch dBc
+     - ff
+     - -17.65 dBc
+     - schematic
+   * - von_held
+     - at most 10 %
+     - tt temp=-20 vdd=1.26
+     - 111.1 %
+     - schematic
+   * - von_held
+     - at most 10 %
+     - tt temp=85 vdd=1.26
+     - 111.3 %
+     - schematic
+   * - von_held
+     - at most 10 %
+     - ss temp=-20 vdd=1.26
+     - 107 %
+     - schematic
+   * - von_held
+     - at most 10 %
+     - ss temp=85 vdd=1.26
+     - 107.3 %
+     - schematic
+   * - von_held
+     - at most 10 %
+     - ff temp=-20 vdd=1.26
+     - 112 %
+     - schematic
+   * - von_held
+     - at most 10 %
+     - ff temp=85 vdd=1.26
+     - 111.9 %
+     - schematic
+   * - model_pae_reset
+     - at most 3 points
+     - tt
+     - 0.6945 points
+     - schematic
+   * - model_pae_reset
+     - at most 3 points
+     - ss
+     - 1.299 points
+     - schematic
+   * - model_pae_reset
+     - at most 3 points
+     - ff
+     - 0.306 points
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - tt temp=-20
+     - 1.242 ps
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - tt temp=85
+     - 2.513 ps
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - ss temp=-20
+     - 1.612 ps
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - ss temp=85
+     - 0.2805 ps
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - ff temp=-20
+     - 2.092 ps
+     - schematic
+   * - replica_skew
+     - at most 2 ps
+     - ff temp=85
+     - 3.183 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 1
+     - 0.6635 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 2
+     - 1.764 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 3
+     - 1.738 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 4
+     - 1.54 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 5
+     - 1.266 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 6
+     - 1.433 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 7
+     - 1.662 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 8
+     - 0.6696 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 9
+     - 1.409 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 10
+     - 3.129 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 11
+     - 2.153 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 12
+     - 1.076 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 13
+     - 1.389 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 14
+     - 1.964 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 15
+     - 2.962 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 16
+     - 1.976 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 17
+     - 1.88 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 18
+     - 3.272 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 19
+     - 1.099 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 20
+     - 2.421 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 21
+     - 1.736 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 22
+     - 1.115 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 23
+     - 1.505 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 24
+     - 2.462 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 25
+     - 2.293 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 26
+     - 1.963 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 27
+     - 2.662 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 28
+     - 2.171 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 29
+     - 1.965 ps
+     - schematic
+   * - replica_skew_mismatch
+     - at most 2 ps
+     - tt sample 30
+     - 1.518 ps
+     - schematic
+   * - gate_rise_tt
+     - at most 40 ps
+     - tt
+     - 38.02 ps
+     - schematic
+   * - gate_fall_tt
+     - at most 40 ps
+     - tt
+     - 39.14 ps
+     - schematic
+   * - gate_rise
+     - at most 60 ps
+     - tt
+     - 38.02 ps
+     - schematic
+   * - gate_rise
+     - at most 60 ps
+     - ss
+     - 49.25 ps
+     - schematic
+   * - gate_rise
+     - at most 60 ps
+     - ff
+     - 29.54 ps
+     - schematic
+   * - gate_fall
+     - at most 60 ps
+     - tt
+     - 39.14 ps
+     - schematic
+   * - gate_fall
+     - at most 60 ps
+     - ss
+     - 52.72 ps
+     - schematic
+   * - gate_fall
+     - at most 60 ps
+     - ff
+     - 30.44 ps
+     - schematic
+   * - gate_duty
+     - at least 46, at most 54 %
+     - tt
+     - 49.98 %
+     - schematic
+   * - gate_duty
+     - at least 46, at most 54 %
+     - ss
+     - 48.13 %
+     - schematic
+   * - gate_duty
+     - at least 46, at most 54 %
+     - ff
+     - 49.93 %
+     - schematic
+   * - gate_parked
+     - at most 10 mV
+     - tt
+     - 0.02891 mV
+     - schematic
+   * - gate_parked
+     - at most 10 mV
+     - ss
+     - 0.02154 mV
+     - schematic
+   * - gate_parked
+     - at most 10 mV
+     - ff
+     - 0.03672 mV
+     - schematic
+   * - level_shift_powerup
+     - at least 1
+     - tt
+     - 1
+     - schematic
+   * - level_shift_powerup
+     - at least 1
+     - ss
+     - 1
+     - schematic
+   * - level_shift_powerup
+     - at least 1
+     - ff
+     - 1
+     - schematic
+   * - sampler_s2_gap
+     - at least 10 ps
+     - tt
+     - 33.47 ps
+     - schematic
+   * - sampler_s2_gap
+     - at least 10 ps
+     - ss
+     - 47.93 ps
+     - schematic
+   * - sampler_s2_gap
+     - at least 10 ps
+     - ff
+     - 24.55 ps
+     - schematic
+   * - sampler_hold
+     - at most 2 % VDD
+     - tt
+     - 2.344 % VDD
+     - schematic
+   * - sampler_hold
+     - at most 2 % VDD
+     - ss
+     - 23.24 % VDD
+     - schematic
+   * - sampler_hold
+     - at most 2 % VDD
+     - ff
+     - 7.039 % VDD
+     - schematic
+   * - sampler_settle
+     - at most 1 mV
+     - tt
+     - 0 mV
+     - schematic
+   * - sampler_settle
+     - at most 1 mV
+     - ss
+     - 0.0194 mV
+     - schematic
+   * - sampler_settle
+     - at most 1 mV
+     - ff
+     - 0 mV
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - tt temp=-20
+     - 107.1 % VDD
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - tt temp=85
+     - 106.1 % VDD
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - ss temp=-20
+     - 107.5 % VDD
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - ss temp=85
+     - 106.1 % VDD
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - ff temp=-20
+     - 106.4 % VDD
+     - schematic
+   * - replica_swing
+     - at least 95 % VDD
+     - ff temp=85
+     - 105.6 % VDD
+     - schematic
+   * - decision_high
+     - at most 1000 ps
+     - tt
+     - 521.5 ps
+     - schematic
+   * - decision_high
+     - at most 1000 ps
+     - ss
+     - 756.9 ps
+     - schematic
+   * - decision_high
+     - at most 1000 ps
+     - ff
+     - 370.7 ps
+     - schematic
+   * - decision_low
+     - at most 1000 ps
+     - tt
+     - 631.6 ps
+     - schematic
+   * - decision_low
+     - at most 1000 ps
+     - ss
+     - 908.4 ps
+     - schematic
+   * - decision_low
+     - at most 1000 ps
+     - ff
+     - 449.1 ps
+     - schematic
+   * - flag_powerup
+     - at least 1
+     - tt
+     - 1
+     - schematic
+   * - flag_powerup
+     - at least 1
+     - ss
+     - 1
+     - schematic
+   * - flag_powerup
+     - at least 1
+     - ff
+     - 1
+     - schematic
+   * - flag_held
+     - at least 1
+     - tt
+     - 1
+     - schematic
+   * - flag_held
+     - at least 1
+     - ss
+     - 1
+     - schematic
+   * - flag_held
+     - at least 1
+     - ff
+     - 1
+     - schematic
+   * - divider_load
+     - at most 40 fF
+     - tt
+     - 29.3 fF
+     - schematic
+   * - divider_load
+     - at most 40 fF
+     - ss
+     - 31.68 fF
+     - schematic
+   * - divider_load
+     - at most 40 fF
+     - ff
+     - 26.92 fF
+     - schematic
+   * - divider_sampled
+     - at most 2 % VDD
+     - tt
+     - 11.7 % VDD
+     - schematic
+   * - divider_sampled
+     - at most 2 % VDD
+     - ss
+     - 1.961 % VDD
+     - schematic
+   * - divider_sampled
+     - at most 2 % VDD
+     - ff
+     - 14.04 % VDD
+     - schematic
+   * - divider_ratio
+     - at most 1 %
+     - tt
+     - 9.715 %
+     - schematic
+   * - divider_ratio
+     - at most 1 %
+     - ss
+     - 12.71 %
+     - schematic
+   * - divider_ratio
+     - at most 1 %
+     - ff
+     - 6.278 %
+     - schematic
+   * - sense_power_trim
+     - at most 8 mW
+     - tt
+     - 7.678 mW
+     - schematic
+   * - sense_power_trim
+     - at most 8 mW
+     - ss
+     - 5.165 mW
+     - schematic
+   * - sense_power_trim
+     - at most 8 mW
+     - ff
+     - 11.18 mW
+     - schematic
+   * - idle_power_transmission
+     - at most 0.5 mW
+     - tt
+     - 0.3344 mW
+     - schematic
+   * - idle_power_transmission
+     - at most 0.5 mW
+     - ss
+     - 0.2849 mW
+     - schematic
+   * - idle_power_transmission
+     - at most 0.5 mW
+     - ff
+     - 0.3892 mW
+     - schematic
+
+The sign-off run's verdict on each row of ravtrim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Verdict
+     - Sign-off text
+   * - pout_tt
+     - error
+     - out_of_reach of pout_tt: there is no file Design failures, Stage misses ZVS at every trim code: the first cut, and the network and bias search on the stack with an ideal gate drive
+   * - pout
+     - error
+     - out_of_reach of pout: there is no file Design failures, Stage misses ZVS at every trim code: the first cut, and the network and bias search on the stack with an ideal gate drive
+   * - pae
+     - error
+     - out_of_reach of pae: there is no file Design failures, Stage misses ZVS at every trim code: the first cut, and the network and bias search on the stack with an ideal gate drive
+   * - ptot
+     - pass
+     - 19.4889 mW (at most 45) at tt
+   * - von
+     - fail
+     - 112.025 % (at most 10) at ff; 3 values from 106.24 to 112.03, 3 outside
+   * - vds_switch
+     - pass
+     - 1.14088 V (at most 1.32) at ff temp=-20 vdd=1.26; 6 values from 1.1008 to 1.1409
+   * - vds_cascode
+     - pass
+     - 1.93657 V (at most 3.6) at ff temp=-20 vdd=1.26; 6 values from 1.7069 to 1.9366
+   * - vds_trim
+     - pass
+     - 1.70666 V (at most 3.6) at ff temp=-20 vdd=1.26; 6 values from 1.473 to 1.7067
+   * - code
+     - fail
+     - 3 of 3 runs gave no value: at tt, no line 'code_error_lsb = number' was printed (only: hold_step_mv, code, final_run_code, trim_calls, transients, trim_temp_c, trim_vdd_v, pout_dbm and 13 more); see build/signoff/ravtrim/spec/trim/tt/command.log
+   * - model_pae
+     - pass
+     - 1.29031 points (at most 3) at ss; 3 values from 0.30641 to 1.2903
+   * - function_tt
+     - error
+     - out_of_reach of function_tt: there is no file Design failures, Stage misses ZVS at every trim code: the first cut, and the network and bias search on the stack with an ideal gate drive
+   * - function
+     - fail
+     - 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside
+   * - offset
+     - fail
+     - 11.65421 mV (at most 3) at tt, sigma of 30 samples
+   * - startup
+     - pass
+     - 2.821224 us (at most 5) at ss; 3 values from 1.8059 to 2.8212
+   * - von_held
+     - fail
+     - 112.025 % (at most 10) at ff temp=-20 vdd=1.26; 6 values from 107.04 to 112.03, 6 outside
+   * - model_pae_reset
+     - pass
+     - 1.29906 points (at most 3) at ss; 3 values from 0.30604 to 1.2991
+   * - replica_skew
+     - fail
+     - 3.1825 ps (at most 2) at ff temp=85; 6 values from 0.2805 to 3.1825, 3 outside
+   * - replica_skew_mismatch
+     - fail
+     - 3.272 ps (at most 2) at tt sample 18; 30 values from 0.6635 to 3.272, 9 outside
+   * - gate_rise_tt
+     - pass
+     - 38.01994 ps (at most 40) at tt
+   * - gate_fall_tt
+     - pass
+     - 39.13724 ps (at most 40) at tt
+   * - gate_rise
+     - pass
+     - 49.24516 ps (at most 60) at ss; 3 values from 29.539 to 49.245
+   * - gate_fall
+     - pass
+     - 52.72145 ps (at most 60) at ss; 3 values from 30.441 to 52.721
+   * - gate_duty
+     - pass
+     - 48.13 % (at least 46, at most 54) at ss; 3 values from 48.13 to 49.981
+   * - gate_parked
+     - pass
+     - 0.03671964 mV (at most 10) at ff; 3 values from 0.021537 to 0.03672
+   * - level_shift_powerup
+     - pass
+     - 1 (at least 1) at tt; 3 values from 1 to 1
+   * - threshold
+     - error
+     - 1 of 3 runs gave no value: at ss, the post of bench threshold exited with 1: ravtrim.measure.MeasureError: FLAG is already high at 3.60 % of VDD; see build/signoff/ravtrim/spec/threshold/ss/post.log
+   * - threshold_mean
+     - error
+     - 2 of 30 runs gave no value: at tt sample 5, the post of bench threshold exited with 1: ravtrim.measure.MeasureError: FLAG is already high at 3.61 % of VDD; see build/signoff/ravtrim/spec/threshold/tt_sample_5/post.log
+   * - threshold_sigma
+     - error
+     - 2 of 30 runs gave no value: at tt sample 5, the post of bench threshold exited with 1: ravtrim.measure.MeasureError: FLAG is already high at 3.61 % of VDD; see build/signoff/ravtrim/spec/threshold/tt_sample_5/post.log
+   * - sampler_s2_gap
+     - pass
+     - 24.55 ps (at least 10) at ff; 3 values from 24.55 to 47.93
+   * - sampler_hold
+     - fail
+     - 23.24087 % VDD (at most 2) at ss; 3 values from 2.344 to 23.241, 3 outside
+   * - sampler_settle
+     - pass
+     - 0.0194 mV (at most 1) at ss; 3 values from 0 to 0.0194
+   * - replica_swing
+     - pass
+     - 105.621 % VDD (at least 95) at ff temp=85; 6 values from 105.62 to 107.52
+   * - decision_high
+     - pass
+     - 756.853 ps (at most 1000) at ss; 3 values from 370.72 to 756.85
+   * - decision_low
+     - pass
+     - 908.41 ps (at most 1000) at ss; 3 values from 449.11 to 908.41
+   * - flag_powerup
+     - pass
+     - 1 (at least 1) at tt; 3 values from 1 to 1
+   * - flag_held
+     - pass
+     - 1 (at least 1) at tt; 3 values from 1 to 1
+   * - divider_load
+     - pass
+     - 31.67762 fF (at most 40) at ss; 3 values from 26.917 to 31.678
+   * - divider_sampled
+     - fail
+     - 14.03727 % VDD (at most 2) at ff; 3 values from 1.9607 to 14.037, 2 outside
+   * - divider_ratio
+     - fail
+     - 12.71183 % (at most 1) at ss; 3 values from 6.2781 to 12.712, 3 outside
+   * - sense_power_trim
+     - fail
+     - 11.18142 mW (at most 8) at ff; 3 values from 5.1646 to 11.181, 1 outside
+   * - idle_power_transmission
+     - pass
+     - 0.3892201 mW (at most 0.5) at ff; 3 values from 0.28493 to 0.38922
+
+Rows of ravtrim with no printed figure in this run: code, threshold, threshold_mean, threshold_sigma.
+
+Configuration pa_stage, commit 8565283:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Where
+     - Value
+     - Source
+   * - stack_ron
+     - at most 12 ohm
+     - tt
+     - 8.753 ohm
+     - extracted
+   * - stack_ron
+     - at most 12 ohm
+     - ss
+     - 11.7 ohm
+     - extracted
+   * - stack_ron
+     - at most 12 ohm
+     - ff
+     - 6.94 ohm
+     - extracted
+   * - stack_match
+     - at most 10 %
+     - tt
+     - 8.49 %
+     - extracted
+   * - stack_match
+     - at most 10 %
+     - ss
+     - 8.866 %
+     - extracted
+   * - stack_match
+     - at most 10 %
+     - ff
+     - 8.134 %
+     - extracted
+
+The sign-off run's verdict on each row of pa_stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Verdict
+     - Sign-off text
+   * - stack_ron
+     - pass
+     - 11.699 ohm (at most 12) at ss; 3 values from 6.9399 to 11.699
+   * - stack_match
+     - pass
+     - 8.866 % (at most 10) at ss; 3 values from 8.134 to 8.866
+   * - corners
+     - pass
+     - tt, ss, ff
+
+Configuration trim_bank, commit 8565283:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Where
+     - Value
+     - Source
+   * - bank_step
+     - at most 0.5 LSB
+     - tt
+     - 0.2299 LSB
+     - extracted
+   * - bank_step
+     - at most 0.5 LSB
+     - ss
+     - 0.2156 LSB
+     - extracted
+   * - bank_step
+     - at most 0.5 LSB
+     - ff
+     - 0.2453 LSB
+     - extracted
+
+The sign-off run's verdict on each row of trim_bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Verdict
+     - Sign-off text
+   * - bank_step
+     - pass
+     - 0.245344 LSB (at most 0.5) at ff; 3 values from 0.21565 to 0.24534
+   * - corners
+     - pass
+     - tt, ss, ff
+
+Configuration driver_last, commit 8565283:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Where
+     - Value
+     - Source
+   * - driver_last_edge
+     - at most 60 ps
+     - tt
+     - 27.5 ps
+     - extracted
+   * - driver_last_edge
+     - at most 60 ps
+     - ss
+     - 34.62 ps
+     - extracted
+   * - driver_last_edge
+     - at most 60 ps
+     - ff
+     - 22.25 ps
+     - extracted
+
+The sign-off run's verdict on each row of driver_last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Verdict
+     - Sign-off text
+   * - driver_last_edge
+     - pass
+     - 34.61797 ps (at most 60) at ss; 3 values from 22.249 to 34.618
+   * - corners
+     - pass
+     - tt, ss, ff
+
 .. signoff rows end
 
 Rows out of reach
 -----------------
 
-Six rows stay unmet after three recorded attempts: pout_tt, pout, pae, von, function_tt and function (Design failures, Stage misses ZVS at every trim code, and Stage search finds no point that meets the stage rows). No limit was eased, and no stress row was traded for power. The rows stay printed as unmet with the figures below.
+The specification's table marks pout_tt, pout, pae and function_tt out of reach for this stack, and von and function stay unmet after the fourth search of the stage (Design failures, Fourth stage search on the per-finger cascode). No limit was eased, and no stress row was traded for power. The rows stay printed as unmet with the figures below. pae is met on this stage at every corner.
 
-The cause is common to all six. The cascode's channel charge times its on-resistance is close to L²/µ, about 6.7 pC·ohm for sg13_hv at 0.45 um, whatever its width or overdrive. Below a knee of about 1 V on the drain the channel joins the drain node and holds well over a picocoulomb, which the network can remove before turn-on only at very low power. The extracted cascode holds more of this charge than the schematic device (2.89 pF against 1.25 pF with the drain at 0.1 V, at the carrier), and the stage search ran on the schematic (Design failures, Extracted cascode holds more charge than the schematic device). At the stage search's point the switch-node stress row set the cascode gate at 1.29 V at tt, where the stack with the switch fully on carries only about 34 mA at 1.2 V on the drain (Recorded runs, Stage search). The gate of the committed design sits lower still, because it was lowered again for the cascode stress row at ff. A class-E stage that delivers 10 dBm at 70% drain efficiency from 1.2 V needs a peak switch current of about that value, so the drain cannot be held low in the on phase.
+The cause is a charge budget. In its off phase a class-E network moves about k·I_DC/ω of charge, with k from about 1.1 (choke) to 1.8, which is 0.9 to 1.4 pC at 10 dBm. The stack written finger by finger, as drawn, holds about 1.7 pC below a knee of about 1 V on the drain and about 1.8 pC more above it (stack_qv bench, tt). ZVS at 10 dBm therefore misses by about a factor of 2, whatever the cascode gate. The fourth search found no point within the stress rows whose drain falls under a tenth of VDD at turn-on: the nearest leaves it at 24.4% of VDD, at 3.70 dBm and 18.0% PAE (stage search, schematic). The stage is therefore set at the best hard-switched point within every stress row at every corner.
 
-pout_tt
-^^^^^^^
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
 
-The output power after trim is -0.67 dBm at tt at code 0 (trim bench, sign-off run, extracted core), against at least 10 dBm. The stack's current at the allowed cascode gate bounds the power at every load. The best ZVS point of the stage search gives -0.60 dBm at 5.6% PAE, and its best hard-switched point within the stress rows gives 5.63 dBm at 17.8% PAE with the drain at 108.9% of VDD at turn-on (Recorded runs, Stage search, schematic).
-
-pout
-^^^^
-
-The output power after trim is -0.67 dBm at tt, -2.99 dBm at ss at the reset code and 1.24 dBm at ff at code 1 (trim bench, sign-off run, extracted core), against at least 8.5 dBm. The cause and the best figures are those of pout_tt. At ss no code qualifies, so the part keeps the reset code.
-
-pae
-^^^
-
-PAE after trim, driver included, is 5.4% at tt, 3.9% at ss and 8.2% at ff (trim bench, sign-off run, extracted core), against at least 30%. Besides the bound on the stack's current, the large excess reactance circulates current through every lossy element of the Q 15 network, and only 33.2% of the power delivered into the network reaches the load. The most PAE in the stage search is 22.1% at 5.02 dBm, hard-switched, and 5.6% with the drain under 10% of VDD at turn-on (Recorded runs, Stage search, schematic).
-
-von
-^^^
-
-The drain at turn-on after trim is 12.2% of VDD at tt at code 0, 24.3% at ss at the reset code with no code qualifying, and 0.8% at ff at code 1, which meets the row (trim bench, sign-off run, extracted core). At tt the extra channel charge of the extracted cascode cannot be removed before turn-on. No fixed shunt brought the drain at tt under 9.4% of VDD (Recorded runs, Shunt scan on the extracted core), and the cascode gate was then lowered for the cascode stress row at ff, which raises the switch node before turn-on and moved tt to 12.2% (Design failures, Cascode over 3.6 V at ff on the extracted core). At ss the stage search found no FLAG-low window at any fixed shunt from 0 to 0.5 pF (schematic).
-
-function_tt
-^^^^^^^^^^^
-
-The whole circuit at the reset code delivers -0.41 dBm at tt with the sense strobed (whole bench, sign-off run, extracted core), against at least 10 dBm. The cause and the best figures are those of pout_tt.
-
-function
-^^^^^^^^
-
-FLAG reads low at code 0 and high at code 15 at tt and ff, which meets the row there (bracket bench, sign-off run, extracted core). At ss the stage has no FLAG-low window, so FLAG reads high at both ends of the bank and the span is 0. The window at ss is missing for the reason given under von.
+   * - Row
+     - Figure on this commit (trim or whole bench, sign-off run, extracted core)
+     - Best figure elsewhere
+   * - pout_tt
+     - 8.43 dBm at tt at the reset code, against 10 dBm
+     - 8.55 dBm at 36.8% PAE at tt, hard-switched, within every stress row (stage search, schematic)
+   * - pout
+     - 8.43, 6.57 and 9.57 dBm at tt, ss and ff, against 8.5 dBm
+     - 7.00 dBm at ss at the chosen point (stage search, schematic)
+   * - von
+     - 111.9, 106.2 and 112.0% of VDD at tt, ss and ff, against 10%
+     - 24.4% of VDD at tt at the nearest-to-ZVS point (stage search, schematic)
+   * - function_tt
+     - 8.43 dBm at the reset code at tt with the sense strobed
+     - as pout_tt
+   * - function
+     - FLAG high at codes 0 and 15 at every corner, span 0
+     - FLAG low at code 0 and high at code 15 at tt and ff on the stage of the third attempt, which delivered -0.4 dBm (bracket bench, commit 2de478b)
 
 Other open rows
 ^^^^^^^^^^^^^^^
 
-The rows below stay open after the sign-off run but are not marked out of reach.
+Every other open row stands in signoff/pending with its figure and attempt count. In short:
 
-- code is unmet by 15 LSB at tt and 14 LSB at ff, and ss prints no figure because no code qualifies there (trim bench, one run a corner, extracted core, first attempt). PAE rises with the shunt across the whole bank on the model and on the transistors, while the FLAG-low window lies at the bottom of the bank. The analysis is under Model.
-- sampler_hold is unmet. The held difference differs from the drain at turn-on less VDD/10 by 6.3 to 21.1% of VDD over tt, ss and ff, worst at ss (sampler bench, sign-off run, extracted core). The pedestals of the DIV and REF paths do not cancel across corners, and the cause is not found.
-- divider_load is unmet at ss, where the divider adds 42.7 fF at the drain against 40 fF (divider bench, sign-off run, schematic).
-- divider_sampled is unmet. With ideal clocks the held difference is 25 to 30% of VDD off at every corner (divider bench, sign-off run, schematic), which disagrees with the sampler bench on the real driver. The cause is not found.
-- replica_skew is unmet at ss and -20 C with 5.61 ps against 5 ps, and it spans 0.36 to 5.61 ps over the six corner and temperature points (replica bench, sign-off run, first attempt). driver_last now runs from its extraction while the replica's copy of it stays a schematic, which is the likely cause. The replica has not been retuned to the extracted driver.
-
-Two further items stand open outside the rows. The divider's carrier ratio sits 30 to 33% under its DC ratio with S1 tracking, and on the whole circuit at tt the held difference reads 2 to 4% of VDD above the drain at turn-on, so the sampled turn-on error does not hold at every corner. At the slow and cold crossing (ss devices, wcs passives, 1.14 V, -20 C) the divider bench finds no operating point, and the cause is not found (Design failures, Divider bench does not converge at ss and -20 C).
+- code is not measured, because the procedure returns no code at any corner (Design failures, Code row on the per-finger stage).
+- von_held, the drain at turn-on at the stored code at 1.26 V at -20 and 85 C, is 106 to 112% of VDD, as von.
+- The sense misses its accuracy rows (threshold, threshold_mean, threshold_sigma, sampler_hold, divider_sampled, divider_ratio) and its trim-mode power at ff (sense_power_trim). The followers that isolate each divider from S1 load it with a gate whose capacitance moves over the 1.1 V hump, so the ratio into them is 6 to 13% off at the carrier (Design failures, Buffered sense: held error on a class-E drain). On this hard-switched stage FLAG is high at every code whatever these errors, because the drain stands near VDD at turn-on.
+- replica_skew misses 2 ps at tt and ff at 85 C.
 
 Model
 -----
@@ -749,51 +1554,46 @@ ravtrim.model solves the stage in the time domain over carrier periods until the
 
 The external network is read from the network's subcircuit, with every reactance at Q 15. PAE is computed as in the specification, with the fundamental output power. When the supply is swept with the driver on it, the model scales the gate waveform and the driver's power with the supply.
 
-The trim bench runs the model after the procedure at every corner. It prints the model's PAE against code, its best-PAE code, its Rapp fit and its loss breakdown, and the two rows below. The figures are from the trim bench at each corner on the extracted core (``signoff sim signoff/ravtrim.toml trim --corner C``, one run a corner).
+The trim bench runs the model at each corner's own point, after the procedure, and not at the stress points, where no row reads it. It prints the model's PAE against code, its best-PAE code, its Rapp fit and its loss breakdown, and the model_pae row. The short model_check bench compares the model with one transmission run at the reset code, and is the row that the planted model fault moves. The figures below are from the trim bench in the sign-off run of this commit, on the extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 16 16 16
+   :widths: 34 18 16 16 16
 
    * - Figure
      - Limit
      - tt
      - ss
      - ff
-   * - Procedure's code
+   * - PAE at the final run's code (8), transistors
+     - at least 30%
+     - 35.59%
+     - 30.39%
+     - 38.21%
+   * - PAE at the same code, model
      -
-     - 0
-     - none (reset code 8 kept)
-     - 1
-   * - Model's best-PAE code
-     -
-     - 15
-     - 15
-     - 15
-   * - code_error_lsb
-     - at most 1 LSB
-     - 15 (unmet)
-     - not printed, no code (unmet)
-     - 14 (unmet)
-   * - PAE at the final run's code, transistors
-     -
-     - 5.36 %
-     - 3.85 %
-     - 8.24 %
-   * - PAE at the final run's code, model
-     -
-     - 6.59 %
-     - 5.17 %
-     - 9.12 %
+     - 36.28%
+     - 31.68%
+     - 38.51%
    * - model_pae_error_pts
      - at most 3 points
-     - 1.23 (met)
-     - 1.31 (met)
-     - 0.88 (met)
+     - 0.69 (met)
+     - 1.29 (met)
+     - 0.31 (met)
+   * - Model's best-PAE code at the corner's supply
+     -
+     - 0
+     - 7
+     - 0
+   * - Procedure's code
+     -
+     - none
+     - none
+     - none
 
-The model and the transistors agree that PAE rises with the shunt across the whole bank at every corner (Recorded runs, Code sweep), so the best-PAE code is 15 on both, while the FLAG-low window lies at the bottom of the bank (codes 0 and 1 at tt, 0 to 2 at ff, none at ss). The code row therefore fails by the whole bank, as the design review foresaw for this stage (finding 24 of the review). The loss breakdown shows that the stage is bound by the cascode's conduction and not by its turn-on loss: at tt the cascode dissipates 5.90 mW at code 0 and 3.76 mW at code 15, while the charge left on the drain and switch node at turn-on costs under 0.2 mW at every code (model, trim bench and model sweep at tt). The model's drain at turn-on runs about 5% of VDD below the transistors' at tt (7.3% against 12.2% at code 0), so the model marks codes 0 to 8 under 10% of VDD at tt where the sense reads low at codes 0 and 1.
+The code row cannot be judged: FLAG reads high at every probe, so the procedure returns no code to hold against the model's best-PAE code, and the row is printed as not measured (Design failures, Code row on the per-finger stage). On this hard-switched stage PAE moves by only about half a point across the whole bank at tt (36.49% at code 0 to 35.93% at code 15, model), because the shunt that the bank adds only slows a drain that is discharged hard at every code.
 
-Loss breakdown at tt, code 15 (model sweep on the extracted core, ``signoff sim signoff/ravtrim.toml model --corner tt``):
+Loss breakdown at tt, code 8, 1.2 V (model, trim bench in the sign-off run, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -802,29 +1602,29 @@ Loss breakdown at tt, code 15 (model sweep on the extracted core, ``signoff sim 
    * - Where the power goes
      - mW
    * - Output at the carrier, 50 ohm load
-     - 1.058
-   * - Cascode conduction
-     - 3.762
-   * - Switch conduction
-     - 0.643
+     - 7.050
+   * - Switch (conduction and its share of the turn-on discharge)
+     - 2.325
+   * - Cascode (conduction and its share of the turn-on discharge)
+     - 2.546
+   * - Of these two, the charge on the drain and switch node at turn-on
+     - 2.825
    * - Feed inductor loss (Q 15)
-     - 1.553
+     - 1.675
    * - Series tank loss (Q 15)
-     - 0.755
-   * - Match capacitor loss (Q 15)
-     - 0.073
+     - 0.760
    * - Harmonics in the load
-     - 0.011
+     - 0.079
    * - Feed supply in all
-     - 7.854
-   * - Driver, replica, level shifters and sense (VDD)
-     - 4.449
+     - 14.436
+   * - Driver, replica, level shifters and idle sense (VDD)
+     - 4.840
    * - Cascode bias (VBIAS)
-     - 0.097
+     - 0.085
 
-Of the stack's 4.41 mW, 0.15 mW is the charge left on the drain and switch node at turn-on. The rest is conduction, mostly in the cascode, which saturates near 30 mA at the cascode gate that the stress rows allow.
+The turn-on discharge of the hard-switched drain (2.83 mW) is now the largest single loss after the driver, and the stack's conduction costs 2.05 mW. The driver and the idle sense take a quarter of the total supply power.
 
-The Rapp AM-AM curve, A(V) = gV / (1 + (gV/A_sat)^(2p))^(1/(2p)), is fitted to the output amplitude against the drain supply from 0.3 to 1.26 V at the final run's code, with the driver held at the corner's supply as for a supply-modulated stage (trim bench, one run a corner, model on the extracted core):
+The Rapp AM-AM curve, A(V) = gV / (1 + (gV/A_sat)^(2p))^(1/(2p)), is fitted to the output amplitude against the drain supply from 0.3 to 1.26 V at the final run's code, with the driver held at the corner's supply as for a supply-modulated stage (model, trim bench in the sign-off run, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -837,25 +1637,25 @@ The Rapp AM-AM curve, A(V) = gV / (1 + (gV/A_sat)^(2p))^(1/(2p)), is fitted to t
      - Smoothness p
      - rms error (mV)
    * - tt
-     - 0
-     - 0.280
-     - 0.322
-     - 10.1
-     - 4.9
+     - 8
+     - 0.695
+     - 10.4
+     - 3.92
+     - 16.1
    * - ss
      - 8
-     - 0.253
-     - 0.255
-     - 6.8
-     - 3.8
+     - 0.604
+     - 0.778
+     - 11.2
+     - 9.7
    * - ff
-     - 1
-     - 0.296
-     - 7.06
-     - 3.4
-     - 7.3
+     - 8
+     - 0.742
+     - 10.8
+     - 4.21
+     - 23.4
 
-At tt and ss the amplitude saturates near 0.32 and 0.26 V at the load, where the cascode's current limit is reached. At ff the stack does not limit up to 1.26 V, so the fitted saturation lies far outside the range swept.
+At tt and ff the amplitude does not saturate up to 1.26 V, so the fitted saturation lies far outside the range swept. At ss it saturates near 0.78 V at the load.
 
 Plots
 -----

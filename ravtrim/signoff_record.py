@@ -100,7 +100,11 @@ def rows_section(runs):
              "(``signoff run signoff/CONFIG.toml``) of the commit named below; do not edit it by hand. "
              "Every figure that the runs print is listed at each corner and point, with the netlist that it came "
              "from. Rows of 30 mismatch samples list each sample, and the statistic that the row holds is judged "
-             "by the sign-off run.", ""]
+             "by the sign-off run. The source is the netlist label that the sign-off run gives each figure. In the "
+             "macro's configuration it reads schematic for every row, also on the benches that hold the drawn core, "
+             "which run pa_stage, trim_bank and driver_last from their extraction; the labels extracted come from "
+             "the drawn blocks' own configurations. A row with a figure missing at a point (the threshold rows) "
+             "lists only the points that printed one, and its verdict below says why.", ""]
     for config_name, (config, folder, commit) in runs.items():
         rows = read_rows(config)
         values = read_values(Path(folder) / "spec" / "values.csv")
@@ -131,21 +135,24 @@ def rows_section(runs):
 
 
 def bench_times(folder):
-    """Seconds of each bench run, from its command line file to its log"""
+    """Seconds of each bench run, from its first command line file to its last log"""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise RecordError(f"{spec} is missing: run the sign-off first")
-    times = {}
+    runs = {}
     for command in sorted(spec.glob("*/**/*.log.cmd")):
         log = command.with_suffix("")
         if not log.exists():
             raise RecordError(f"{command} has no log beside it")
-        bench = command.relative_to(spec).parts[0]
-        where = "/".join(command.relative_to(spec).parts[1:-1])
-        seconds = log.stat().st_mtime - command.stat().st_mtime
-        times.setdefault(bench, []).append((where, max(seconds, 0.0)))
-    if not times:
+        runs.setdefault(command.parent, []).append((command.stat().st_mtime, log.stat().st_mtime))
+    if not runs:
         raise RecordError(f"{spec} holds no bench run")
+    times = {}
+    for run, stamps in runs.items():
+        bench = run.relative_to(spec).parts[0]
+        where = "/".join(run.relative_to(spec).parts[1:])
+        seconds = max(end for _, end in stamps) - min(start for start, _ in stamps)
+        times.setdefault(bench, []).append((where, max(seconds, 0.0)))
     return times
 
 
@@ -184,9 +191,12 @@ def main(argv=None):
     parser.add_argument("--configs", default="ravtrim,pa_stage,trim_bank,driver_last",
                         help="configurations in signoff/, with commas between them")
     parser.add_argument("--runs", default="build/signoff", help="folder that holds one run folder a configuration")
+    parser.add_argument("--commit", default="HEAD", help="commit that the runs were made on")
     arguments = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = subprocess.run(["git", "rev-parse", "--short", arguments.commit], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    if not commit:
+        raise RecordError(f"commit {arguments.commit!r} is not known to git")
     runs = {}
     for name in arguments.configs.split(","):
         runs[name] = (ROOT / "signoff" / f"{name}.toml", ROOT / arguments.runs / name, commit)

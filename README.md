@@ -13,34 +13,21 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The stage was set by a committed search on transistors (`make search`). It meets every stress row on the extracted core, but it cannot deliver the power or the efficiency that the specification asks for: the cascode's channel charge below the knee, larger in the extracted stack than in the schematic device, and the cascode gate voltage that the stress rows allow bound the stack. After three recorded attempts pout_tt, pout, pae, von, function_tt and function are out of reach. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.4 points at the trimmed code at every corner, and it shows, as the transistor sweep does, that PAE rises across the whole bank while the FLAG-low window lies at its bottom, so the code row fails by 14 to 15 LSB.
+Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The cascode is written finger by finger, because the kit's standard hv card gives each instance a fixed 35 ohm of gate resistance whatever its finger count, and the schematic stack now matches its extraction within 9% at the carrier. The stage was set by a fourth committed search on transistors (`make search`). No point within the stress rows reaches zero-voltage switching, so the stage runs at the best hard-switched point: it meets every stress row and the PAE row at every corner, but not the output power, drain-at-turn-on and function rows, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. The sense now buffers each divider and reads the drain on a class-E waveform, but it misses its threshold and hold rows. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.3 points at every corner.
 
-The Datasheet (in doc/) gives the ports, the trim procedure for a tester, every row at tt, ss and ff with its source and run, the model, and the rows out of reach with their analysis. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the code sweeps, the search, the drawn core and the crossings in doc/records.rst, and every open row in signoff/pending.
+The Datasheet (in doc/) gives the ports and modes, the trim procedure for a tester, the specification's rows, every figure of the sign-off run with its source, the model, and the rows out of reach with their analysis. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the search, the drawn core, the crossings and the sign-off bench times in doc/records.rst, and every open row in signoff/pending.
 
-The main figures are below; the Datasheet, section Specification rows, holds every row at every corner with its source and run.
+| Figure | tt | ss | ff | Limit | Source |
+| --- | --- | --- | --- | --- | --- |
+| Output power after trim (reset code kept) | 8.43 dBm | 6.57 dBm | 9.57 dBm | at least 10 dBm (tt), 8.5 dBm | trim bench, sign-off run, extracted core |
+| PAE after trim, driver included | 35.6 % | 30.4 % | 38.2 % | at least 30 % | trim bench, sign-off run, extracted core |
+| Total supply power | 19.5 mW | | | at most 45 mW (tt) | trim bench, sign-off run, extracted core |
+| Drain at turn-on after trim | 111.9 % | 106.2 % | 112.0 % | at most 10 % of VDD | trim bench, sign-off run, extracted core |
+| Switch, cascode and trim-switch peak at 1.26 V, worst of -20 and 85 C | 1.13, 1.92, 1.69 V | 1.13, 1.87, 1.64 V | 1.14, 1.94, 1.71 V | 1.32, 3.6, 3.6 V | trim bench, sign-off run, extracted core |
+| Model PAE against the transistors | 0.69 | 1.29 | 0.31 | at most 3 points | trim bench, sign-off run, model and extracted core |
+| Trimmed code | none | none | none | | trim bench, sign-off run |
 
-| Figure | Value | Limit | Run | Source |
-| --- | --- | --- | --- | --- |
-| Output power after trim | -0.67 dBm | at least 10 dBm (tt) | trim bench, tt, sign-off run | extracted core |
-| PAE after trim, driver included | 5.4 % | at least 30 % | trim bench, tt, sign-off run | extracted core |
-| Total supply power after trim | 15.5 mW | at most 45 mW | trim bench, tt, sign-off run | extracted core |
-| Trimmed code | 0 (FLAG low at codes 0 and 1) | | trim bench, tt, sign-off run | extracted core |
-| Drain at turn-on after trim | 12.2 % of VDD | at most 10 % | trim bench, tt, sign-off run | extracted core |
-| Switch node at turn-on after trim | 15.9 % of VDD | printed | trim bench, tt, sign-off run | extracted core |
-| Drain at turn-on at the reset code | 13.5 % of VDD | printed | trim bench, tt, sign-off run | extracted core |
-| Switch node peak at 1.26 V, worst corner | 0.95 V | at most 1.32 V | trim bench, sign-off run | extracted core |
-| Cascode peak at 1.26 V, worst corner | 3.52 V | at most 3.6 V | trim bench, ff at -20 C, sign-off run | extracted core |
-| Trimmed code and drain at turn-on at ff | 1, 0.8 % of VDD | at most 10 % | trim bench, ff, sign-off run | extracted core |
-| Trim at ss | no code qualifies, 24.3 % of VDD at the reset code | at most 10 % | trim bench, ss, sign-off run | extracted core |
-| Model PAE against the transistors at the trimmed code | 1.23 points (tt), 1.31 (ss), 0.88 (ff) | at most 3 points | trim bench, one run a corner | model and extracted core |
-| Procedure's code against the model's best-PAE code | 15 LSB (tt), no code (ss), 14 LSB (ff) | at most 1 LSB | trim bench, one run a corner | model |
-| Output power at the reset code | -0.41 dBm | at least 10 dBm | whole bench, tt, sign-off run | extracted core |
-| Best output power within the stress rows, hard-switched | 5.63 dBm at 17.8 % PAE | | stage search, tt | schematic |
-| Stack on-resistance | 8.75 ohm (11.70 at ss) | at most 12 ohm | stack_ron bench, pa_stage configuration | extracted pa_stage |
-| Trim step error | 0.23 LSB of 8.08 fF | at most 0.5 LSB | bank_step bench, trim_bank configuration | extracted trim_bank |
-| GATE edge into the switch | 27.5 ps | at most 60 ps | driver_last_edges bench, driver_last configuration | extracted driver_last |
-
-The figures above come from the sign-off run (`signoff run signoff/CONFIG.toml`, as in .ci/run) of the commit that last changed this table, at tt unless the table says otherwise, from `make search`, or, for the model's two rows, from one trim-bench run a corner (`signoff sim signoff/ravtrim.toml trim --corner C`) on this commit. Where the source says extracted core, pa_stage runs from its extraction with capacitance and its lumped wiring resistance, and trim_bank and driver_last from their extraction with resistance; the other blocks are schematics. The sign-off run in CI prints every row at every corner.
+The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on this commit. The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
 
 ## Commands
 
@@ -50,7 +37,7 @@ Run the trim procedure at typical on the transistors and print the code it retur
 
     make trim
 
-`make trim` builds the drawn core's layout when it is missing, then runs the trim bench at tt through `signoff sim` at three points: the corner itself (1.2 V, 27 C) and the two stress points (1.26 V at -20 C and at 85 C), three transients side by side. At each point the procedure trims in trim mode at 27 C, at most 8 short transients, and then runs the stored code once in transmission; the corner itself also runs the model. While it runs it prints the progress of the corner's own point from the bench's log. It takes TRIMTIME on this machine's 8 cores. The results are in build/trim (spec/table.md and spec/values.csv, and each point's log and runs under spec/trim/), and build/trim.log holds what `signoff sim` printed. It exits non-zero while any row that it prints misses its limit, which is the case today: the output power, drain-at-turn-on and code rows are unmet on this stage (signoff/pending).
+`make trim` builds the drawn core's layout when it is missing, then runs the trim bench at tt through `signoff sim` at three points: the corner itself (1.2 V, 27 C) and the two stress points (1.26 V at -20 C and at 85 C), three transients side by side. At each point the procedure trims in trim mode at 27 C, at most 8 short transients, and then runs the stored code once in transmission; the corner itself also runs the model. While it runs it prints the progress of the corner's own point from the bench's log. It took 21 minutes on a fresh clone with an empty HOME, on an 8-core machine that a sign-off run shared at the same time. The results are in build/trim (spec/table.md and spec/values.csv, and each point's log and runs under spec/trim/), and build/trim.log holds what `signoff sim` printed. It exits non-zero while any row that it prints misses its limit, which is the case today: the output power, drain-at-turn-on and code rows are unmet on this stage (signoff/pending).
 
 Run the tests (Python unit tests, then `signoff run` whole on every configuration in signoff/):
 
