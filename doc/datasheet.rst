@@ -1660,11 +1660,11 @@ At tt and ff the amplitude does not saturate up to 1.26 V, so the fitted saturat
 Plots
 -----
 
-The plots are made by ``make plots`` from the trim bench at each corner and the code sweep of the extracted core (``make sweep``). Each names its runs.
+The plots are made by ``make plots`` from what ``make trim`` leaves in build/trim, and from the code sweep of the extracted core where ``make sweep`` has run. The plots below come from ``make trim`` at tt on a fresh clone of this design, with no code sweep. Each names its runs in its footnote.
 
 .. image:: plot_code.png
 
-PAE and output power against code at tt, ss and ff, transistors and model, with the FLAG-low window and the procedure's code marked.
+PAE and output power against code at tt: the model at every code and the transistors' final run in transmission at the reset code, which the part keeps because no code qualifies. With a code sweep the transistors at every code, the FLAG-low window and the procedure's code are drawn too.
 
 .. image:: plot_supply.png
 
@@ -1672,7 +1672,7 @@ Output amplitude against drain supply at tt, model, with the Rapp fit.
 
 .. image:: plot_waveforms.png
 
-Drain, switch node and gate at the trimmed code at tt, transistors and model.
+Drain, switch node and gate at the final run's code (the reset code) at tt, transistors and model. The drain stands near 1.3 V when the switch turns on, so the stage is hard-switched.
 
 .. image:: layout_pa_stage.png
 

@@ -272,7 +272,7 @@ Fix: none for pout_tt, pout, von, function_tt and function, which stay unmet. No
 Code row on the per-finger stage
 --------------------------------
 
-The procedure's code must lie within one LSB of the model's best-PAE code at every corner. The first attempt is recorded under the Datasheet, Model. The second and third attempts ran on the stack of the fourth stage search.
+The procedure's code must lie within one LSB of the model's best-PAE code at every corner. The first attempt, on the stage of the third search, missed by 15 LSB at tt and 14 LSB at ff, with no code at ss, because PAE rose across the whole bank while the FLAG-low window lay at its bottom (trim bench, sign-off run of commit 2de478b, extracted core). The second and third attempts ran on the stack of the fourth stage search.
 
 The second attempt is the hard-switched stage that the search chose. With the tank at loaded Q 1.2, the procedure read FLAG high at every probe (codes 8, 5, 11, 2, 14 and 0) and returned no code, so code_error_lsb printed no figure (trim bench, tt, extracted core). With the chosen tank at loaded Q 0.4, the model's sweep at 1.2 V gives PAE from 37.23% at code 0 down to 36.58% at code 15, with the drain at 99 to 117% of VDD at turn-on and no FLAG-low code, and its best-PAE code is 0 at every supply from 0.3 to 1.26 V (model bench, tt, extracted core, ``signoff sim signoff/ravtrim.toml model --corner tt``). At the reset code it reads 36.97% against 36.26% on the whole bench. More shunt only adds to the charge that the switch discharges at turn-on, so the best-PAE code sits at the bottom of the bank.
 
@@ -429,3 +429,21 @@ Cause: each buffer's sink is mirrored from an rppd fed from the enable, so its c
 
 Fix: open. A reference current that holds over the corners, or a smaller sink at the cost of the buffer's output resistance, is needed. The idle figure can also drop by holding S2's gate low while SENSE_EN is low.
 
+
+Offset over mismatch grew with the buffered sense
+-------------------------------------------------
+
+The locked offset row reads 11.65 mV sigma over 30 samples at tt against 3 mV (offset bench, sign-off run of commit 8565283, schematic sense), where the unbuffered sense gave 1.68 mV. The row was met before the buffers and the followers were added.
+
+Cause: the offset is referred to DIV, and the path from DIV through the NMOS follower, S1, C1 and the two followers onto C2 has a gain of only about 0.43, so the comparator's own offset is multiplied by about 2.3. The four followers add their own threshold mismatch, which no dummy or common-mode arrangement cancels.
+
+Fix: open, listed as offset. A buffer path with a gain near one, or followers sized for matching against the budget of the threshold sigma, is needed.
+
+Threshold bench reads nothing at ss
+-----------------------------------
+
+At ss, and in two of the 30 mismatch samples at tt, FLAG is already high at the bottom of the threshold bench's staircase (3.6% of VDD), so the bench prints no threshold and the sign-off run reports the rows as errors (sign-off run of commit 8565283).
+
+Cause: the held error of the buffered sense at ss (sampler_hold, 23.2% of VDD) puts the trip below the staircase.
+
+Fix: open. The staircase is not widened below zero, because the trip is wrong there for the reason above and a wider staircase would only print a wrong figure.
