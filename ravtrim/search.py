@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "search"
 BENCH = ROOT / "benches" / "search_stage.sp"
 RECORDS = ROOT / "doc" / "records.rst"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 CARRIER = 2.5e9
 PERIOD = 1.0 / CARRIER
@@ -823,6 +823,8 @@ def best_rows(rows):
 
 
 def main(argv=None):
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--count", type=int, default=24, help="points of the sampled tt step")
