@@ -6,7 +6,8 @@ XRT VBIAS CASG VSS rppd w=0.5u l=137u b=0
 
 * diode replica of the off cascode
 * Same length as the cascode and a low current density, because the off
-* cascode conducts little more than leakage while the drain is high.
+* cascode conducts little more than leakage while the drain is high. Its gate
+* sits on the decoupled CASG, so the hv card's fixed gate resistance does not matter.
 XMR CASG CASG rep VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
 * switch-node replica drop, lengthened from 28 um by the fourth stage search
