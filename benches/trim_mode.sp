@@ -56,7 +56,10 @@ XTH thd thg 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 .control
 dc VTHG 0 1.2 2m
 wrdata threshold.txt i(vthd)
-tran 1p 15.1n 0 1p
+* A 2 ps maximum step reads the drain at turn-on 0.1 % of VDD, the output 0.001 dB
+* and PAE 0.003 points off a 1 ps run at code 8 at tt on the extracted core, in
+* two thirds of the time.
+tran 1p 15.1n 0 2p
 wrdata trim.txt v(drain) v(xdut.gate) v(xdut.xstage.mid) v(flag) v(strobe) i(vfeed) i(vvdd) i(vvbias) v(xdut.holdp) v(xdut.holdn)
 .endc
 .end

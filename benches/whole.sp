@@ -59,7 +59,10 @@ XTH thd thg 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 .control
 dc VTHG 0 1.2 2m
 wrdata threshold.txt i(vthd)
-tran 1p 24n 0 1p
+* A 2 ps maximum step reads the drain at turn-on 0.1 % of VDD, the output 0.001 dB
+* and PAE 0.003 points off a 1 ps run at code 8 at tt on the extracted core, in
+* two thirds of the time.
+tran 1p 24n 0 2p
 wrdata whole.txt v(out) v(drain) v(xdut.gate) v(xdut.xstage.mid) v(xdut.casg) i(vfeed) i(vvdd) i(vvbias) v(clk) v(clksrc) v(flag) v(strobe) v(xdut.holdp) v(xdut.holdn) v(xdut.sample) v(xdut.xbank.p0) v(xdut.xbank.p1) v(xdut.xbank.p2) v(xdut.xbank.p3) v(xdut.div)
 .endc
 .end

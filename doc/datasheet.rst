@@ -351,7 +351,7 @@ Specification rows
 
 The figures come from the sign-off run of this commit (``signoff run signoff/ravtrim.toml``, as in CI), in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
 
-Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Both are figures of transmission. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench trims at 27 C in trim mode and then runs the stored code in transmission at the point that it judges. Where no code qualifies, the part keeps the reset code 8 and the figures come from that code.
+Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Both are figures of transmission. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench trims at 27 C in trim mode and then runs the stored code in transmission at the point that it judges. The trim-mode transients at 27 C are the same at a corner's own point and at its two stress points, so the bench simulates each code once a corner and the runs at the three points read each other's results. Where no code qualifies, the part keeps the reset code 8 and the figures come from that code.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,9 @@
 """Trim at test temperature, then the stored code in transmission"""
 
+import dataclasses
+import fcntl
+import hashlib
+import json
 import os
 import sys
 import time
@@ -34,6 +38,91 @@ def corner_point(name, path=LIMITS):
     return point
 
 
+class SharedProbes:
+    """Trim-mode readings at one corner's tester point, shared by the bench's runs there
+
+    The procedure runs at the corner's own supply and 27 C whatever point the run
+    judges, so its readings are the same at the corner and at both stress points.
+    Each code is simulated once, by the first run that takes its lock, and the
+    other runs read what it wrote. The folder's name carries a hash of everything
+    that sets the run, so a reading is never taken from another circuit or kit.
+    """
+
+    def __init__(self, folder, supply, rail, header, netlist):
+        self.supply, self.rail, self.header, self.netlist = supply, rail, header, netlist
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.made_here = set()
+
+    @staticmethod
+    def key(supply, rail, header, netlist):
+        """Hash of the header without its point, the cells, the decks and the tester point"""
+        digest = hashlib.sha256()
+        try:
+            lines = Path(header).read_text().split("\n")
+            parts = [Path(netlist).read_text(), whole.TRIM_DECK.read_text(),
+                     (whole.ROOT / "circuits" / "ravtrim.spice").read_text(),
+                     (whole.ROOT / "benches" / "network.sp").read_text()]
+        except OSError as error:
+            raise SetupError(f"the trim's inputs cannot be read ({error})") from None
+        kept = [line for line in lines
+                if not line.lstrip().lower().startswith(("*", ".temp", ".param vdd=", ".param vbias="))]
+        for part in ["\n".join(kept)] + parts + [f"{supply!r} {rail!r} {whole.TESTER_TEMP!r}"]:
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()[:16]
+
+    def _paths(self, code):
+        return self.folder / f"trim{code:02d}.lock", self.folder / f"trim{code:02d}.json"
+
+    def _load(self, code, path):
+        try:
+            fields = json.loads(path.read_text())
+            reading = whole.TrimReading(**fields)
+        except (OSError, ValueError, TypeError) as error:
+            raise SetupError(f"{path}: the shared reading cannot be read ({error})") from None
+        if reading.code != code:
+            raise SetupError(f"{path}: the shared reading is of code {reading.code!r}, not {code}")
+        return reading
+
+    def _make(self, code, result):
+        reading = whole.run_trim_mode(self.folder / f"trim{code:02d}", code, self.supply, self.rail, self.header,
+                                      self.netlist)
+        partial = result.with_suffix(".part")
+        partial.write_text(json.dumps(dataclasses.asdict(reading), default=lambda value: value.item()))
+        os.replace(partial, result)
+        self.made_here.add(code)
+        return reading
+
+    def known(self, code):
+        """The reading of code if a run has written it, else None"""
+        _, result = self._paths(code)
+        return self._load(code, result) if result.exists() else None
+
+    def start(self, code):
+        """Simulate code unless another run has it or holds it; True once it is read or taken"""
+        lock, result = self._paths(code)
+        with open(lock, "a") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return None
+            try:
+                return self._load(code, result) if result.exists() else self._make(code, result)
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    def read(self, code):
+        """The reading of code, waiting for the run that simulates it, or made here"""
+        lock, result = self._paths(code)
+        with open(lock, "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                return self._load(code, result) if result.exists() else self._make(code, result)
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+
 def environment():
     """The run's folder, files and point from signoff's variables"""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
@@ -54,14 +143,30 @@ def main():
           f"{whole.TESTER_TEMP:g} C; stored code in transmission at {vdd:g} V, {vbias:g} V bias, {temp:g} C",
           flush=True)
     runs = {}
+    key = SharedProbes.key(supply, rail, header, netlist)
+    shared = SharedProbes(folder.parent / "tester" / f"{corner}_{key}", supply, rail, header, netlist)
+    print(f"trim-mode runs of corner {corner} are shared in {shared.folder}", flush=True)
+
+    # take the probes that no other run of the corner has taken
+    # The probes are read in a fixed order until the first low code, so the
+    # runs at the corner's three points can simulate them side by side. This
+    # stops at the first low code that any run has found.
+    for index, code in enumerate(trim.PROBES):
+        earlier = [shared.known(before) for before in trim.PROBES[:index]]
+        if any(reading is not None and not reading.flag for reading in earlier):
+            break
+        reading = shared.start(code)
+        if reading is not None and not reading.flag:
+            break
 
     # measure one code in trim mode, as the tester does
     def measure(code):
-        reading = whole.run_trim_mode(folder / f"trim{code:02d}", code, supply, rail, header, netlist)
+        reading = shared.read(code)
         runs[code] = reading
+        source = "simulated here" if code in shared.made_here else "read from the shared run"
         print(f"code {code}: flag {reading.flag} (settled strobes {reading.flags}), supply current "
               f"{reading.supply_current_ma:.4f} mA, drain at turn-on {reading.von_pct:.2f} % of VDD, "
-              f"HOLDP - HOLDN {', '.join(f'{value:.1f}' for value in reading.holds_mv)} mV", flush=True)
+              f"HOLDP - HOLDN {', '.join(f'{value:.1f}' for value in reading.holds_mv)} mV ({source})", flush=True)
         return reading
 
     # search the flag window

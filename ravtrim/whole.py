@@ -171,7 +171,7 @@ def _with_includes(body, header, netlist):
 
 
 def _set_stop(deck, body, stop_ns):
-    body, count = re.subn(r"(?m)^tran 1p \S+ 0 1p$", f"tran 1p {stop_ns:g}n 0 1p", body)
+    body, count = re.subn(r"(?m)^tran 1p \S+ 0 (\S+)$", lambda found: f"tran 1p {stop_ns:g}n 0 {found.group(1)}", body)
     if count != 1:
         raise BenchError(f"{deck}: the transient line was not found")
     return body

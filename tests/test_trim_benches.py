@@ -115,7 +115,7 @@ def test_trim_deck_sets_the_tester_point():
     assert lines[0] == whole.TRIM_DECK.read_text().split("\n")[0]
     assert deck.index(".include /run/header.spice") < deck.index(".include /run/cells.spice") < deck.index(".temp 27")
     assert re.search(r"(?m)^\.param supply=1\.14 rail=3\.14 code=5 strobe_delay=1n clock_start=0\.5n$", deck)
-    assert re.search(r"(?m)^tran 1p 15\.1n 0 1p$", deck)
+    assert re.search(r"(?m)^tran 1p 15\.1n 0 2p$", deck)
     assert len(re.findall(r"(?m)^\.temp ", deck)) == 1
     assert "pulse(0 {supply}" in deck and "VSENSE sensesrc 0 {supply}" in deck
     bracket = whole.trim_deck(0, 1.26, 3.47, temperature=-20)
@@ -142,7 +142,7 @@ def test_transmission_deck_holds_the_sense_off():
     print("the transmission deck sets sense=0 and its own stop")
     deck = whole.deck_for(8, sense=False, stop_ns=8.0)
     assert re.search(r"(?m)^\.param code=8 strobe_delay=1\.0n clock_start=0\.5n sense=0$", deck)
-    assert re.search(r"(?m)^tran 1p 8n 0 1p$", deck)
+    assert re.search(r"(?m)^tran 1p 8n 0 2p$", deck)
     assert re.search(r"(?m)^VSTROBE strobesrc 0 pulse\(0 \{vdd\*sense\}", deck)
     assert re.search(r"(?m)^VSENSE sensesrc 0 \{vdd\*sense\}$", deck)
     assert re.search(r"(?m)^Xdut clk strobe sense_en ", deck)
@@ -280,11 +280,24 @@ class ScriptedParts:
         return None, points, {"best_code": 12}
 
 
+def run_files(folder, corner, vdd, temp, vbias, cells):
+    # a run folder with its header and cells, as signoff writes them
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner} temp={temp} vdd={vdd}\n.lib models.lib mos_{corner}\n.temp {temp}\n"
+                      f".param vdd={vdd}\n.param vbias={vbias}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    return header, netlist
+
+
 @pytest.fixture
 def bench_run(tmp_path, monkeypatch):
-    def start(bench, low, corner="tt", vdd="1.2", temp="27", vbias="3.3", **kwargs):
-        for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
-                            ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", vdd), ("SIGNOFF_VBIAS", vbias),
+    def start(bench, low, corner="tt", vdd="1.2", temp="27", vbias="3.3", cells="* cells\n", **kwargs):
+        folder = tmp_path / "spec" / f"{corner}_{vdd}_{temp}"
+        header, netlist = run_files(folder, corner, vdd, temp, vbias, cells)
+        for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_HEADER", str(header)),
+                            ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", vdd), ("SIGNOFF_VBIAS", vbias),
                             ("SIGNOFF_CORNER", corner), ("SIGNOFF_TEMP", temp)):
             monkeypatch.setenv(name, value)
         tester = ScriptedParts(low, **kwargs)
@@ -339,6 +352,79 @@ def test_trim_bench_without_a_code_keeps_the_reset_code(bench_run, capsys):
                  "model_pae_error_pts = 2"):
         assert line in lines
     assert not any(line.startswith("code_error_lsb =") for line in lines)
+
+
+def test_trim_bench_shares_the_tester_runs_of_a_corner(bench_run, capsys):
+    print("the stress points of a corner read the trim-mode runs that its own point made")
+    first = bench_run(trim_bench, range(6, 11))
+    held = bench_run(trim_bench, range(6, 11), vdd="1.26", temp="-20")
+    lines = printed(capsys)
+    assert [call[0] for call in first.trim_calls] == [8, 9, 10, 11]
+    assert held.trim_calls == []
+    assert held.transmission_calls == [(9, 1.26, 3.3, whole.STOP_NS)]
+    assert lines.count("code = 9") == 2 and lines.count("trim_calls = 4") == 2
+    assert sum("(read from the shared run)" in line for line in lines) == 4
+
+
+@pytest.mark.parametrize("other", [{"cells": "* other cells\n"}, {"corner": "ss", "vbias": "3.14", "vdd": "1.14",
+                                                                    "temp": "85"}])
+def test_trim_bench_shares_nothing_across_cells_or_corners(bench_run, other):
+    print(f"a run with {other} simulates its own trim-mode runs")
+    bench_run(trim_bench, range(6, 11))
+    again = bench_run(trim_bench, range(6, 11), **other)
+    assert [call[0] for call in again.trim_calls] == [8, 9, 10, 11]
+
+
+def test_trim_bench_probes_stop_at_a_low_code_read_by_another_run(tmp_path, monkeypatch):
+    print("with code 8 low on record, a run simulates no further probe and reads 8 from the record")
+    header, netlist = run_files(tmp_path / "run", "tt", "1.2", "27", "3.3", "* cells\n")
+    tester = ScriptedParts(range(6, 11))
+    monkeypatch.setattr(whole, "run_trim_mode", tester.trim_mode)
+    shared = trim_bench.SharedProbes(tmp_path / "tester", 1.2, 3.3, str(header), str(netlist))
+    assert shared.read(8).flag == 0
+    other = trim_bench.SharedProbes(tmp_path / "tester", 1.2, 3.3, str(header), str(netlist))
+    assert other.known(8).flag == 0 and other.known(5) is None
+    assert other.read(8).flag == 0 and other.made_here == set()
+    assert [call[0] for call in tester.trim_calls] == [8]
+
+
+def test_trim_bench_skips_a_probe_that_another_run_holds(tmp_path, monkeypatch):
+    print("a probe whose lock another run holds is left to it")
+    import fcntl
+    header, netlist = run_files(tmp_path / "run", "tt", "1.2", "27", "3.3", "* cells\n")
+    tester = ScriptedParts([])
+    monkeypatch.setattr(whole, "run_trim_mode", tester.trim_mode)
+    shared = trim_bench.SharedProbes(tmp_path / "tester", 1.2, 3.3, str(header), str(netlist))
+    with open(tmp_path / "tester" / "trim08.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        assert shared.start(8) is None
+        assert shared.start(5).code == 5
+    assert [call[0] for call in tester.trim_calls] == [5]
+
+
+@pytest.mark.parametrize("text, words", [("{", "cannot be read"), ('{"code": 5}', "cannot be read"),
+                                         ('{"code": 5, "flag": 1, "supply_current": 0.02, "von_pct": 1.0, '
+                                          '"vsw_on_pct": 1.0, "flags": [1], "holds_mv": [1.0]}', "of code 5")])
+def test_trim_bench_garbled_shared_reading_fails(tmp_path, text, words):
+    print(f"a shared reading {text[:20]!r} of code 8 must fail")
+    header, netlist = run_files(tmp_path / "run", "tt", "1.2", "27", "3.3", "* cells\n")
+    shared = trim_bench.SharedProbes(tmp_path / "tester", 1.2, 3.3, str(header), str(netlist))
+    (tmp_path / "tester" / "trim08.json").write_text(text)
+    with pytest.raises(trim_bench.SetupError, match=words):
+        shared.read(8)
+
+
+def test_trim_bench_key_ignores_only_the_point(tmp_path):
+    print("the key holds across temperature and supply lines, and moves with the models and the cells")
+    files = [run_files(tmp_path / name, corner, vdd, temp, "3.3", cells)
+             for name, corner, vdd, temp, cells in (("a", "tt", "1.2", "27", "x"), ("b", "tt", "1.26", "-20", "x"),
+                                                    ("c", "ff", "1.2", "27", "x"), ("d", "tt", "1.2", "27", "y"))]
+    keys = [trim_bench.SharedProbes.key(1.2, 3.3, str(header), str(netlist)) for header, netlist in files]
+    assert keys[0] == keys[1]
+    assert len({keys[0], keys[2], keys[3]}) == 3
+    assert trim_bench.SharedProbes.key(1.14, 3.3, *map(str, files[0])) != keys[0]
+    with pytest.raises(trim_bench.SetupError, match="cannot be read"):
+        trim_bench.SharedProbes.key(1.2, 3.3, str(tmp_path / "missing.spice"), str(files[0][1]))
 
 
 def test_trim_bench_garbled_reading_fails(bench_run, monkeypatch):
