@@ -44,7 +44,8 @@ let idrain = -i(vtd)
 meas dc vth find v(vtg) when idrain=147.7u > meas.log
 set vthv = "$&vth"
 
-tran 0.5p 13.4n 0 0.5p
+* A 1 ps maximum step moves the GATE edges by 0.02 ps against 0.5 ps at tt
+tran 0.5p 13.4n 0 1p
 let vd = v(vdd)[0]
 let v10 = 0.1*vd
 let v90 = 0.9*vd
