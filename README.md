@@ -37,7 +37,7 @@ Run the trim procedure at typical on the transistors and print the code it retur
 
     make trim
 
-`make trim` builds the drawn core's layout when it is missing, then runs the trim bench at tt through `signoff sim` at three points: the corner itself (1.2 V, 27 C) and the two stress points (1.26 V at -20 C and at 85 C), side by side. The procedure trims in trim mode at 27 C and the corner's own supply, at most 8 short transients, whatever the point, so the three points share those transients: each code is simulated once, by the first point that is free to take it, and the others read its result from spec/trim/tester/. Each point then runs the stored code once in transmission at its own supply and temperature, and the corner itself also runs the model. While it runs it prints the progress of the corner's own point from the bench's log. It took 5.5 minutes (12 CPU-minutes) at tt on an 8-core machine that three other simulation jobs shared at the same time. The results are in build/trim (spec/table.md and spec/values.csv, and each point's log and runs under spec/trim/), and build/trim.log holds what `signoff sim` printed. It exits non-zero while any row that it prints misses its limit, which is the case today: the output power, drain-at-turn-on and code rows are unmet on this stage (signoff/pending).
+`make trim` builds the drawn core's layout when it is missing, then runs the trim bench at tt through `signoff sim` at three points: the corner itself (1.2 V, 27 C) and the two stress points (1.26 V at -20 C and at 85 C), side by side. The procedure trims in trim mode at 27 C and the corner's own supply, at most 8 short transients, whatever the point, so the three points share those transients: each code is simulated once, by the first point that is free to take it, and the others read its result from spec/trim/tester/. Each point then runs the stored code once in transmission at its own supply and temperature, and the corner itself also runs the model. While it runs it prints the progress of the corner's own point from the bench's log. It took 5 minutes 48 seconds (12 CPU-minutes) at tt on a fresh clone with an empty HOME, on an 8-core machine that three other simulation jobs shared at the same time. The results are in build/trim (spec/table.md and spec/values.csv, and each point's log and runs under spec/trim/), and build/trim.log holds what `signoff sim` printed. It exits non-zero while any row that it prints misses its limit, which is the case today: the output power, drain-at-turn-on and code rows are unmet on this stage (signoff/pending).
 
 Run the tests (Python unit tests, then `signoff run` whole on every configuration in signoff/):
 
