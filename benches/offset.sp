@@ -9,8 +9,9 @@ ZVS comparator offset, StrongARM with its sampler, buffers and reference
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 
-* Ramp DRAIN slowly, so that DIV sweeps 30 mV either side of REF in 90 ns
-VDRN drv 0 pwl(0 {vdd/10-0.12} 5n {vdd/10-0.12} 95n {vdd/10+0.12})
+* Hold DRAIN at DC levels 120 mV either side of VDD/10, 30 mV at DIV
+* The control section sets the level strobe by strobe.
+VDRN drv 0 {vdd/10-0.12}
 RDRN drv drain 5
 XDIV drain div vdd 0 zvs_divider
 XREF en vdd ref 0 zvs_ref
@@ -35,8 +36,83 @@ RSTB strobe0 strobe 50
 
 .control
 set num_threads=1
-save div ref flag strobe
-tran 1p 98n
-wrdata offset.txt v(div) v(ref) v(strobe) v(flag)
+save vdd drain div ref flag strobe
+
+* Choose the drain level strobe by strobe by successive approximation
+* Strobes 0 and 1 fill the hold nodes at the bottom level and strobe 2 is read
+* there, then the top is read and seven halvings bring the bracket to 1.9 mV at
+* the drain, 0.47 mV at DIV. Each stop falls 1.2 ns after a strobe rises, when
+* FLAG has decided and S2 is still open, and the next level is set there. A run
+* that is not bracketed after the top stops.
+* The held difference keeps about 13 % of a level change at the first strobe after
+* it and under 1 % at the second. A read that points away from the level before
+* is safe, since that remainder pulls the other way, and so is a read after a
+* change of at most 4 mV at the drain. Any other read is repeated at the same
+* level, and the repeat is the one the Python post judges.
+* 2 ps steps read the same offset as 1 ps within 0.001 mV on one mismatch sample.
+* The counters live in the const plot, which the transient's plot can read.
+setplot const
+let k = 2
+let accepted = 0
+let repeat = 0
+let tstop = 1.13n + 1.225n + k*3.2n
+stop when time > $&tstop
+tran 2p 53.6n 0 2p
+let n = length(time)
+let vsup = v(vdd)[n-1]
+let lowlev = vsup/10 - 0.12
+let highlev = vsup/10 + 0.12
+let top = highlev
+let small = 4m
+let level = lowlev
+let before = lowlev
+while k <= 16
+  let n = length(time)
+  let high = v(flag)[n-1] gt vsup/2
+  let away = high*(level gt before) + (1 - high)*(level lt before)
+  let near = abs(level - before) le small
+  let mv = 1e3*level
+  echo "strobe $&k: drain $&mv mV, FLAG $&high"
+
+  * Take the read, or repeat the level
+  if (accepted eq 0) + away + near + repeat gt 0
+    if high
+      let highlev = level
+    else
+      let lowlev = level
+    end
+    if accepted eq 0
+      let bottomhigh = high
+    end
+    let accepted = accepted + 1
+    if accepted eq 9
+      break
+    end
+    if accepted eq 2
+      if bottomhigh + (1 - high) gt 0
+        echo "FLAG is not low at the bottom and high at the top, run stopped"
+        break
+      end
+    end
+    let before = level
+    if accepted eq 1
+      let level = top
+    else
+      let level = (lowlev + highlev)/2
+    end
+    alter VDRN dc = $&level
+    let repeat = 0
+  else
+    let repeat = 1
+  end
+
+  * Run to the next read
+  delete all
+  let k = k + 1
+  let tstop = 1.13n + 1.225n + k*3.2n
+  stop when time > $&tstop
+  resume
+end
+wrdata offset.txt v(drain) v(div) v(ref) v(strobe) v(flag)
 .endc
 .end

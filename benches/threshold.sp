@@ -1,12 +1,9 @@
 ZVS flag threshold on a class-E drain
 
 * Time the carrier and the strobe
-* t0 is the first turn-on of the switch, measured on a short first run. The drain's
-* turn-on level steps by vstep at every strobe from index 2 on and holds vlo before,
-* so the first two strobes fill the hold nodes. A coarse staircase finds the strobe
-* where FLAG turns high, and a fine one crosses that step again.
+* t0 is the first turn-on of the switch, measured on a short first run. VLEV sets
+* the drain's turn-on level, which the control section moves strobe by strobe.
 .param tper=400p t0=0.5n tstb=1.13n tstrobe=3.2n
-.param vlo={0.02*vdd} vstep={0.02*vdd}
 
 * Supply the driver, the sense and the cascode bias
 VDD vdd 0 {vdd}
@@ -28,17 +25,15 @@ XPA pdrain gate casg 0 pa_stage
 XBIAS vbias casg 0 cascode_bias
 RFEED feed pdrain 60
 
-* Drive the divider with a class-E hump that stands at the stepped level at turn-on
-* The level changes 0.1 ns after each strobe rises, while S2 is held open, so each
-* strobe decides on copies of one level. 5 ohm stands for the stage's output.
+* Drive the divider with a class-E hump that stands at v(lev) at turn-on
+* 5 ohm stands for the stage's output.
+VLEV lev 0 {0.036*vdd}
 BDRN drv 0 V = time < t0 ? vdd : (((time-t0)/tper - floor((time-t0)/tper)) < 0.5 ?
-+ (vlo + vstep*max(0, floor((time - tstb - 0.1n)/tstrobe))*(time > tstb + 0.1n))
-+ *min(1, max(0, (0.125 - ((time-t0)/tper - floor((time-t0)/tper)))/0.05)) :
++ v(lev)*min(1, max(0, (0.125 - ((time-t0)/tper - floor((time-t0)/tper)))/0.05)) :
 + vdd*pi*(2*pi*((time-t0)/tper - floor((time-t0)/tper)) - 1.5*pi
 + - 0.5*pi*cos(2*pi*((time-t0)/tper - floor((time-t0)/tper)))
 + - sin(2*pi*((time-t0)/tper - floor((time-t0)/tper))))
-+ + 0.5*(vlo + vstep*max(0, floor((time - tstb - 0.1n)/tstrobe))*(time > tstb + 0.1n))
-+ *(1 - cos(pi*(2*((time-t0)/tper - floor((time-t0)/tper)) - 1))))
++ + 0.5*v(lev)*(1 - cos(pi*(2*((time-t0)/tper - floor((time-t0)/tper)) - 1))))
 RDRN drv drain 5
 
 * Sense the drain with the divider, reference, buffers, sampler and comparator
@@ -63,7 +58,7 @@ set num_threads=1
 save vdd gate strobe drain flag holdp holdn vtg i(vtd)
 
 * Find the switch threshold at 100 nA x W/L and VDS = 0.1 V
-dc VTG 0 1 1m
+dc VTG 0.2 0.8 1m
 wrdata threshold.txt i(vtd)
 let idrain = -i(vtd)
 meas dc vth find v(vtg) when idrain=147.7u
@@ -76,41 +71,83 @@ let start = first_on - 3*400p
 alterparam t0 = $&start
 reset
 
-* Climb from 4 to 22 % of VDD in steps of 2 %
-* The staircases take 2 ps steps, which halves the cost of the 30 mismatch
-* samples. At tt they read 12.62% of VDD against 12.20% with 1 ps steps, one
-* step of the fine staircase.
-tran 2p 38.5n 0 2p
-wrdata coarse.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
-meas tran vsup find v(vdd) at=1n
-let first_high = 0
+* Choose the turn-on level strobe by strobe by successive approximation
+* Strobes 0 and 1 fill the hold nodes at the bottom level and strobe 2 is read
+* there, then the top is read and six halvings bring the bracket to 0.28 % of VDD.
+* Each stop falls 1.2 ns after a strobe rises, when FLAG has decided and S2 is
+* still open, and the next level is set there. A run that is not bracketed after
+* the top stops.
+* The held difference keeps about 13 % of a level change at the first strobe after
+* it and under 1 % at the second. A read that points away from the level before
+* is safe, since that remainder pulls the other way, and so is a read after a
+* change of at most 0.6 % of VDD. Any other read is repeated at the same level,
+* and the repeat is the one the Python post judges.
+* The run takes 2 ps steps to halve the cost of the 30 mismatch samples. On the
+* staircase that this bench replaced they read 12.62 % of VDD at tt against
+* 12.20 % with 1 ps steps.
+* The counters live in the const plot, which the transient's plot can read.
+setplot const
 let k = 2
-while k <= 11
-  let tread = 1.13n + k*3.2n + 1.2n
-  meas tran flag_k find v(flag) at=$&tread
-  if first_high = 0
-    if flag_k > vsup/2
-      let first_high = k
-    end
-  end
-  let k = k + 1
-end
-if first_high = 0
-  let first_high = 11
-end
-if first_high = 2
-  let first_high = 3
-end
+let accepted = 0
+let repeat = 0
+let tstop = 1.13n + 1.225n + k*3.2n
+stop when time > $&tstop
+tran 2p 47.2n 0 2p
+let n = length(time)
+let vsup = v(vdd)[n-1]
+let lowlev = 0.036*vsup
+let highlev = 0.216*vsup
+let top = highlev
+let small = 0.006*vsup
+let level = lowlev
+let before = lowlev
+while k <= 14
+  let n = length(time)
+  let high = v(flag)[n-1] gt vsup/2
+  let away = high*(level gt before) + (1 - high)*(level lt before)
+  let near = abs(level - before) le small
+  let pct = 100*level/vsup
+  echo "strobe $&k: level $&pct % of VDD, FLAG $&high"
 
-* Cross the same 2 % again in steps of 0.4 %, starting two steps under it
-* The first two strobes of a run fill the hold nodes and are not judged, so the
-* first judged strobe sits one step under the coarse low level.
-let fine_start = 0.02*vsup*(first_high - 1) - 0.008*vsup
-let fine_step = 0.004*vsup
-alterparam vlo = $&fine_start
-alterparam vstep = $&fine_step
-reset
-tran 2p 28.3n 0 2p
-wrdata fine.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
+  * Take the read, or repeat the level
+  if (accepted eq 0) + away + near + repeat gt 0
+    if high
+      let highlev = level
+    else
+      let lowlev = level
+    end
+    if accepted eq 0
+      let bottomhigh = high
+    end
+    let accepted = accepted + 1
+    if accepted eq 8
+      break
+    end
+    if accepted eq 2
+      if bottomhigh + (1 - high) gt 0
+        echo "FLAG is not low at the bottom and high at the top, run stopped"
+        break
+      end
+    end
+    let before = level
+    if accepted eq 1
+      let level = top
+    else
+      let level = (lowlev + highlev)/2
+    end
+    alter VLEV dc = $&level
+    let repeat = 0
+  else
+    let repeat = 1
+  end
+
+  * Run to the next read
+  delete all
+  let k = k + 1
+  let tstop = 1.13n + 1.225n + k*3.2n
+  stop when time > $&tstop
+  resume
+end
+wrdata bisect.txt v(drain) v(gate) v(strobe) v(flag) v(holdp) v(holdn)
 .endc
 .end

@@ -1,10 +1,10 @@
-"""Threshold figures of the ZVS sense on staircases with known answers"""
+"""Threshold and offset figures of the ZVS sense on strobe trains with known answers"""
 
 import numpy as np
 import pytest
 
 from ravtrim.measure import MeasureError
-from ravtrim.sense import decisions, held_differences, input_offset, trip_level
+from ravtrim.sense import bracket, decisions, held_differences, judged, offset_decisions
 
 VDD = 1.2
 PERIOD = 3.2e-9
@@ -18,7 +18,7 @@ SWITCH = 0.4
 def strobe_train(time):
     # Rise every strobe period from FIRST, 30 ps edges, high for half a period
     strobe = np.zeros_like(time)
-    for k in range(int((STOP - FIRST) / PERIOD) + 1):
+    for k in range(int((time[-1] - FIRST) / PERIOD) + 1):
         rise = FIRST + k * PERIOD
         strobe += np.clip((time - rise) / 30e-12, 0, 1) - np.clip((time - rise - PERIOD / 2) / 30e-12, 0, 1)
     return VDD * strobe
@@ -65,24 +65,89 @@ def test_late_decision_reads_at_the_next_strobe():
     assert [state for _, state in pairs[:7]] == [0, 0, 0, 0, 1, 1, 1]
 
 
-def test_trip_is_the_middle_of_the_step():
-    print("low up to 8 %, high from 10 %: the trip reads 9 %")
-    pairs = [(0.06 * VDD, 0), (0.08 * VDD, 0), (0.10 * VDD, 1), (0.12 * VDD, 1)]
-    assert trip_level(pairs, VDD) == pytest.approx(9.0, abs=1e-9)
-    assert trip_level(pairs, 2 * VDD) == pytest.approx(4.5, abs=1e-9)
+def test_bracket_takes_levels_in_any_order():
+    print("lows at 3.6, 8.1 and 12.0 %, highs at 21.6, 12.6 and 12.3 %: the trip reads 12.15 %")
+    pairs = [(0.036, 0), (0.216, 1), (0.126, 1), (0.081, 0), (0.120, 0), (0.123, 1)]
+    low, high, trip = bracket([(VDD * level, state) for level, state in pairs], 0.004 * VDD)
+    assert (low / VDD, high / VDD) == pytest.approx((0.120, 0.123), abs=1e-12)
+    assert 100 * trip / VDD == pytest.approx(12.15, abs=1e-9)
+
+
+def test_bracket_needs_its_width():
+    print("a bracket from 12.0 to 12.6 % is wider than 0.4 % of VDD")
+    pairs = [(0.120 * VDD, 0), (0.126 * VDD, 1)]
+    with pytest.raises(MeasureError, match="wider"):
+        bracket(pairs, 0.004 * VDD)
+    assert bracket(pairs, 0.007 * VDD)[2] == pytest.approx(0.123 * VDD, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([(0.036, 1), (0.216, 1)], "already high at 3.60"),
+    ([(0.216, 0), (0.036, 0)], "stays low up to 21.60"),
+    ([(0.036, 0), (0.216, 1), (0.126, 1), (0.127, 0)], "reads low at 12.70"),
+    ([(0.036, 0)], "at least 2"),
+    ([], "at least 2"),
+])
+def test_bracket_outside_or_inconsistent_raises(pairs, message):
+    print(f"no trip from {pairs}")
+    with pytest.raises(MeasureError, match=message):
+        bracket([(VDD * level, state) for level, state in pairs], 0.004 * VDD, 100 / VDD, "% of VDD")
 
 
 @pytest.mark.parametrize("pairs", [
-    [(0.06 * VDD, 0), (0.08 * VDD, 0)],
-    [(0.06 * VDD, 1), (0.08 * VDD, 1)],
-    [(0.06 * VDD, 0), (0.08 * VDD, 1), (0.10 * VDD, 0)],
-    [(0.08 * VDD, 0), (0.06 * VDD, 1)],
-    [(0.06 * VDD, 0)],
+    [(0.05, 0), (float("nan"), 1)],
+    [(0.05, 0), (0.06, 2)],
+    [(0.05, 0), (0.06,)],
+    [(0.05, 0), "0.06 1"],
+    [(0.05, 0), (None, 1)],
 ])
-def test_trip_outside_or_unordered_raises(pairs):
-    print(f"no trip inside {pairs}")
+def test_bracket_garbled_raises(pairs):
+    print(f"garbled decisions {pairs}")
     with pytest.raises(MeasureError):
-        trip_level(pairs, VDD)
+        bracket(pairs, 0.01)
+    with pytest.raises(MeasureError):
+        judged([(0.05, 0)] + pairs, 1, 0.001, 0.006)
+
+
+def test_judged_keeps_the_last_read_of_each_level():
+    print("fills at 3.6 %, then 21.6, 12.6 read twice, 8.1 and 10.35 read twice")
+    pairs = [(3.6, 1), (3.6, 0), (3.6, 0), (21.6, 1), (12.6, 1), (12.6, 0), (8.1, 0), (10.35, 0), (10.35, 0)]
+    assert judged(pairs, 2, 0.05, 0.6) == [(3.6, 0), (21.6, 1), (12.6, 0), (8.1, 0), (10.35, 0)]
+
+
+@pytest.mark.parametrize("pairs", [
+    [(3.6, 0), (3.6, 0), (3.6, 0), (21.6, 0)],
+    [(3.6, 0), (3.6, 0), (3.6, 0), (21.6, 1), (12.6, 1)],
+])
+def test_judged_refuses_a_read_toward_the_level_before(pairs):
+    print(f"the last read of {pairs} leans on the level before it and is not repeated")
+    with pytest.raises(MeasureError, match="not repeated"):
+        judged(pairs, 2, 0.05, 0.6)
+
+
+def test_judged_takes_a_single_read_after_a_small_change():
+    print("12.0 % read low after 12.6 %, then 12.3 % read low after it: both count")
+    pairs = [(12.6, 1), (12.6, 1), (12.0, 0), (12.3, 0)]
+    assert judged(pairs, 1, 0.05, 0.6) == [(12.6, 1), (12.0, 0), (12.3, 0)]
+
+
+def test_judged_refuses_a_start_without_a_strobe_before():
+    with pytest.raises(MeasureError):
+        judged([(3.6, 0), (3.6, 0)], 0, 0.05, 0.6)
+
+
+def test_bisection_run_reads_its_trip():
+    print("a bisection run with the trip between 12.2 and 12.3 %: the figure reads 12.25 %")
+    levels = [0.036, 0.036, 0.036, 0.216, 0.126, 0.126, 0.081, 0.123, 0.123, 0.120, 0.122, 0.122]
+    states = [1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0]
+    time = np.linspace(0.0, FIRST + len(levels) * PERIOD, 80001)
+    drain = np.full_like(time, VDD * levels[0])
+    for k, level in enumerate(levels[1:], start=1):
+        drain[time > FIRST + (k - 1) * PERIOD + 1.2e-9] = VDD * level
+    pairs = decisions(time, drain, gate_train(time), strobe_train(time), flag_after(time, states), VDD, SWITCH)
+    assert [round(level / VDD, 4) for level, _ in pairs] == levels
+    low, high, trip = bracket(judged(pairs, 2, 0.0005 * VDD, 0.006 * VDD), 0.004 * VDD)
+    assert 100 * trip / VDD == pytest.approx(12.25, abs=1e-9)
 
 
 def test_held_difference_before_each_strobe():
@@ -107,18 +172,46 @@ def test_garbled_inputs_raise():
         decisions(TIME, staircase(TIME, LEVELS), gate_train(TIME), strobe, flag_after(TIME, [0, 1]), VDD, SWITCH)
 
 
-def test_offset_over_the_period_before_the_trip():
-    print("DIV climbs 1 mV a ns past REF, FLAG turns high after the strobe at 13.93 ns, read at its 50% point")
-    div = 0.3 + 1e6 * (TIME - 12e-9)
+def test_offset_reads_the_half_period_before_each_strobe():
+    print("DIV stands 4, -2 and 1 mV off REF for strobes 1 to 3, changing 1.2 ns after the strobe before")
+    offsets = [0.004, 0.004, -0.002, 0.001]
     ref = np.full_like(TIME, 0.3)
-    flag = flag_after(TIME, [0, 0, 0, 0, 1, 1, 1])
-    value = input_offset(TIME, div, ref, strobe_train(TIME), flag, VDD)
-    middle = FIRST + 15e-12 + 4 * PERIOD - PERIOD / 2
-    assert value == pytest.approx(1e6 * (middle - 12e-9), abs=1e-5)
+    div = np.full_like(TIME, 0.3 + offsets[0])
+    for k, value in enumerate(offsets[1:], start=1):
+        div[TIME > FIRST + (k - 1) * PERIOD + 1.2e-9] = 0.3 + value
+    drain = 4 * (div - 0.3)
+    pairs, settings = offset_decisions(TIME, div, ref, drain, strobe_train(TIME), flag_after(TIME, [1, 1, 0, 1]), VDD,
+                                       first=1)
+    assert [state for _, state in pairs[:3]] == [1, 0, 1]
+    assert [level for level, _ in pairs[:3]] == pytest.approx(offsets[1:], abs=1e-9)
+    assert settings[:3] == pytest.approx([4 * value for value in offsets[1:]], abs=1e-9)
 
 
-def test_offset_without_a_trip_raises():
-    print("FLAG low throughout raises")
+def test_offset_judges_the_settled_read_of_each_drain_level():
+    print("DIV still settles at the first read of a level, the drain does not; the repeat is judged")
+    pairs = [(-0.032, 0), (-0.032, 0), (0.030, 1), (-0.0033, 1), (-0.0023, 1), (-0.0178, 0)]
+    settings = [0.0, 0.0, 0.24, 0.12, 0.12, 0.06]
+    assert judged(pairs, 1, 0.2e-3, 4e-3, settings) == [(-0.032, 0), (0.030, 1), (-0.0023, 1), (-0.0178, 0)]
+    with pytest.raises(MeasureError, match="not repeated"):
+        judged(pairs[:4], 1, 0.2e-3, 4e-3, settings[:4])
     with pytest.raises(MeasureError):
-        input_offset(TIME, np.zeros_like(TIME), np.zeros_like(TIME), strobe_train(TIME),
-                     flag_after(TIME, [0] * 7), VDD)
+        judged(pairs, 1, 0.2e-3, 4e-3, settings[:5])
+
+
+def test_offset_first_strobe_has_no_period_before_it():
+    print("the strobe at 1.13 ns has no half period of run before it")
+    with pytest.raises(MeasureError):
+        offset_decisions(TIME, np.zeros_like(TIME), np.zeros_like(TIME), np.zeros_like(TIME), strobe_train(TIME),
+                         flag_after(TIME, [0] * 7), VDD, first=0)
+
+
+def test_offset_garbled_run_raises():
+    print("a NaN in DIV and a DIV shorter than time each raise")
+    div = np.full_like(TIME, 0.3)
+    div[500] = np.nan
+    with pytest.raises(MeasureError):
+        offset_decisions(TIME, div, np.full_like(TIME, 0.3), np.zeros_like(TIME), strobe_train(TIME),
+                         flag_after(TIME, [0] * 7), VDD)
+    with pytest.raises(MeasureError):
+        offset_decisions(TIME, np.zeros(TIME.size - 1), np.zeros_like(TIME), np.zeros_like(TIME), strobe_train(TIME),
+                         flag_after(TIME, [0] * 7), VDD)
