@@ -40,16 +40,19 @@ save vdd drain div ref flag strobe
 
 * Choose the drain level strobe by strobe by successive approximation
 * Strobes 0 and 1 fill the hold nodes at the bottom level and strobe 2 is read
-* there, then the top is read and seven halvings bring the bracket to 1.9 mV at
-* the drain, 0.47 mV at DIV. Each stop falls 1.2 ns after a strobe rises, when
+* there, then the top is read and eight halvings bring the bracket to 0.94 mV at
+* the drain, 0.23 mV at DIV. Each stop falls 1.2 ns after a strobe rises, when
 * FLAG has decided and S2 is still open, and the next level is set there. A run
 * that is not bracketed after the top stops.
+* Seven halvings are not enough, because DIV overshoots a drain step by a few
+* percent for about 2 ns, which widened their 0.47 mV bracket past 0.5 mV.
 * The held difference keeps about 13 % of a level change at the first strobe after
 * it and under 1 % at the second. A read that points away from the level before
 * is safe, since that remainder pulls the other way, and so is a read after a
 * change of at most 4 mV at the drain. Any other read is repeated at the same
 * level, and the repeat is the one the Python post judges.
-* 2 ps steps read the same offset as 1 ps within 0.001 mV on one mismatch sample.
+* On a slow ramp, 2 ps steps read the same offset as 1 ps within 0.001 mV on one
+* mismatch sample.
 * The counters live in the const plot, which the transient's plot can read.
 setplot const
 let k = 2
@@ -57,7 +60,7 @@ let accepted = 0
 let repeat = 0
 let tstop = 1.13n + 1.225n + k*3.2n
 stop when time > $&tstop
-tran 2p 53.6n 0 2p
+tran 2p 56.8n 0 2p
 let n = length(time)
 let vsup = v(vdd)[n-1]
 let lowlev = vsup/10 - 0.12
@@ -66,7 +69,7 @@ let top = highlev
 let small = 4m
 let level = lowlev
 let before = lowlev
-while k <= 16
+while k <= 17
   let n = length(time)
   let high = v(flag)[n-1] gt vsup/2
   let away = high*(level gt before) + (1 - high)*(level lt before)
@@ -85,7 +88,7 @@ while k <= 16
       let bottomhigh = high
     end
     let accepted = accepted + 1
-    if accepted eq 9
+    if accepted eq 10
       break
     end
     if accepted eq 2

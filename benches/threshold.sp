@@ -82,9 +82,8 @@ reset
 * is safe, since that remainder pulls the other way, and so is a read after a
 * change of at most 0.6 % of VDD. Any other read is repeated at the same level,
 * and the repeat is the one the Python post judges.
-* The run takes 2 ps steps to halve the cost of the 30 mismatch samples. On the
-* staircase that this bench replaced they read 12.62 % of VDD at tt against
-* 12.20 % with 1 ps steps.
+* The run takes 2 ps steps to halve the cost of the 30 mismatch samples. At tt a
+* staircase of 0.4 % steps read 12.62 % of VDD with them against 12.20 % with 1 ps.
 * The counters live in the const plot, which the transient's plot can read.
 setplot const
 let k = 2
