@@ -45,12 +45,13 @@ save vdd drain div ref flag strobe
 * FLAG has decided and S2 is still open, and the next level is set there. A run
 * that is not bracketed after the top stops.
 * Seven halvings are not enough, because DIV overshoots a drain step by a few
-* percent for about 2 ns, which widened their 0.47 mV bracket past 0.5 mV.
-* The held difference keeps about 13 % of a level change at the first strobe after
-* it and under 1 % at the second. A read that points away from the level before
-* is safe, since that remainder pulls the other way, and so is a read after a
-* change of at most 4 mV at the drain. Any other read is repeated at the same
-* level, and the repeat is the one the Python post judges.
+* percent for about 2 ns, which widened their 0.47 mV bracket to 0.52 mV on two
+* mismatch samples.
+* On the threshold bench the held difference keeps about 13 % of a level change
+* at the first strobe after it and under 1 % at the second. A read that points
+* away from the level before is safe, since that remainder pulls the other way,
+* and so is a read after a change of at most 4 mV at the drain. Any other read is
+* repeated at the same level, and the repeat is the one the Python post judges.
 * On a slow ramp, 2 ps steps read the same offset as 1 ps within 0.001 mV on one
 * mismatch sample.
 * The counters live in the const plot, which the transient's plot can read.
