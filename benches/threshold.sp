@@ -72,8 +72,9 @@ alterparam t0 = $&start
 reset
 
 * Choose the turn-on level strobe by strobe by successive approximation
-* Strobes 0 and 1 fill the hold nodes at the bottom level and strobe 2 is read
-* there, then the top is read and six halvings bring the bracket to 0.28 % of VDD.
+* Strobes 0 and 1 fill the hold nodes at the bottom level, 3.6 % of VDD, and
+* strobe 2 is read there. Then the top, 22 %, is read and six halvings bring the
+* bracket to 0.29 % of VDD.
 * Each stop falls 1.2 ns after a strobe rises, when FLAG has decided and S2 is
 * still open, and the next level is set there. A run that is not bracketed after
 * the top stops.
@@ -95,7 +96,7 @@ tran 2p 47.2n 0 2p
 let n = length(time)
 let vsup = v(vdd)[n-1]
 let lowlev = 0.036*vsup
-let highlev = 0.216*vsup
+let highlev = 0.22*vsup
 let top = highlev
 let small = 0.006*vsup
 let level = lowlev
