@@ -132,6 +132,7 @@ def test_judged_takes_a_single_read_after_a_small_change():
 
 
 def test_judged_refuses_a_start_without_a_strobe_before():
+    print("the first strobe has no level before it to judge against")
     with pytest.raises(MeasureError):
         judged([(3.6, 0), (3.6, 0)], 0, 0.05, 0.6)
 
