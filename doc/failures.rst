@@ -447,3 +447,12 @@ At ss, and in two of the 30 mismatch samples at tt, FLAG is already high at the 
 Cause: the held error of the buffered sense at ss (sampler_hold, 23.2% of VDD) puts the trip below the staircase.
 
 Fix: open. The staircase is not widened below zero, because the trip is wrong there for the reason above and a wider staircase would only print a wrong figure.
+
+Replica bench on a fixed cascode gate
+-------------------------------------
+
+The replica bench held CASG at a fixed 2.9 V through 1 kohm, where the macro takes it from cascode_bias on the bias rail (about 1.5 V at tt). The higher CASG lets the switch node rise further in the off phase, which loads GATE with more Miller charge, so the bench read the skew 0.18 ps high at tt and 85 C (2.53 against 2.35 ps, replica bench, tt, 85 C, schematic replica on the extracted driver_last and stage).
+
+Fix: the bench biases the cascode from cascode_bias, as the macro does. The replica then spans -1.92 ps (ss, -20 C) to 3.07 ps (ff, 85 C) (replica bench, commit cb391ff).
+
+The skew also depends on the drain level at turn-on, through the gate charge of S1, whose source follows the buffered divider. With the drain at 3.6 to 22% of VDD at turn-on, as on the threshold bench, SAMPLE falls 0.91 ps after GATE at tt and 27 C (threshold bench, tt, 2 ps step, 0.87 ps with 1 ps), while the replica bench's hard-switched drain, about 112% of VDD at turn-on, reads 1.59 ps at the same point. The replica_skew rows are judged on the replica bench, so on the stage's own drain, and the difference near the FLAG threshold is under 1 ps.
