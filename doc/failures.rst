@@ -448,6 +448,8 @@ Cause: the held error of the buffered sense at ss (sampler_hold, 23.2% of VDD) p
 
 Fix: open. The staircase is not widened below zero, because the trip is wrong there for the reason above and a wider staircase would only print a wrong figure.
 
+The successive-approximation bench that replaced the two staircases reads its bottom at the same 3.6% of VDD and fails the same way at ss and in sample 5 at tt (threshold bench, commit 0ec82c2).
+
 Replica bench on a fixed cascode gate
 -------------------------------------
 
