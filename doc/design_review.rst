@@ -265,9 +265,9 @@ The landed design was read again with its benches rerun: the stage's case for th
    * - 37
      - The benches did not measure what their rows say: the threshold bench's slow ramp has its mean at the turn-on level, so rows 34 and 35 vanish there, holds were read during a copy, and FLAG was read at the end of the run, 0.6 ns after the last strobe, while a decision takes up to 0.9 ns.
      - blocker
-     - The threshold is measured on a class-E drain whose turn-on level steps from strobe to strobe; holds are read after S2 opens; FLAG is read by one reader, at a fixed delay of 1.2 ns after each strobe, in every bench.
+     - The threshold is measured on a class-E drain whose turn-on level steps from strobe to strobe, chosen by successive approximation within one transient; holds are read after S2 opens; FLAG is read by one reader, at a fixed delay of 1.2 ns after each strobe, in every bench.
      - The threshold rows at tt, ss and ff and over 30 samples; tests/test_flag_reader.py with early and late edges, a missing strobe and an undecided FLAG.
-     - The reader's tests pass. On the class-E drain FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is high from 3.6% up (threshold bench, schematic sense, commit b0044c0). Listed as threshold, threshold_mean and threshold_sigma.
+     - The reader's tests pass. On the class-E drain FLAG turns high at 12.2% of VDD at tt and 18.2% at ff, and at ss it is high from 3.6% up (threshold bench, schematic sense, commit b0044c0). The successive-approximation bench reads 12.39% at tt and 18.41% at ff, within the old bench's 0.4% step, and fails the same way at ss (threshold bench, commit 0ec82c2). Listed as threshold, threshold_mean and threshold_sigma.
    * - 38
      - The divider added 42.7 fF at the drain at ss against 40 fF.
      - minor
