@@ -37,18 +37,51 @@ XS2N HOLDN s2g f2n VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XD2N HOLDN s2gb HOLDN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XC2N HOLDN VSS cap_cmim w=4u l=4u
 
-* Bias the followers from SENSE_EN
-* About 100 uA a follower at tt. With SENSE_EN low the reference resistor sits at
-* ground, XNOFF grounds nbias and XPOFF lifts pbias, so nothing conducts.
+* Buffer the enable
 XEI1P enb SENSE_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XEI1N enb SENSE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEI2P en enb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XEI2N en enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XRB en nbias VSS rppd w=0.5u l=12u b=0
-XMNR nbias nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+
+* Set the follower current with a beta multiplier
+* XBMN1 and the eight-times wider XBMN2 run in weak inversion at about 5.6 uA, so
+* the drop across XRK is near n kT/q ln 8 and the current goes roughly as T/R.
+* The hot, high-sheet ss corner and the cold, low-sheet ff corner then land within
+* a few percent of tt, and the current does not follow VDD. The two paths share this
+* bias, so its own mismatch moves both followers alike.
+XBMN1 nc nc VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
+XBMN2 pc nc ns VSS sg13_lv_nmos w=160u l=0.5u ng=16
+XRK ns VSS VSS rppd w=0.5u l=26u b=0
+XBMP1 pc pc VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XBMP2 nc pc VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+
+* Start the reference
+* XSC copies the loop current into sx against the minimum-width, 10 um XSX, so sx
+* sits near VDD once the loop runs and at ground while it is dead. Only then does
+* XSK pull the PMOS gate down and start the loop. nbias sits too low at ff to be
+* sensed directly, as the buffer's start-up does with its mirror gate.
+XSC sx pc VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XSX sx en VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XSIP st sx en VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSIN st sx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSD st enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSK pc st VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Copy the reference into the follower mirrors
+* XBMP3 is four loop units, about 22 uA, and the 4 um diodes give the 16 um sinks
+* and sources about 75 uA a follower. The held error at ss falls as the follower
+* current rises, but each 10 uA a follower costs 0.05 mW at ff.
+XBMP3 nbias pc VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMNR nbias nbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMPM pbias nbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMPR pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+
+* Switch the bias off
+* With SENSE_EN low the loop's gates and both mirror gates are held off and the
+* start-up sits on a grounded en, so nothing conducts in transmission.
 XNOFF nbias enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPM pbias nbias VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
-XMPR pbias pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XNOFC nc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPOFC pc en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XPOFF pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XCNB nbias VSS cap_cmim w=10u l=10u
 XCPB pbias VDD cap_cmim w=10u l=10u

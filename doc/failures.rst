@@ -429,6 +429,58 @@ Cause: each buffer's sink is mirrored from an rppd fed from the enable, so its c
 
 Fix: open. A reference current that holds over the corners, or a smaller sink at the cost of the buffer's output resistance, is needed. The idle figure can also drop by holding S2's gate low while SENSE_EN is low.
 
+Second attempt: each zvs_buffer and the sampler now take their current from a beta multiplier of their own, built from lv devices and an rppd. The NMOS pair (eight to one) runs in weak inversion near 6 uA, so its current goes roughly as T/R, and the hot, high-sheet ss corner and the cold, low-sheet ff corner land near tt. A start-up pulls the loop's PMOS gate down only while the loop is dead, and with SENSE_EN low every gate of the bias is held off. Each buffer copies ten loop units into a 1.5 um diode at the sink's density, so the sink carries 2.62, 2.54 and 2.68 mA at 0.4 V at tt, ss and ff, where the rppd feed gave a sink that followed VDD and threshold. Each sampler follower carries about 75 uA. The bias settles within about 1 us after SENSE_EN rises. The figures below are from the schematic sense, with the sign-off figures of the rppd bias in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - tt
+     - ss
+     - ff
+   * - sense_power_trim (sense_power)
+     - 6.53 mW (7.68)
+     - 5.17 mW (5.16)
+     - 7.74 mW (11.18)
+   * - idle_power_transmission (sense_power)
+     - 0.335 mW (0.334)
+     - 0.287 mW (0.285)
+     - 0.390 mW (0.389)
+   * - sampler_hold (sampler)
+     - 0.48% of VDD (2.34)
+     - 18.3% (23.2)
+     - 0.36% (7.04)
+   * - sampler_settle (sampler)
+     - 0.014 mV (0.000)
+     - 0.065 mV (0.019)
+     - 0.003 mV (0.000)
+   * - sampler_s2_gap (sampler)
+     - 33.5 ps (33.5)
+     - 48.0 ps (47.9)
+     - 24.6 ps (24.6)
+   * - divider_sampled (divider)
+     - 7.97% of VDD (11.70)
+     - 3.54% (1.96)
+     - 7.12% (14.04)
+   * - divider_ratio (divider)
+     - 10.4% (9.7)
+     - 11.6% (12.7)
+     - 9.6% (6.3)
+   * - divider_load (divider)
+     - 29.3 fF (29.3)
+     - 31.8 fF (31.7)
+     - 26.7 fF (26.9)
+   * - threshold (threshold)
+     - 9.42% of VDD (12.62)
+     - not run
+     - 12.60% (18.60)
+
+The comparator is unchanged, and the strongarm_hold rows read as before (decisions 521 and 632 ps at tt, 757 and 908 ps at ss, 371 and 449 ps at ff, FLAG low at power-up and held high at every corner). sense_power_trim is met with 0.26 mW to spare at ff. sampler_hold is met at tt and ff but not at ss, and the threshold is met at tt but not at ff.
+
+The held error at ss falls as either current rises, but no current within the ff budget brings it to 2%. At ss, three times the rppd sink gave 13.4% of VDD, and the followers at 160 uA against 60 uA took it from 22.9 to 14.6% (sampler bench, ss, schematic sense, before this change was sized). At ss S1 opens about 8 ps before the switch turns on, while the buffered DIV is still falling and C1 still lags it. The tt figure moves by about 1% of VDD for each 5% of sink current, so the sink is set near the current at which tt balances and ff stays under 8 mW.
+
+Each buffer has its own reference, so the spread of XMR and of the loop now adds to the offset between DIV and REF. Over 30 mismatch seeds at tt the DC difference between two buffers on the same input has a sigma of 3.76 mV, against 2.50 mV with the rppd feed (DC operating point, schematic). A 3 um diode brings it to about 3.1 mV for another 0.14 mW at ff. The offset bench was not rerun.
+
 
 Offset over mismatch grew with the buffered sense
 -------------------------------------------------
