@@ -429,7 +429,7 @@ Cause: each buffer's sink is mirrored from an rppd fed from the enable, so its c
 
 Fix: open. A reference current that holds over the corners, or a smaller sink at the cost of the buffer's output resistance, is needed. The idle figure can also drop by holding S2's gate low while SENSE_EN is low.
 
-Second attempt: each zvs_buffer and the sampler now take their current from a beta multiplier of their own, built from lv devices and an rppd. The NMOS pair (eight to one) runs in weak inversion near 6 uA, so its current goes roughly as T/R, and the hot, high-sheet ss corner and the cold, low-sheet ff corner land near tt. A start-up pulls the loop's PMOS gate down only while the loop is dead, and with SENSE_EN low every gate of the bias is held off. Each buffer copies ten loop units into a 1.5 um diode at the sink's density, so the sink carries 2.62, 2.54 and 2.68 mA at 0.4 V at tt, ss and ff, where the rppd feed gave a sink that followed VDD and threshold. Each sampler follower carries about 75 uA. The bias settles within about 1 us after SENSE_EN rises. The figures below are from the schematic sense, with the sign-off figures of the rppd bias in brackets.
+Second attempt: each zvs_buffer and the sampler now take their current from a beta multiplier of their own, built from lv devices and an rppd. The NMOS pair (eight to one) runs in weak inversion near 6 uA, so its current goes roughly as T/R, and the hot, high-sheet ss corner and the cold, low-sheet ff corner land near tt. A start-up pulls the loop's PMOS gate down only while the loop is dead, and with SENSE_EN low every gate of the bias is held off. Each buffer copies ten loop units into a 1.5 um diode at the sink's density, so the sink carries 2.62, 2.54 and 2.68 mA at 0.4 V at tt, ss and ff (operating point of one buffer, schematic), where the rppd feed gave a sink that followed VDD and threshold. Each sampler follower carries about 75 uA. The bias settles within about 1 us after a step on SENSE_EN. The figures below are from the schematic sense, with the sign-off figures of the rppd bias in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +475,7 @@ Second attempt: each zvs_buffer and the sampler now take their current from a be
      - not run
      - 12.60% (18.60)
 
-The comparator is unchanged, and the strongarm_hold rows read as before (decisions 521 and 632 ps at tt, 757 and 908 ps at ss, 371 and 449 ps at ff, FLAG low at power-up and held high at every corner). sense_power_trim is met with 0.26 mW to spare at ff. sampler_hold is met at tt and ff but not at ss, and the threshold is met at tt but not at ff.
+The comparator is unchanged, and the strongarm_hold rows read as before (decisions 521 and 632 ps at tt, 757 and 908 ps at ss, 371 and 449 ps at ff, FLAG low at power-up and held high at every corner). sense_power_trim is met with 0.26 mW to spare at ff. sampler_hold is met at tt and ff but not at ss, and the threshold is met at tt but not at ff. divider_sampled, which runs the sense on ideal clocks, improves at tt and ff but now misses at ss, where it read 1.96% before.
 
 The held error at ss falls as either current rises, but no current within the ff budget brings it to 2%. At ss, three times the rppd sink gave 13.4% of VDD, and the followers at 160 uA against 60 uA took it from 22.9 to 14.6% (sampler bench, ss, schematic sense, before this change was sized). At ss S1 opens about 8 ps before the switch turns on, while the buffered DIV is still falling and C1 still lags it. The tt figure moves by about 1% of VDD for each 5% of sink current, so the sink is set near the current at which tt balances and ff stays under 8 mW.
 
