@@ -199,7 +199,7 @@ The tester trims each part at 27 C, with the part's nominal supply on VDD and th
      - How the stored code holds from -20 to 85 C is given below
    * - SENSE_EN
      - high (VDD)
-     - Biases the sense. Hold it high for the whole trim
+     - Biases the sense. Raise it at least 1 us before the first measurement, since the sense bias settles within about 1 us of the step (schematic), and hold it high for the whole trim
    * - CLK
      - 2.5 GHz, started from rest with CLK low
      - Started again at every code
