@@ -50,7 +50,8 @@ let switch_vth_mv = vth*1000
 print switch_vth_mv
 set vthv = "$&vth"
 
-tran 0.5p 8.6n 0 0.5p
+* 1 ps steps halve the run time and move the skew by 0.016 ps (tt, 85 C)
+tran 1p 8.6n 0 1p
 let vhalf = v(vdd)[0]/2
 set vhv = "$&vhalf"
 

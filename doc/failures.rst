@@ -420,6 +420,12 @@ Cause: the output stage was sized for the 7.8 um S1 of the unbuffered sampler, a
 
 Fix: a 14 um PMOS and 15 um NMOS output stage, a 6 um RGATE pull-down and a 4.4 um RIN pull-up. SAMPLE then reaches at least 106% of VDD (overshoot) at every corner. The predriver copy's NMOS moves the ss end about 1.8 ps a micron and the ff end about 1.0 ps, so it cannot centre both. At 13.2 um the skew spans 0.6 ps (ss, -20 C) to 4.4 ps (ff, 85 C), with tt at 2.7 and 4.1 ps (replica bench, extracted driver_last). At the committed 14.8 um, with S2's wider gate stack on SAMPLE, it spans -1.61 ps (ss, -20 C) to 3.18 ps (ff, 85 C), with tt at 1.24 and 2.51 ps, so replica_skew misses at tt and ff at 85 C. The fix is open: a second knob that moves the ff end more than the ss end is needed.
 
+Third attempt: a replica that reads its own threshold on a ramp. SAMPLE falls when the output NMOS (40 um) sees its gate cross its own threshold on a slow ramp, as the switch does on GATE. The gate ramp takes about 50 ps from 10 to 90% at tt, from a 16 um PMOS into the 40 um gate and an 18 fF MIM capacitor, and the output PMOS has a gate drive of its own that rises first, so no crowbar current pulls the crossing towards mid-rail. A threshold read on a ramp moves the fall later at ss and earlier at ff, which is the second knob that the entry above asks for. The predriver copy grows to a 25 um NMOS, which wins back the ramp's delay, and an 8.8 um PMOS, which lets SAMPLE settle in the short off phase at ss. Single knobs on the committed chain did not do it: an output NMOS of 0.2 um length moved the ff end later more than the ss end, and a narrower output PMOS or gate pull-down moved the ss end earlier.
+
+On the replica bench with the cascode gate at 2.9 V (extracted driver_last, 1 ps steps), this replica holds the skew within -1.24 ps (ss, -20 C) and 0.63 ps (ff, 85 C), with tt at 0.04 ps (-20 C) and 0.49 ps (85 C), and SAMPLE high at 106.5 to 110.0% of VDD. Three mismatch samples at tt, run by hand, give -0.68, 0.62 and 0.30 ps. The sampler's held error improves to 1.94% of VDD at tt, 20.5% at ss and 5.6% at ff, and sampler_s2_gap falls to 23.6, 33.7 and 17.7 ps against its 10 ps floor (sampler bench). The GATE edges and duty still hold (driver bench, tt, ss and ff).
+
+The replica then switches about twice the capacitance, and the driver bench draws 5.35 mW at tt, 4.62 mW at ss and 6.15 mW at ff, against 4.67, 4.03 and 5.35 mW. At ss the trim bench's transmission run delivers 4.54 mW with 14.86 mW of supply power at 30.39% PAE (sign-off run, extracted core), so 0.59 mW more in the driver takes PAE to about 29.2%, under the 30% of the pae row. The ramp replica is therefore not committed: a spec row that is met is not given up for a project row. replica_skew and replica_skew_mismatch stay open after three attempts. The fix that remains is the same ramp at the committed replica's power, which needs the output stage and its ramp capacitor scaled to the S1 and S2 gates alone.
+
 Sense power at ff
 -----------------
 
