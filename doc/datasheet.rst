@@ -237,7 +237,7 @@ What the stored code guarantees
 
 The stored code read FLAG low, with FLAG low at the next code up, at 27 C. The macro is specified in transmission at that code, at each corner's own supply and temperature and at 1.26 V at -20 C and 85 C, on these rows: the drain at turn-on (rows von and von_held) and the peak VDS of the switch, the cascode and every off trim switch (rows vds_switch, vds_cascode and vds_trim). Output power and PAE are figures of transmission at the stored code.
 
-The table gives the code that the procedure stored at 27 C at each corner and the figures in transmission at that code. Every figure is from the trim bench in the sign-off run of this commit (Sign-off figures) on the extracted core. On this stage FLAG reads high at every probe at every corner, because the stage is hard-switched (Design failures, Fourth stage search on the per-finger cascode), so no code is stored and every part keeps the reset code 8.
+The table gives the code that the procedure stored at 27 C at each corner and the figures in transmission at that code. Every figure is from the trim bench in the sign-off run of commit 282fac5 (Sign-off figures) on the extracted core. On this stage FLAG reads high at every probe at every corner, because the stage is hard-switched (Design failures, Fourth stage search on the per-finger cascode), so no code is stored and every part keeps the reset code 8.
 
 .. list-table::
    :header-rows: 1
@@ -251,21 +251,21 @@ The table gives the code that the procedure stored at 27 C at each corner and th
      - Worst peak VDS at 1.26 V, switch, cascode and off trim switch
    * - tt
      - none (reset code 8 kept)
-     - 111.9% (1.2 V, 27 C), unmet
-     - 111.1%, unmet
-     - 111.3%, unmet
-     - 1.13, 1.92 and 1.69 V, met
+     - 112.0% (1.2 V, 27 C), unmet
+     - 111.2%, unmet
+     - 111.4%, unmet
+     - 1.12, 1.92 and 1.69 V, met
    * - ss
      - none (reset code 8 kept)
-     - 106.2% (1.14 V, 85 C), unmet
-     - 107.0%, unmet
-     - 107.3%, unmet
+     - 106.3% (1.14 V, 85 C), unmet
+     - 107.1%, unmet
+     - 107.4%, unmet
      - 1.13, 1.87 and 1.64 V, met
    * - ff
      - none (reset code 8 kept)
-     - 112.0% (1.26 V, -20 C), unmet
-     - 112.0%, unmet
-     - 111.9%, unmet
+     - 112.2% (1.26 V, -20 C), unmet
+     - 112.2%, unmet
+     - 112.1%, unmet
      - 1.14, 1.94 and 1.71 V, met
 
 The stored code therefore guarantees the stress rows at every corner and both temperature ends, and the output power and PAE of the Sign-off figures, but not the drain at turn-on, at any temperature. The drain at turn-on hardly moves with temperature on this hard-switched stage (106 to 112% of VDD). On the earlier stage, which reached ZVS at some codes, it rose by about 0.1% of VDD per kelvin while one code step moved it by only 0.2% of VDD at tt, so no single code held both temperature ends (trim bench, commit 38a63fc). The retrim rule below is written for a stage with a FLAG-low window.
@@ -349,7 +349,7 @@ The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` 
 Specification rows
 ------------------
 
-The figures come from the sign-off run of this commit (``signoff run signoff/ravtrim.toml``, as in CI), in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
+The figures come from the sign-off run of commit 282fac5 (``signoff run signoff/ravtrim.toml``, as in CI), which later commits change only in documents, comments and signoff/pending, in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
 
 Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Both are figures of transmission. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench trims at 27 C in trim mode and then runs the stored code in transmission at the point that it judges. The trim-mode transients at 27 C are the same at a corner's own point and at its two stress points, so the bench simulates each code once a corner and the runs at the three points read each other's results. Where no code qualifies, the part keeps the reset code 8 and the figures come from that code.
 
@@ -383,13 +383,13 @@ Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady
      - met
    * - von: drain at turn-on after trim
      - at most 10% of VDD
-     - 111.9%
-     - 106.2%
      - 112.0%
+     - 106.3%
+     - 112.2%
      - unmet, out of reach
    * - vds_switch at 1.26 V, -20 and 85 C
      - at most 1.32 V
-     - 1.13 V
+     - 1.12 V
      - 1.13 V
      - 1.14 V
      - met
@@ -415,7 +415,7 @@ Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady
      - at most 3 points
      - 0.69
      - 1.29
-     - 0.31
+     - 0.32
      - met
    * - function_tt: whole circuit at the reset code
      - at least 10 dBm
@@ -442,7 +442,7 @@ Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady
      - -17.6 dBc
      - unmet, gates nothing
 
-The drain at turn-on before trim (von_untrimmed, printed) is 112.0% of VDD at tt, 106.3% at ss and 112.3% at ff. The offset, threshold and startup rows, the project's rows on the driver, replica and sense, and the held drain at turn-on over temperature (von_held) are listed under Sign-off figures. FLAG's trip on the real waveform is measured by the threshold bench on a class-E drain whose turn-on level steps from strobe to strobe: it turns high at 12.6% of VDD at tt and 18.6% at ff, and at ss it is already high at 3.6%, the bottom of the staircase, so the threshold rows are unmet (threshold bench, sign-off run, schematic sense). Over 28 of 30 mismatch samples at tt the trip has a mean of 12.5% and a sigma of 3.9% of VDD, and two samples are high from 3.6%. Each drawn block also has rows of its own, run on its extraction by the block's own sign-off configuration (Recorded runs, Drawn core).
+The drain at turn-on before trim (von_untrimmed, printed) is 112.1% of VDD at tt, 106.3% at ss and 112.5% at ff. The offset, threshold and startup rows, the project's rows on the driver, replica and sense, and the held drain at turn-on over temperature (von_held) are listed under Sign-off figures. FLAG's trip on the real waveform is measured by the threshold bench on a class-E drain whose turn-on level is chosen strobe by strobe by successive approximation: it turns high at 9.23% of VDD at tt and 12.65% at ff, and at ss it is already high at 3.6%, the bottom of the bench's range, so the threshold rows are unmet (threshold bench, sign-off run, schematic sense). Over 27 of 30 mismatch samples at tt the trip has a mean of 10.55% and a sigma of 3.72% of VDD, and three samples are high from 3.6%. Each drawn block also has rows of its own, run on its extraction by the block's own sign-off configuration (Recorded runs, Drawn core).
 
 Sign-off figures
 ----------------

@@ -18,7 +18,7 @@ The design was broken by working concrete cases through it before any circuit ex
      - blocker
      - timing_replica makes SAMPLE, the complement of GATE, falling within 5 ps of GATE crossing the switch threshold, and S1 opens on it.
      - benches/replica.sp at tt, ss, ff and both temperature ends; sampler_timing bench (skew and 4 x HOLDP against the drain at turn-on).
-     - The replica was retuned to the extracted driver_last with the buffered sampler's 15.6 um S1, and the replica_skew rows were tightened to 2 ps. The skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss at 85 C (replica bench, extracted driver_last). The held difference referred to the drain is 2.2%, 23.6% and 7.0% of VDD off at tt, ss and ff (sampler bench, schematic sense). Listed as replica_skew and sampler_hold. (commit b0044c0)
+     - The replica was retuned to the extracted driver_last with the buffered sampler's 15.6 um S1, and the replica_skew rows were tightened to 2 ps. The skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss at 85 C (replica bench, extracted driver_last). The held difference referred to the drain is 2.2%, 23.6% and 7.0% of VDD off at tt, ss and ff (sampler bench, schematic sense). Listed as replica_skew and sampler_hold. (commit b0044c0) With the sense on its beta-multiplier bias and the replica bench's cascode on cascode_bias, the skew spans -1.98 to 3.10 ps and the held difference is 0.48, 18.3 and 0.36% of VDD off at tt, ss and ff (replica and sampler benches, sign-off run of commit 282fac5).
    * - 2
      - S2 opened a gate delay after S1 closed, so HOLD saw DIV rising at about 26 mV/ps in half the strobe phases.
      - major
@@ -214,7 +214,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
 Review of the drawn core, the model and the sense
 -------------------------------------------------
 
-The landed design was read again with its benches rerun: the stage's case for the rows out of reach was checked by hand and on the kit's models, the sense chain on its own benches at tt and ss, and ``make trim`` on a fresh clone. Each row gives the failing case found then, the change made to the design, and the test or run that covers it. Results marked "this commit" come from the sign-off run of this commit (Datasheet, Sign-off figures) or from the runs named in the cell.
+The landed design was read again with its benches rerun: the stage's case for the rows out of reach was checked by hand and on the kit's models, the sense chain on its own benches at tt and ss, and ``make trim`` on a fresh clone. Each row gives the failing case found then, the change made to the design, and the test or run that covers it. Results marked "this commit" come from the sign-off run of commit 282fac5 (Datasheet, Sign-off figures), which later commits change only in documents, comments and signoff/pending, or from the runs named in the cell.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ The landed design was read again with its benches rerun: the stage's case for th
      - blocker
      - S1 of 15.6 um and C1 of 18 fF behind the buffer; SAMPLE within 2 ps of GATE crossing the switch threshold, with the replica retuned to the extracted driver_last.
      - The sampler bench with the real driver and replica at tt, ss and ff; the replica_skew rows at 2 ps.
-     - The held difference referred to the drain is 2.2, 23.6 and 7.0% of VDD off at tt, ss and ff (sampler bench), and the skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss 2 ps at 85 C (replica bench, extracted driver_last, commit b0044c0). Listed as sampler_hold and replica_skew.
+     - The held difference referred to the drain is 2.2, 23.6 and 7.0% of VDD off at tt, ss and ff (sampler bench), and the skew spans -1.61 to 3.18 ps over the six corner and temperature points, so tt and ff miss 2 ps at 85 C (replica bench, extracted driver_last, commit b0044c0). On the beta-multiplier bias the held difference is 0.48, 18.3 and 0.36% of VDD off, and the skew spans -1.98 to 3.10 ps (sign-off run of commit 282fac5). Listed as sampler_hold and replica_skew.
    * - 36
      - REF was not a replica of the DIV path: S1's gate charge kicked the 9.2 kohm REF node, so HOLDN stood 12.9 mV high at tt and 12.3 mV low at ss.
      - blocker

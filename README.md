@@ -13,7 +13,7 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The cascode is written finger by finger, because the kit's standard hv card gives each instance a fixed 35 ohm of gate resistance whatever its finger count, and the schematic stack now matches its extraction within 9% at the carrier. The stage was set by a fourth committed search on transistors (`make search`). No point within the stress rows reaches zero-voltage switching, so the stage runs at the best hard-switched point: it meets every stress row and the PAE row at every corner, but not the output power, drain-at-turn-on and function rows, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. The sense now buffers each divider and reads the drain on a class-E waveform, but it misses its threshold and hold rows. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.3 points at every corner.
+Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The cascode is written finger by finger, because the kit's standard hv card gives each instance a fixed 35 ohm of gate resistance whatever its finger count, and the schematic stack now matches its extraction within 9% at the carrier. The stage was set by a fourth committed search on transistors (`make search`). No point within the stress rows reaches zero-voltage switching, so the stage runs at the best hard-switched point: it meets every stress row and the PAE row at every corner, but not the output power, drain-at-turn-on and function rows, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. The sense buffers each divider from a bias that holds over the corners, meets its power budgets and reads the drain on a class-E waveform. FLAG trips at 9.2% of VDD at tt, within the 9 to 11% of the threshold row, but at 12.7% at ff and below 3.6% at ss, where the held error is 18% of VDD, and its spread over mismatch (3.7% of VDD sigma) is wider than the 1% row. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.3 points at every corner.
 
 The Datasheet (in doc/) gives the ports and modes, the trim procedure for a tester, the specification's rows, every figure of the sign-off run with its source, the model, and the rows out of reach with their analysis. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the search, the drawn core, the crossings and the sign-off bench times in doc/records.rst, and every open row in signoff/pending.
 
@@ -22,12 +22,12 @@ The Datasheet (in doc/) gives the ports and modes, the trim procedure for a test
 | Output power after trim (reset code kept) | 8.43 dBm | 6.57 dBm | 9.57 dBm | at least 10 dBm (tt), 8.5 dBm | trim bench, sign-off run, extracted core |
 | PAE after trim, driver included | 35.6 % | 30.4 % | 38.2 % | at least 30 % | trim bench, sign-off run, extracted core |
 | Total supply power | 19.5 mW | | | at most 45 mW (tt) | trim bench, sign-off run, extracted core |
-| Drain at turn-on after trim | 111.9 % | 106.2 % | 112.0 % | at most 10 % of VDD | trim bench, sign-off run, extracted core |
-| Switch, cascode and trim-switch peak at 1.26 V, worst of -20 and 85 C | 1.13, 1.92, 1.69 V | 1.13, 1.87, 1.64 V | 1.14, 1.94, 1.71 V | 1.32, 3.6, 3.6 V | trim bench, sign-off run, extracted core |
-| Model PAE against the transistors | 0.69 | 1.29 | 0.31 | at most 3 points | trim bench, sign-off run, model and extracted core |
+| Drain at turn-on after trim | 112.0 % | 106.3 % | 112.2 % | at most 10 % of VDD | trim bench, sign-off run, extracted core |
+| Switch, cascode and trim-switch peak at 1.26 V, worst of -20 and 85 C | 1.12, 1.92, 1.69 V | 1.13, 1.87, 1.64 V | 1.14, 1.94, 1.71 V | 1.32, 3.6, 3.6 V | trim bench, sign-off run, extracted core |
+| Model PAE against the transistors | 0.69 | 1.29 | 0.32 | at most 3 points | trim bench, sign-off run, model and extracted core |
 | Trimmed code | none | none | none | | trim bench, sign-off run |
 
-The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on this commit. The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
+The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on commit 282fac5; later commits change documents, comments and signoff/pending only. .ci/run took 29.6 minutes on 8 cores on a clean clone with an empty HOME (doc/records.rst, Sign-off bench times). The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
 
 ## Commands
 
