@@ -485,7 +485,7 @@ The comparator is unchanged, and the strongarm_hold rows read as before (decisio
 
 The held error at ss falls as either current rises, but no current within the ff budget brings it to 2%. At ss, three times the rppd sink gave 13.4% of VDD, and the followers at 160 uA against 60 uA took it from 22.9 to 14.6% (sampler bench, ss, schematic sense, before this change was sized). At ss S1 opens about 8 ps before the switch turns on, while the buffered DIV is still falling and C1 still lags it. The tt figure moves by about 1% of VDD for each 5% of sink current, so the sink is set near the current at which tt balances and ff stays under 8 mW.
 
-Each buffer has its own reference, so the spread of XMR and of the loop now adds to the offset between DIV and REF. Over 30 mismatch seeds at tt the DC difference between two buffers on the same input has a sigma of 3.76 mV, against 2.50 mV with the rppd feed (DC operating point, schematic). A 3 um diode brings it to about 3.1 mV for another 0.14 mW at ff. The offset bench was not rerun.
+Each buffer has its own reference, so the spread of XMR and of the loop now adds to the offset between DIV and REF. Over 30 mismatch seeds at tt the DC difference between two buffers on the same input has a sigma of 3.76 mV, against 2.50 mV with the rppd feed (DC operating point, schematic). A 3 um diode brings it to about 3.1 mV for another 0.14 mW at ff. In the sign-off run of commit 282fac5 the offset row reads 9.71 mV sigma over 30 samples, against 11.65 mV on the rppd bias with the slow-ramp offset bench, and the threshold bench trips at 9.23% of VDD at tt and 12.65% at ff, and is already high at 3.6% at ss and in three of its 30 samples.
 
 
 Offset over mismatch grew with the buffered sense
