@@ -82,7 +82,7 @@ sweep: $(STAMP) layout
 # design-review benches, once each at typical
 review: $(STAMP)
 	@mkdir -p build
-	@set -e; for bench in network stack_qv sampler_timing strobe_phase threshold strongarm_hold parked; do \
+	@set -e; for bench in network stack_qv bank_split sampler_timing strobe_phase threshold strongarm_hold parked; do \
 	  $(SIGNOFF) sim signoff/ravtrim.toml $$bench --corner tt | tee build/review.$$bench.log; \
 	done
 

@@ -44,9 +44,13 @@ XR2 p2 pbias VSS rhigh w=0.5u l=18u b=0
 * Switch widths scale with the unit and the bit weight, so each bit keeps the
 * same on resistance against its reactance (under a tenth) and the same
 * off-state residual, which keeps the effective steps binary. The off plates
-* peak at 1.71 V at worst at 1.26 V (trim bench, ff, -20 C). Bits 2 and 3 keep
-* ng above 1: the hv card's fixed gate resistance per instance does not matter
-* for a gate held at a DC level by its level shifter.
+* peak at 1.71 V at worst at 1.26 V (trim bench, ff, -20 C). Bits 2 and 3 are
+* written with ng above 1, where the extraction lists one-finger devices. The
+* hv card's fixed gate resistance is negligible on gates this small (about 1 ps
+* against the 64 ps of a carrier radian), and the on conductance is the same,
+* but the drawn fingers carry 17% more off drain capacitance and 8 to 18% more
+* gate capacitance than the ng=4 instance (bank_split bench, tt, ss and ff). The
+* macro's rows run the extracted bank, so only make search sees the difference.
 XC3A DRAIN p3 cap_cmim w=2.5u l=2.5u
 XC3B DRAIN p3 cap_cmim w=2.5u l=2.5u
 XC3C DRAIN p3 cap_cmim w=2.5u l=2.5u

@@ -516,3 +516,13 @@ The replica bench held CASG at a fixed 2.9 V through 1 kohm, where the macro tak
 Fix: the bench biases the cascode from cascode_bias, as the macro does. The replica then spans -1.92 ps (ss, -20 C) to 3.07 ps (ff, 85 C) (replica bench, commit cb391ff).
 
 The skew also depends on the drain level at turn-on, through the gate charge of S1, whose source follows the buffered divider. With the drain at 3.6 to 22% of VDD at turn-on, as on the threshold bench, SAMPLE falls 0.91 ps after GATE at tt and 27 C (threshold bench, tt, 2 ps step, 0.87 ps with 1 ps), while the replica bench's hard-switched drain, about 112% of VDD at turn-on, reads 1.59 ps at the same point. The replica_skew rows are judged on the replica bench, so on the stage's own drain, and the difference near the FLAG threshold is under 1 ps.
+
+Trim switches written with several fingers
+------------------------------------------
+
+Bits 2 and 3 of trim_bank are written as one sg13_hv_nmos instance with ng=2 and ng=4, while the extraction lists each finger as a device of its own with its drawn junctions. Against those drawn fingers, bit 3's ng=4 instance has the same on conductance at 2.5 GHz (13.54 against 13.54 mS at tt) but 9.0 against 10.6 fF of off drain capacitance, and 20.7 against 24.4 fF of gate capacitance off and 45.7 against 49.2 fF on (bank_split bench, tt; ss and ff agree within 0.3 fF). The kit's fixed gate resistance per instance plays no part here, because its time constant on a 19 um gate is about 1 ps.
+
+Cause: the card computes the junctions and the gate-edge capacitance of a multi-finger instance with shared diffusions, and the drawn fingers have two more source ends and their own gate edges.
+
+Fix: open for the schematic. Every row of the macro and the bank_step row run the extracted bank, so their figures are not affected. The stage search (``make search``) builds its bank from the schematic and so underestimates bit 3's off residual by about 1.6 fF, a fifth of the 8 fF step. Writing the bank's switches finger by finger with the drawn junctions, as the cascode is, and letting the search write them the same way, removes the difference.
+
