@@ -80,9 +80,11 @@ XMR2P qb q nr1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMR1N qb nb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMR2N qb q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Power up with FLAG low
+* Power up with FLAG low on a fast ramp
 * q is tied to VSS and qb to VDD by a small capacitor each, so the latch comes up
-* with q low whatever the ramp of VDD.
+* with q low on a fast ramp of VDD (0.5 ns on the strongarm_hold bench). On a
+* ramp of about 1 ms they pass only a few pA, below the latch's leakage and
+* mismatch, and FLAG can come up high; it is valid from the first strobe.
 XCPQ q VSS cap_cmim w=1.5u l=1.5u
 XCPB VDD qb cap_cmim w=1.5u l=1.5u
 

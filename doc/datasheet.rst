@@ -35,7 +35,7 @@ Ports
    * - FLAG
      - output
      - VDD, 0 to VDD
-     - High when the drain at turn-on exceeded VDD/10 at the last strobe. FLAG holds its value while STROBE is low and powers up low.
+     - High when the drain at turn-on exceeded VDD/10 at the last strobe. FLAG holds its value while STROBE is low and is valid from the first strobe after power-up. After a slow VDD ramp it can come up high.
    * - DRAIN
      - RF
      - 0 to 4.5 V
@@ -235,7 +235,7 @@ The trim bench makes each measurement as one trim-mode transient of 15.1 ns. The
 What the stored code guarantees
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The stored code read FLAG low, with FLAG low at the next code up, at 27 C. The macro is specified in transmission at that code, at each corner's own supply and temperature and at 1.26 V at -20 C and 85 C, on these rows: the drain at turn-on (rows von and von_held) and the peak VDS of the switch, the cascode and every off trim switch (rows vds_switch, vds_cascode and vds_trim). Output power and PAE are figures of transmission at the stored code.
+The stored code read FLAG low, with FLAG low at the next code up, at 27 C. The macro is specified in transmission at that code, at each corner's own supply and temperature and at 1.26 V at -20 C and 85 C, on these rows: the drain at turn-on (rows von and von_held), read where the switch gate, at GATE as driver_last drives it, rises through the switch threshold (the gate voltage at which a copy of the switch conducts 100 nA x W/L at a VDS of 0.1 V), and the peak VDS of the switch, the cascode and every off trim switch (rows vds_switch, vds_cascode and vds_trim). Output power and PAE are figures of transmission at the stored code.
 
 The table gives the code that the procedure stored at 27 C at each corner and the figures in transmission at that code. Every figure is from the trim bench in the sign-off run of commit 282fac5 (Sign-off figures) on the extracted core. On this stage FLAG reads high at every probe at every corner, because the stage is hard-switched (Design failures, Fourth stage search on the per-finger cascode), so no code is stored and every part keeps the reset code 8.
 
@@ -349,7 +349,7 @@ The procedure is ``ravtrim.trim.run_trim(measure)``. It calls ``measure(code)`` 
 Specification rows
 ------------------
 
-The figures come from the sign-off run of commit 282fac5 (``signoff run signoff/ravtrim.toml``, as in CI), which later commits change only in documents, comments and signoff/pending, in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
+The figures come from the sign-off run of commit 282fac5 (``signoff run signoff/ravtrim.toml``, as in CI), which later commits change only in documents, comments, a row's description, signoff/pending and the copy of the locked limits, and by the bank_split review bench, which no row reads, in which pa_stage runs from its extraction with capacitance and its wiring resistance lumped in the top level, trim_bank and driver_last run from their extraction with resistance, and the other blocks are schematics. The table below holds the specification's binding rows. Every row of the specification and of the project, at every corner and point, is listed with its source under Sign-off figures, which is generated from the same run.
 
 Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady state. PAE is the output power less the power that the clock source delivers into CLK, divided by the total supply power of the feed, VDD and VBIAS. Both are figures of transmission. Peak VDS figures take the whole run, from a start at rest with CLK low through steady state and one phase reversal with CLK low. The trim bench trims at 27 C in trim mode and then runs the stored code in transmission at the point that it judges. The trim-mode transients at 27 C are the same at a corner's own point and at its two stress points, so the bench simulates each code once a corner and the runs at the three points read each other's results. Where no code qualifies, the part keeps the reset code 8 and the figures come from that code.
 
@@ -442,7 +442,7 @@ Output power is the 2.5 GHz power in the 50 ohm load over whole cycles in steady
      - -17.6 dBc
      - unmet, gates nothing
 
-The drain at turn-on before trim (von_untrimmed, printed) is 112.1% of VDD at tt, 106.3% at ss and 112.5% at ff. The offset, threshold and startup rows, the project's rows on the driver, replica and sense, and the held drain at turn-on over temperature (von_held) are listed under Sign-off figures. FLAG's trip on the real waveform is measured by the threshold bench on a class-E drain whose turn-on level is chosen strobe by strobe by successive approximation: it turns high at 9.23% of VDD at tt and 12.65% at ff, and at ss it is already high at 3.6%, the bottom of the bench's range, so the threshold rows are unmet (threshold bench, sign-off run, schematic sense). Over 27 of 30 mismatch samples at tt the trip has a mean of 10.55% and a sigma of 3.72% of VDD, and three samples are high from 3.6%. Each drawn block also has rows of its own, run on its extraction by the block's own sign-off configuration (Recorded runs, Drawn core).
+The drain at turn-on before trim (von_untrimmed, printed) is 112.1% of VDD at tt, 106.3% at ss and 112.5% at ff. The offset, threshold and startup rows, the project's rows on the driver, replica and sense, and the held drain at turn-on over temperature (von_held) are listed under Sign-off figures. FLAG's trip is measured by the threshold bench on a class-E drain whose turn-on level is chosen strobe by strobe by successive approximation, while the stage that loads the driver switches a 60 ohm resistive feed with no strap resistance: there FLAG turns high at 9.23% of VDD at tt and 12.65% at ff, and at ss it is already high at 3.6%, the bottom of the bench's range (threshold bench, sign-off run, schematic sense). Over 27 of 30 mismatch samples at tt the bench's trip has a mean of 10.55% and a sigma of 3.72% of VDD, and three samples are high from 3.6%. The tt figure does not hold on the whole macro, whose stage carries the class-E waveform on its own drain and whose switch gate therefore crosses its threshold at another instant against SAMPLE's fall: there FLAG reads high below a tenth of VDD at tt, so the threshold row is unmet at every corner. The trip depends strongly on the drain's timing against the switch gate, by more than 1% of VDD for each picosecond (whole macro at tt, code 8, extracted core, drain forced to the threshold bench's waveform; a run outside the committed benches). Each drawn block also has rows of its own, run on its extraction by the block's own sign-off configuration (Recorded runs, Drawn core).
 
 Sign-off figures
 ----------------
@@ -1497,7 +1497,7 @@ The sign-off run's verdict on each row of driver_last:
 Rows out of reach
 -----------------
 
-The specification's table marks pout_tt, pout, pae and function_tt out of reach for this stack, and von and function stay unmet after the fourth search of the stage (Design failures, Fourth stage search on the per-finger cascode). No limit was eased, and no stress row was traded for power. The rows stay printed as unmet with the figures below. pae is met on this stage at every corner.
+The specification's table marks pout_tt, pout and function_tt out of reach for this stack, and von and function stay unmet after the fourth search of the stage (Design failures, Fourth stage search on the per-finger cascode). No limit was eased, and no stress row was traded for power. The rows stay printed as unmet with the figures below. pae is met on this stage at every corner.
 
 The cause is a charge budget. In its off phase a class-E network moves about k·I_DC/ω of charge, with k from about 1.1 (choke) to 1.8, which is 0.9 to 1.4 pC at 10 dBm. The stack written finger by finger, as drawn, holds about 1.7 pC below a knee of about 1 V on the drain and about 1.8 pC more above it (stack_qv bench, tt). ZVS at 10 dBm therefore misses by about a factor of 2, whatever the cascode gate. The fourth search found no point within the stress rows whose drain falls under a tenth of VDD at turn-on: the nearest leaves it at 24.4% of VDD, at 3.70 dBm and 18.0% PAE (stage search, schematic). The stage is therefore set at the best hard-switched point within every stress row at every corner.
 

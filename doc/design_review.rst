@@ -60,7 +60,7 @@ The design was broken by working concrete cases through it before any circuit ex
      - major
      - The first cut used inverters before a NAND latch. The double-tail comparator now drives FLAG through inverters into a NOR latch, which holds through reset.
      - benches/strongarm_hold.sp at tt, ss and ff.
-     - FLAG holds both decisions through 10 ns of parked strobe and powers up low after a supply ramp from zero at tt, ss and ff. The decision for 1 mV takes 536 and 644 ps at tt, 770 and 919 ps at ss and 386 and 463 ps at ff (strongarm_hold bench), so the decision rows hold. (commit fae0300)
+     - FLAG holds both decisions through 10 ns of parked strobe and powers up low after a 0.5 ns supply ramp from zero at tt, ss and ff. The decision for 1 mV takes 536 and 644 ps at tt, 770 and 919 ps at ss and 386 and 463 ps at ff (strongarm_hold bench), so the decision rows hold. (commit fae0300)
    * - 9
      - The switch node rises above its static level at the drain peak to 1.33 to 1.39 V at ff, 85 C, 3.47 V, and the cascode sees about 3.45 V at ss, -20 C, 3.14 V; neither point was a row.
      - major
@@ -172,7 +172,7 @@ The first whole circuit was read netlist by netlist, with its benches rerun and 
      - major
      - FLAG powers up in a defined state, and idle and decision figures come from a transient.
      - The strongarm_hold bench ramps the supply from zero and measures both decisions at tt, ss and ff.
-     - FLAG powers up low at every corner (flag_powerup row), and both decisions are timed from the transient. With the hold nodes at the 0.3 V common mode of the buffered sampler and the 6 um tail, the decision for 1 mV takes 757 and 908 ps at ss (strongarm_hold bench, schematic). (commit b0044c0)
+     - FLAG powers up low after the bench's 0.5 ns supply ramp at every corner (flag_powerup row), and both decisions are timed from the transient. With the hold nodes at the 0.3 V common mode of the buffered sampler and the 6 um tail, the decision for 1 mV takes 757 and 908 ps at ss (strongarm_hold bench, schematic). (commit b0044c0)
    * - 25
      - On a fresh machine make test failed, because pytest and scipy were installed only by the CI script.
      - minor
@@ -292,3 +292,9 @@ The landed design was read again with its benches rerun: the stage's case for th
      - The procedure runs at 27 C in trim mode, and the stored code is held in transmission at 1.26 V at -20 and 85 C at each corner, with a retrim rule in the datasheet.
      - The trim bench at the stress points printing the drain at turn-on at the stored code (von_held row) and the stress peaks.
      - FLAG reads high at every probe at 27 C on this stage, so no code is stored and the part keeps code 8. The held figures are in the sign-off run (this commit); the retrim rule is in the Datasheet, Trim procedure.
+   * - 42
+     - On the macro's own drain FLAG trips below a tenth of VDD at tt (9.23% on the threshold bench's resistive feed); after a 1 ms VDD ramp FLAG can come up high.
+     - major
+     - Documents corrected.
+     - threshold rows
+     - Unmet; listed.

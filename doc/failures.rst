@@ -481,11 +481,11 @@ Second attempt: each zvs_buffer and the sampler now take their current from a be
      - not run
      - 12.60% (18.60)
 
-The comparator is unchanged, and the strongarm_hold rows read as before (decisions 521 and 632 ps at tt, 757 and 908 ps at ss, 371 and 449 ps at ff, FLAG low at power-up and held high at every corner). sense_power_trim is met with 0.26 mW to spare at ff. sampler_hold is met at tt and ff but not at ss, and the threshold is met at tt but not at ff. divider_sampled, which runs the sense on ideal clocks, improves at tt and ff but now misses at ss, where it read 1.96% before.
+The comparator is unchanged, and the strongarm_hold rows read as before (decisions 521 and 632 ps at tt, 757 and 908 ps at ss, 371 and 449 ps at ff, FLAG low after the bench's 0.5 ns supply ramp and held high at every corner). sense_power_trim is met with 0.26 mW to spare at ff. sampler_hold is met at tt and ff but not at ss. The threshold bench, whose stage switches a 60 ohm resistive feed, reads its trip inside the row at tt but not at ff; on the whole macro FLAG reads high below a tenth of VDD at tt, so the threshold row is unmet at every corner (Threshold bench on a resistive feed, below). divider_sampled, which runs the sense on ideal clocks, improves at tt and ff but now misses at ss, where it read 1.96% before.
 
 The held error at ss falls as either current rises, but no current within the ff budget brings it to 2%. At ss, three times the rppd sink gave 13.4% of VDD, and the followers at 160 uA against 60 uA took it from 22.9 to 14.6% (sampler bench, ss, schematic sense, before this change was sized). At ss S1 opens about 8 ps before the switch turns on, while the buffered DIV is still falling and C1 still lags it. The tt figure moves by about 1% of VDD for each 5% of sink current, so the sink is set near the current at which tt balances and ff stays under 8 mW.
 
-Each buffer has its own reference, so the spread of XMR and of the loop now adds to the offset between DIV and REF. Over 30 mismatch seeds at tt the DC difference between two buffers on the same input has a sigma of 3.76 mV, against 2.50 mV with the rppd feed (DC operating point, schematic). A 3 um diode brings it to about 3.1 mV for another 0.14 mW at ff. In the sign-off run of commit 282fac5 the offset row reads 9.71 mV sigma over 30 samples, against 11.65 mV on the rppd bias with the slow-ramp offset bench, and the threshold bench trips at 9.23% of VDD at tt and 12.65% at ff, and is already high at 3.6% at ss and in three of its 30 samples.
+Each buffer has its own reference, so the spread of XMR and of the loop now adds to the offset between DIV and REF. Over 30 mismatch seeds at tt the DC difference between two buffers on the same input has a sigma of 3.76 mV, against 2.50 mV with the rppd feed (DC operating point, schematic). A 3 um diode brings it to about 3.1 mV for another 0.14 mW at ff. In the sign-off run of commit 282fac5 the offset row reads 9.71 mV sigma over 30 samples, against 11.65 mV on the rppd bias with the slow-ramp offset bench, and the threshold bench trips at 9.23% of VDD at tt and 12.65% at ff, and is already high at 3.6% at ss and in three of its 30 samples. The bench's tt figure does not hold on the whole macro (Threshold bench on a resistive feed, below).
 
 
 Offset over mismatch grew with the buffered sense
@@ -526,3 +526,20 @@ Cause: the card computes the junctions and the gate-edge capacitance of a multi-
 
 Fix: open for the schematic. Every row of the macro and the bank_step row run the extracted bank, so their figures are not affected. The stage search (``make search``) builds its bank from the schematic and so underestimates bit 3's off residual by about 1.6 fF, a fifth of the 8 fF step. Writing the bank's switches finger by finger with the drawn junctions, as the cascode is, and letting the search write them the same way, removes the difference.
 
+Threshold bench on a resistive feed
+-----------------------------------
+
+The threshold bench trips FLAG at 9.23% of VDD at tt, inside the threshold row (sign-off run of commit 282fac5, schematic sense), but on the whole macro at tt FLAG already reads high below a tenth of VDD (the macro as its top level wires it, extracted core, code 8, trim mode, DRAIN forced through 0.1 ohm to the threshold bench's class-E waveform with its turn-on placed where the switch gate rises through the switch threshold; a run outside the committed benches).
+
+Cause: in the threshold bench the stage that loads driver_last switches a 60 ohm resistive feed with no strap resistance, so its switch gate crosses the switch threshold at another instant against SAMPLE's fall than in the macro, where the stage's own drain carries the class-E waveform. The held difference depends on the drain's timing against the switch gate by more than 1% of VDD for each picosecond, and the error comes from the full hump of a zero-voltage-switched drain: the same case reads 10.5% of VDD with the drain held at DC.
+
+Fix: open, under the threshold row. The threshold needs to be judged on the macro's own stage and gate wiring, and the sense's timing against the switch gate needs a margin of several picoseconds over the corners.
+
+FLAG can power up high after a slow supply ramp
+-----------------------------------------------
+
+The strongarm_hold bench ramps VDD in 0.5 ns and reads FLAG low at tt, ss and ff (flag_powerup row). With VDD ramped in 1 ms, STROBE low through 50 ohm, SENSE_EN low and the hold nodes ramped with VDD to 0.3 V, the comparator alone comes up with FLAG high at ss (1.14 V, 85 C) and in 3 of 8 mismatch samples at tt, and the whole macro with its rails ramped in 100 us comes up high at ff and 85 C. Ramps of 1 ns to 1 us come up low (runs outside the committed benches).
+
+Cause: the two 1.5 um cap_cmim capacitors that pull q low and qb high at power-up pass only C dV/dt, a few pA on a 1 ms ramp, which is below the latch's leakage and mismatch.
+
+Fix: none in the circuit. The trim procedure reads FLAG only after strobes, so no row is affected, and the datasheet gives FLAG as valid from the first strobe after power-up. A defined state after any ramp needs a reset of the latch, for example from SENSE_EN low.

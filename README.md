@@ -13,7 +13,7 @@ ravtrim is a hard macro for IHP SG13G2 that drives a 2.5 GHz cascode class-E pow
 
 ## Status
 
-Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The cascode is written finger by finger, because the kit's standard hv card gives each instance a fixed 35 ohm of gate resistance whatever its finger count, and the schematic stack now matches its extraction within 9% at the carrier. The stage was set by a fourth committed search on transistors (`make search`). No point within the stress rows reaches zero-voltage switching, so the stage runs at the best hard-switched point: it meets every stress row and the PAE row at every corner, but not the output power, drain-at-turn-on and function rows, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. The sense buffers each divider from a bias that holds over the corners, meets its power budgets and reads the drain on a class-E waveform. FLAG trips at 9.2% of VDD at tt, within the 9 to 11% of the threshold row, but at 12.7% at ff and below 3.6% at ss, where the held error is 18% of VDD, and its spread over mismatch (3.7% of VDD sigma) is wider than the 1% row. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.3 points at every corner.
+Every block stands as a schematic, and the core (pa_stage, trim_bank and driver_last) is drawn in KLayout (`make layout`), passes DRC and LVS in its own configuration and runs extracted in the macro's rows. The cascode is written finger by finger, because the kit's standard hv card gives each instance a fixed 35 ohm of gate resistance whatever its finger count, and the schematic stack now matches its extraction within 9% at the carrier. The stage was set by a fourth committed search on transistors (`make search`). No point within the stress rows reaches zero-voltage switching, so the stage runs at the best hard-switched point: it meets every stress row and the PAE row at every corner, but not the output power, drain-at-turn-on and function rows, and FLAG reads high at every code, so the trim procedure returns no code and the part keeps the reset code. The sense buffers each divider from a bias that holds over the corners, meets its power budgets and reads the drain on a class-E waveform. The threshold bench, whose stage switches a 60 ohm resistive feed with no strap resistance, trips FLAG at 9.2% of VDD at tt, 12.7% at ff and below 3.6% at ss, where the held error is 18% of VDD. On the whole macro, whose stage carries the class-E waveform on its own drain, FLAG reads high below a tenth of VDD at tt, so the threshold row is unmet at every corner, and the trip moves by more than 1% of VDD for each picosecond between the drain's turn-on and the switch gate. Over mismatch the bench's trip spreads by 3.7% of VDD sigma, wider than the 1% row. The Python model (ravtrim/model.py) agrees with the extracted transistors on PAE within 1.3 points at every corner.
 
 The Datasheet (in doc/) gives the ports and modes, the trim procedure for a tester, the specification's rows, every figure of the sign-off run with its source, the model, and the rows out of reach with their analysis. The causes and attempts are in doc/failures.rst, the review and its cases in doc/design_review.rst, the long runs, the search, the drawn core, the crossings and the sign-off bench times in doc/records.rst, and every open row in signoff/pending.
 
@@ -27,7 +27,7 @@ The Datasheet (in doc/) gives the ports and modes, the trim procedure for a test
 | Model PAE against the transistors | 0.69 | 1.29 | 0.32 | at most 3 points | trim bench, sign-off run, model and extracted core |
 | Trimmed code | none | none | none | | trim bench, sign-off run |
 
-The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on commit 282fac5; later commits change documents, comments and signoff/pending only. .ci/run took 29.6 minutes on 8 cores on a clean clone with an empty HOME (doc/records.rst, Sign-off bench times). The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
+The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on commit 282fac5; later commits change documents, comments, a row's description, signoff/pending and the copy of the locked limits, and add the bank_split review bench, which no row reads. .ci/run took 29.6 minutes on 8 cores on a clean clone with an empty HOME (doc/records.rst, Sign-off bench times). The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
 
 ## Commands
 
