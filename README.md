@@ -27,7 +27,7 @@ The Datasheet (in doc/) gives the ports and modes, the trim procedure for a test
 | Model PAE against the transistors | 0.69 | 1.29 | 0.32 | at most 3 points | trim bench, sign-off run, model and extracted core |
 | Trimmed code | none | none | none | | trim bench, sign-off run |
 
-The sign-off run is `signoff run signoff/ravtrim.toml` as in .ci/run, on commit 282fac5; later commits change documents, comments, a row's description, signoff/pending and the copy of the locked limits, and add the bank_split review bench, which no row reads. .ci/run took 29.6 minutes on 8 cores on a clean clone with an empty HOME (doc/records.rst, Sign-off bench times). The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
+The figures come from the sign-off run (`signoff run signoff/ravtrim.toml`, as in .ci/run) of commit 282fac5, which the documents cite. The run of commit 4a8f6f9, whose changes from 282fac5 are documents, comments, a row's description, signoff/pending, the copy of the locked limits and the bank_split review bench, which no row reads, printed every figure unchanged and now passes the pae row; the Sign-off figures table is generated from it. .ci/run took 39.3 minutes on 8 cores on a clean clone of 4a8f6f9 with an empty HOME, over the 30 minutes of ci_time, where the same benches took 29.6 minutes on 282fac5 in an earlier session (doc/records.rst, Sign-off bench times). The Datasheet, section Sign-off figures, holds every row at every corner and point with its source.
 
 ## Commands
 
